@@ -1,0 +1,49 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CORNERS := tt ss_hot ss_cold ff_cold
+CONFIG := signoff/godohertyarray.toml
+
+.PHONY: all venv tables logic codes typ corners mismatch testmode check signoff clean
+
+all: tables logic codes
+
+$(PY):
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+
+venv: $(PY)
+
+tables: $(PY)
+	$(PY) tools/device_tables.py
+
+logic: build/logic/sequencer.vvp
+
+build/logic/sequencer.vvp: logic/sequencer.sv logic/sequencer_cosim.sv logic/code_rows.svh
+	mkdir -p build/logic
+	iverilog -g2012 -I logic -o $@ logic/sequencer_cosim.sv logic/sequencer.sv
+
+codes: $(PY)
+	$(PY) tools/code_table.py --write
+
+typ: all
+	$(PY) tools/run_bench.py sweep --corner tt
+
+corners: all
+	$(PY) tools/run_bench.py pa --corner $(CORNERS) --crossed --record results/corners.csv
+
+mismatch: all
+	$(PY) tools/run_bench.py pa --corner tt --seeds 1 2 3 4 5 --record results/mismatch.csv
+
+testmode: all
+	$(PY) tools/run_bench.py testmode --corner tt
+
+check: all
+	$(PY) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

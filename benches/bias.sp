@@ -1,0 +1,46 @@
+bias_mirror with a tail unit, its npn pair and the arrays' base current
+
+* supplies and reference
+vvdd vdd 0 dc {vdd12}
+vvcc vcc 0 dc {vdd}
+vvdd_load vdd_load 0 dc {vdd12}
+iiref vdd iref dc 100u
+rirefpar vdd iref 200k
+
+xbias iref vtail vbase vdet ibamp vdd 0 bias_mirror
+
+* one tail unit under an npn pair, both bases at vbase
+xq1 vcc vbase emitter 0 npn13G2 Nx=1 selft=0
+xq2 vcc vbase emitter 0 npn13G2 Nx=1 selft=0
+xmunit emitter vtail tailsrc 0 sg13_lv_nmos w=64u l=0.13u ad=21.8p as=21.8p pd=128.7u ps=128.7u
+vtailsense tailsrc 0 dc 0
+
+* array base current, 45 uA stepping to 200 uA
+ibase vbase 0 pwl(0 45u 30n 45u 30.1n 200u)
+
+* op-amp bias sink
+xnamp ibamp ibamp 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+.control
+tran 20p 70n
+meas tran vtail_v avg v(vtail) from=25n to=29n
+meas tran vbase_v avg v(vbase) from=25n to=29n
+meas tran vbase_full avg v(vbase) from=65n to=69n
+meas tran emitter_v avg v(emitter) from=25n to=29n
+meas tran tail_unit avg i(vtailsense) from=25n to=29n
+meas tran vbase_min min v(vbase) from=30n to=69n
+meas tran ivdd avg i(vvdd) from=25n to=29n
+meas tran ivdd_full avg i(vvdd) from=65n to=69n
+meas tran ibamp_a avg i(vvdd) from=25n to=29n
+let tail_unit_ua = tail_unit*1e6
+let vbase_shift_mv = (vbase_full - vbase_v)*1e3
+let vbase_dip_mv = (vbase_v - vbase_min)*1e3
+let mirror_ma = -ivdd*1e3
+let mirror_full_ma = -ivdd_full*1e3
+echo "tail_unit_ua = $&tail_unit_ua"
+echo "vbase_shift_mv = $&vbase_shift_mv"
+echo "vbase_dip_mv = $&vbase_dip_mv"
+echo "mirror_vdd_ma = $&mirror_ma"
+echo "mirror_vdd_full_ma = $&mirror_full_ma"
+.endc
+.end

@@ -1,0 +1,61 @@
+"""Figures of the pa bench from pa.dat: zero, two back-off codes, full, then back to zero."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+PERIODS = 17
+BACKOFF_DB = 11.5
+ZERO, BACKOFF_LOW, BACKOFF_HIGH, FULL = 0, 1, 2, 3
+
+
+def figures(columns):
+    time = columns["time"]
+    spans = {index: (start, end) for index, start, end in measure.states(time, columns["state"])}
+    missing = [index for index in (ZERO, BACKOFF_LOW, BACKOFF_HIGH, FULL) if index not in spans]
+    if missing:
+        raise measure.MeasureError(f"states {missing} are not in the record")
+
+    pout, efficiency, supply, vbase = {}, {}, {}, {}
+    for index in (ZERO, BACKOFF_LOW, BACKOFF_HIGH, FULL):
+        start, stop = measure.window(spans[index][1], PERIODS)
+        amplitude, _ = measure.fundamental(time, columns["rf"], start, stop)
+        collector = measure.average(time, columns["pcc"], start, stop)
+        pout[index] = measure.power_dbm(amplitude)
+        efficiency[index] = 100 * (amplitude ** 2 / (2 * measure.LOAD_OHM)) / collector if collector > 0 else 0.0
+        supply[index] = collector + measure.average(time, columns["pdd"], start, stop)
+        vbase[index] = measure.average(time, columns["vbase"], start, stop)
+
+    result = {
+        "pout_full_dbm": pout[FULL],
+        "eff_full_pct": efficiency[FULL],
+        "lo_feedthrough_dbc": pout[ZERO] - pout[FULL],
+        "power_full_mw": 1e3 * supply[FULL],
+        "min_step_db": measure.min_step([pout[index] for index in (ZERO, BACKOFF_LOW, BACKOFF_HIGH, FULL)]),
+        "pout_backoff_low_dbm": pout[BACKOFF_LOW],
+        "pout_backoff_high_dbm": pout[BACKOFF_HIGH],
+        "eff_backoff_low_pct": efficiency[BACKOFF_LOW],
+        "eff_backoff_high_pct": efficiency[BACKOFF_HIGH],
+        "vbase_zero_v": vbase[ZERO],
+        "vbase_shift_mv": 1e3 * (vbase[FULL] - vbase[ZERO]),
+    }
+    backoff = measure.interpolate_at(
+        [(pout[index] - pout[FULL], efficiency[index]) for index in (BACKOFF_LOW, BACKOFF_HIGH)], -BACKOFF_DB)
+    if backoff is not None:
+        result["eff_backoff_pct"] = backoff
+    return result
+
+
+def main():
+    try:
+        columns = measure.read_columns(measure.run_folder() / "pa.dat", ["state", "rf", "pcc", "pdd", "vbase"])
+        for name, value in figures(columns).items():
+            measure.emit(name, value)
+    except measure.MeasureError as error:
+        sys.exit(f"pa post: {error}")
+
+
+if __name__ == "__main__":
+    main()

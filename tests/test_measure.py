@@ -1,0 +1,105 @@
+import math
+
+import pytest
+
+import measure
+import pa
+
+F0 = measure.F0
+PERIOD = 1 / F0
+
+
+def record(levels, state_ns=1.0, step_ps=0.37, phase=0.3):
+    """A pa.dat-like record: per state, an RF amplitude and a collector power, uneven time steps."""
+    columns = {name: [] for name in ("time", "state", "rf", "pcc", "pdd", "vbase")}
+    time, index = 0.0, 0
+    end = state_ns * 1e-9 * len(levels)
+    while time < end:
+        index = min(int(time / (state_ns * 1e-9)), len(levels) - 1)
+        amplitude, collector = levels[index]
+        columns["time"].append(time)
+        columns["state"].append(float(index))
+        columns["rf"].append(amplitude * math.cos(2 * math.pi * F0 * time + phase))
+        columns["pcc"].append(collector)
+        columns["pdd"].append(0.02)
+        columns["vbase"].append(0.95 + 0.001 * index)
+        time += step_ps * 1e-12 * (1.3 if len(columns["time"]) % 2 else 0.7)
+    return columns
+
+
+def write(path, columns):
+    names = list(columns)
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{columns[name][row]:.12e}" for name in names) for row in range(len(columns["time"]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_fundamental_of_known_sine():
+    columns = record([(0.7, 0.1)], state_ns=1.0)
+    amplitude, phase = measure.fundamental(columns["time"], columns["rf"], *measure.window(0.9e-9, 17))
+    assert amplitude == pytest.approx(0.7, rel=1e-3)
+    assert phase == pytest.approx(0.3, abs=2e-3)
+
+
+def test_power_of_half_volt_into_fifty_ohm():
+    assert measure.power_dbm(0.5) == pytest.approx(10 * math.log10(2.5), abs=1e-9)
+    assert measure.power_dbm(1.0) - measure.power_dbm(0.5) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_pa_figures_from_known_states():
+    full = 1.0
+    low, high = full * 10 ** (-12.5 / 20), full * 10 ** (-10.5 / 20)
+    columns = record([(0.005, 0.002), (low, 0.05), (high, 0.06), (full, 0.1), (0.0, 0.002)])
+    result = pa.figures(columns)
+    assert result["pout_full_dbm"] == pytest.approx(measure.power_dbm(full), abs=0.01)
+    assert result["lo_feedthrough_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.02)
+    assert result["eff_full_pct"] == pytest.approx(100 * (full ** 2 / 100) / 0.1, rel=2e-3)
+    eff_low = 100 * (low ** 2 / 100) / 0.05
+    eff_high = 100 * (high ** 2 / 100) / 0.06
+    assert result["eff_backoff_pct"] == pytest.approx(0.5 * (eff_low + eff_high), rel=5e-3)
+    assert result["power_full_mw"] == pytest.approx(120, rel=1e-6)
+    assert result["min_step_db"] == pytest.approx(2.0, abs=0.02)
+    assert result["vbase_shift_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_backoff_not_bracketed_gives_no_value():
+    full = 1.0
+    columns = record([(0.005, 0.002), (0.5, 0.05), (0.6, 0.06), (full, 0.1), (0.0, 0.002)])
+    assert "eff_backoff_pct" not in pa.figures(columns)
+
+
+def test_states_in_wrong_order_show_a_fall():
+    columns = record([(0.005, 0.002), (0.3, 0.06), (0.25, 0.05), (1.0, 0.1), (0.0, 0.002)])
+    assert pa.figures(columns)["min_step_db"] < 0
+
+
+def test_interpolation_either_order():
+    forward = measure.interpolate_at([(-12.0, 10.0), (-10.0, 14.0)], -11.5)
+    backward = measure.interpolate_at([(-10.0, 14.0), (-12.0, 10.0)], -11.5)
+    assert forward == backward == pytest.approx(11.0)
+    assert measure.min_step([1.0, 3.0, 2.5]) == pytest.approx(-0.5)
+    assert measure.min_step([1.0, 2.5, 3.0]) == pytest.approx(0.5)
+    assert measure.min_step([3.0, 2.5, 1.0]) == pytest.approx(-1.5)
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "pa.dat", ["state"])
+    columns = record([(0.1, 0.01)])
+    write(tmp_path / "pa.dat", columns)
+    text = (tmp_path / "pa.dat").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "bad.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "bad.dat", ["state"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "pa.dat", ["nosuch"])
+
+
+def test_truncated_record_fails():
+    columns = record([(0.005, 0.002), (0.3, 0.05), (0.4, 0.06)])
+    with pytest.raises(measure.MeasureError):
+        pa.figures(columns)
+    short = {name: values[:40] for name, values in record([(0.1, 0.01)]).items()}
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(short["time"], short["rf"], *measure.window(short["time"][-1], 17))
