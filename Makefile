@@ -24,11 +24,14 @@ build/logic/sequencer.vvp: logic/sequencer.sv logic/sequencer_cosim.sv logic/cod
 	mkdir -p build/logic
 	iverilog -g2012 -I logic -o $@ logic/sequencer_cosim.sv logic/sequencer.sv
 
+# generated views, rebuilt here and compared with the committed ones by sign-off
 codes: $(PY)
-	$(PY) tools/code_table.py --write
+	mkdir -p build/logic build/codes
+	$(PY) tools/code_table.py --svh build/logic/code_rows.svh > build/codes/table.csv
+	$(PY) tools/bench_codes.py --out build/codes
 
 typ: all
-	$(PY) tools/run_bench.py sweep --corner tt
+	$(PY) tools/run_bench.py sweep --corner tt --record results/typ.csv
 
 corners: all
 	$(PY) tools/run_bench.py pa --corner $(CORNERS) --crossed --record results/corners.csv

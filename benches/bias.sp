@@ -18,8 +18,14 @@ vtailsense tailsrc 0 dc 0
 * array base current, 45 uA stepping to 200 uA
 ibase vbase 0 pwl(0 45u 30n 45u 30.1n 200u)
 
-* op-amp bias sink
-xnamp ibamp ibamp 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* detectors, mux and buffer as the mirror's loads, on their own supply
+xdetector1 vcc vcc det1 vdet vdd_load 0 detector
+xdetector2 vcc vcc det2 vdet vdd_load 0 detector
+xdetector3 vcc vcc det3 vdet vdd_load 0 detector
+xdetector4 vcc vcc det4 vdet vdd_load 0 detector
+xmux det1 det2 det3 det4 vdd_load 0 0 0 muxout vdd_load 0 test_mux
+xbuffer muxout tout ibamp vdd_load 0 test_buffer
+ctester tout 0 20p
 
 .control
 tran 20p 70n
@@ -31,16 +37,30 @@ meas tran tail_unit avg i(vtailsense) from=25n to=29n
 meas tran vbase_min min v(vbase) from=30n to=69n
 meas tran ivdd avg i(vvdd) from=25n to=29n
 meas tran ivdd_full avg i(vvdd) from=65n to=69n
-meas tran ibamp_a avg i(vvdd) from=25n to=29n
+meas tran iload avg i(vvdd_load) from=25n to=29n
+meas tran tout_level avg v(tout) from=25n to=29n
 let tail_unit_ua = tail_unit*1e6
+let vtail_volts = vtail_v
+let vbase_volts = vbase_v
+let emitter_volts = emitter_v
 let vbase_shift_mv = (vbase_full - vbase_v)*1e3
 let vbase_dip_mv = (vbase_v - vbase_min)*1e3
 let mirror_ma = -ivdd*1e3
 let mirror_full_ma = -ivdd_full*1e3
+echo "vtail_v = $&vtail_volts"
+echo "vbase_v = $&vbase_volts"
+echo "emitter_v = $&emitter_volts"
 echo "tail_unit_ua = $&tail_unit_ua"
 echo "vbase_shift_mv = $&vbase_shift_mv"
 echo "vbase_dip_mv = $&vbase_dip_mv"
 echo "mirror_vdd_ma = $&mirror_ma"
 echo "mirror_vdd_full_ma = $&mirror_full_ma"
+let load_ma = -iload*1e3
+meas tran supply avg v(vdd) from=25n to=29n
+let power_mw = -(ivdd + iload)*supply*1e3
+let tout_volts = tout_level
+echo "load_vdd_ma = $&load_ma"
+echo "power_vdd_mw = $&power_mw"
+echo "tout_v = $&tout_volts"
 .endc
 .end

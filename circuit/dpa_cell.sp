@@ -1,14 +1,26 @@
 * dpa_cell: one switched differential pair of a way's array
 
-.subckt dpa_cell cp cn bp bn gate vss nx=2 wtail=128u cnscale=1 selft=0
-* switching pair, about 1.9 mA per emitter at full tail (peak fT 319 GHz at 2.0 mA, 27 C)
+.subckt dpa_cell cp cn bp bn gate vtail vss nx=2 wtail=128u cnscale=1 selft=0
+* switching pair, 1.6 to 2.0 mA per emitter at full tail (peak fT 319 GHz at 2.0 mA, 27 C)
 xq1 cp bp tail vss npn13G2 Nx={nx} selft={selft}
 xq2 cn bn tail vss npn13G2 Nx={nx} selft={selft}
 
-* tail switch, gate between VSS and VTAIL
-* 7.4 uA/um at Vgs 0.56 V, gm/ID 13 at L 0.13u; Vds near 0.12 V at the emitter node
-xm tail gate vss vss sg13_lv_nmos w={wtail} l=0.13u ng={max(1, floor(wtail/4u))}
-+ ad={0.17u*wtail} as={0.17u*wtail} pd={wtail} ps={wtail}
+* tail switch, gate between VSS and VDD; deep triode, a few mV at full tail current
+* it sits above the current source, so the source's gate sees only its drain move, through C_gd
+.param wsw={wtail/2}
+.param ngs={2*max(1, floor(wsw/16u+0.5))}
+xs tail gate mid vss sg13_lv_nmos w={wsw} l=0.13u ng={ngs}
++ ad={wsw*0.19u} pd={wsw+0.38u*ngs}
++ as={wsw/ngs*(0.68u+(ngs-2)*0.19u)} ps={2*(wsw/ngs*(1+ngs/2)+0.68u+(ngs-2)*0.19u)}
+
+* tail current source, gate held at VTAIL, about 8 um fingers as in the bias replica
+* 6.5 uA/um at Vgs 0.47 V and Vds 0.15 V (gm/ID 13 at L 0.13u)
+* the gate never switches, because a code step that charged every tail gate from VTAIL
+* drew about 14 pC and starved the tails for tens of ns
+.param ng={2*max(1, floor(wtail/16u+0.5))}
+xm mid vtail vss vss sg13_lv_nmos w={wtail} l=0.13u ng={ng}
++ ad={wtail*0.19u} pd={wtail+0.38u*ng}
++ as={wtail/ng*(0.68u+(ng-2)*0.19u)} ps={2*(wtail/ng*(1+ng/2)+0.68u+(ng-2)*0.19u)}
 
 * neutralisation, base to the opposite collector
 * off-state C_bc about 2.1 fF per emitter, matched by a MIM of 1.14 um per emitter, the minimum width

@@ -1,28 +1,31 @@
 `timescale 1ns/1ps
 
-// d_cosim lists the bits of each vector from the top bit down, so the instance in
-// benches/lib/sequencer.inc names trstn first and code1_0 last, and sel4 first and en1_0 last
-//   inputs   {TRSTN, TCLK, TEST, CODE4, CODE3, CODE2, CODE1}
-//   outputs  {SEL, ENABLE4, ENABLE3, ENABLE2, ENABLE1}
+// Icarus's d_cosim shim carries each port in one 32-bit word, so no port may be wider than 32 bits.
+// d_cosim takes the ports in this order with each vector's top bit first, so the instance in
+// benches/lib/sequencer.inc lists trstn first and code1_0 last, then sel4 first and enable1_0 last.
 
 module sequencer_cosim (
-    input  logic [42:0] inputs,
-    output logic [43:0] outputs
+    input  logic [2:0]  control,       // {TRSTN, TCLK, TEST}
+    input  logic [19:0] code_upper,    // {CODE4, CODE3}
+    input  logic [19:0] code_lower,    // {CODE2, CODE1}
+    output logic [3:0]  select,        // SEL
+    output logic [19:0] enable_upper,  // {ENABLE4, ENABLE3}
+    output logic [19:0] enable_lower   // {ENABLE2, ENABLE1}
 );
 
     sequencer core (
-        .CODE1  (inputs[9:0]),
-        .CODE2  (inputs[19:10]),
-        .CODE3  (inputs[29:20]),
-        .CODE4  (inputs[39:30]),
-        .TEST   (inputs[40]),
-        .TCLK   (inputs[41]),
-        .TRSTN  (inputs[42]),
-        .ENABLE1(outputs[9:0]),
-        .ENABLE2(outputs[19:10]),
-        .ENABLE3(outputs[29:20]),
-        .ENABLE4(outputs[39:30]),
-        .SEL    (outputs[43:40])
+        .CODE1  (code_lower[9:0]),
+        .CODE2  (code_lower[19:10]),
+        .CODE3  (code_upper[9:0]),
+        .CODE4  (code_upper[19:10]),
+        .TEST   (control[0]),
+        .TCLK   (control[1]),
+        .TRSTN  (control[2]),
+        .ENABLE1(enable_lower[9:0]),
+        .ENABLE2(enable_lower[19:10]),
+        .ENABLE3(enable_upper[9:0]),
+        .ENABLE4(enable_upper[19:10]),
+        .SEL    (select)
     );
 
 endmodule

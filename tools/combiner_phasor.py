@@ -35,6 +35,20 @@ PLAN = {
     "dots": [1, 1, 1, 1],
 }
 
+# circuit/combiner.sp as drawn, with the way currents and starts of benches/combiner.sp
+FINAL = {
+    "lp": [445e-12, 125e-12, 160e-12, 275e-12],
+    "ls": [430e-12, 735e-12, 960e-12, 745e-12],
+    "k": [0.61, 0.52, 0.66, 0.80],
+    "shunt": [111e-15, 81e-15, 60e-15],
+    "tail": [26e-3, 48e-3, 29e-3, 14.5e-3],
+    "start": [0.0, 0.30, 0.58, 0.73],
+    "dots": [1, 1, 1, 1],
+}
+
+# rfout_term off at 29.5 GHz, small signal at zero bias (1.14 kohm in parallel with 32 fF)
+TERMINATION_OFF = 1 / 1140 + 1j * OMEGA * 31.9e-15
+
 
 def tuning_cap(lp, array_side_cap):
     """Differential capacitor that resonates lp with the array's own side capacitance."""
@@ -154,6 +168,12 @@ def backoff_efficiency(design, depth=11.5, termination=None):
     return float("nan"), float("nan")
 
 
+def cmim_side(capacitance):
+    """Side of a square cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge."""
+    femto = capacitance * 1e15
+    return (-0.16 + math.sqrt(0.16**2 + 6 * femto)) / 3
+
+
 def dot_search(design):
     """Every dot pattern with way 1 fixed, ranked by combiner efficiency at full code."""
     rows = []
@@ -167,13 +187,20 @@ def dot_search(design):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--plan", action="store_true", help="the starting values instead of the final ones")
     parser.add_argument("--dots", action="store_true", help="rank the winding dot patterns")
     arguments = parser.parse_args()
+    design = PLAN if arguments.plan else FINAL
     if arguments.dots:
-        dot_search(PLAN)
-    report(PLAN)
-    efficiency, m = backoff_efficiency(PLAN)
+        dot_search(design)
+    report(design, termination=TERMINATION_OFF)
+    efficiency, m = backoff_efficiency(design, termination=TERMINATION_OFF)
     print(f"collector efficiency 11.5 dB below full: {efficiency * 100:.1f}% at m {m:.3f}")
+    for way, (lp, side_cap) in enumerate(zip(design["lp"], ARRAY_SIDE_CAP), 1):
+        tune = tuning_cap(lp, side_cap)
+        print(f"way {way} tuning {tune * 1e15:6.1f} fF, cap_cmim side {cmim_side(tune):5.2f} um")
+    for node, value in zip("abc", design["shunt"]):
+        print(f"shunt at {node} {value * 1e15:6.1f} fF, cap_cmim side {cmim_side(value):5.2f} um")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,8 @@
 + sel1 sel2 sel3 sel4 vdd vss
 + params: code_skew=0
 
+* vdd is not used inside, because the bridges take their levels from vdd12
+
 * input bridges
 * one threshold and no band between, because an unknown state reaching Icarus on TCLK counts as a clock edge
 ainputs

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-PERIODS = 17
+PERIODS = 12
 BACKOFF_DB = 11.5
 ZERO, BACKOFF_LOW, BACKOFF_HIGH, FULL = 0, 1, 2, 3
 

@@ -1,0 +1,46 @@
+"""Output power and collector efficiency per amplitude of the sweep bench, and the smallest rise between rows."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+import code_table  # noqa: E402
+import measure  # noqa: E402
+
+PERIODS = 10
+ROWS = 17
+
+
+def figures(columns):
+    time = columns["time"]
+    spans = {index: (start, end) for index, start, end in measure.states(time, columns["state"])}
+    missing = [index for index in range(ROWS) if index not in spans]
+    if missing:
+        raise measure.MeasureError(f"rows {missing} are not in the record")
+    result, levels = {}, []
+    for index in range(ROWS):
+        start, stop = measure.window(spans[index][1], PERIODS)
+        amplitude, _ = measure.fundamental(time, columns["rf"], start, stop)
+        collector = measure.average(time, columns["pcc"], start, stop)
+        pout = measure.power_dbm(amplitude)
+        levels.append(pout)
+        result[f"pout_dbm_{index:02d}"] = pout
+        result[f"eff_pct_{index:02d}"] = 100 * (amplitude ** 2 / (2 * measure.LOAD_OHM)) / collector if collector > 0 else 0.0
+        for way, value in enumerate(code_table.code(index / 16), start=1):
+            result[f"code{way}_{index:02d}"] = value
+    result["min_step_db"] = measure.min_step(levels)
+    return result
+
+
+def main():
+    try:
+        columns = measure.read_columns(measure.run_folder() / "sweep.dat", ["state", "rf", "pcc"])
+        for name, value in figures(columns).items():
+            measure.emit(name, value)
+    except measure.MeasureError as error:
+        sys.exit(f"sweep post: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,30 @@
+godohertyarray sweep bench: the Doherty code table at 17 amplitudes
+.include $ROOT/benches/lib/fixture.inc
+.include $ROOT/benches/lib/lo.inc
+.include $ROOT/benches/codes/sweep.sp
+.model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
+
+* code_skew is the budget for bit-to-bit skew of the routed sequencer; 0.3 ns lets way 1 run
+* alone long enough to reach 2.1 V of Vce
+.param alo=0.35 code_skew=50p
+
+* normal mode
+vtest test 0 0
+vtclk tclk 0 0
+
+* loads: 50 ohm at RFOUT, the tester's 1 pF at TOUT
+rload rfout 0 50
+ctout tout 0 1p
+
+.control
+save v(rfout) v(state) v(vcc) v(vdd) i(vvcc) i(vvdd)
+tran 0.5p 12.4n 0 0.5p
+
+let rf = v(rfout)
+let pcc = -v(vcc)*i(vvcc)
+let pdd = -v(vdd)*i(vvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.dat state rf pcc pdd
+.endc
+.end

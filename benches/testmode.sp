@@ -1,0 +1,49 @@
+godohertyarray testmode bench: the sequencer's test rows on the whole amplifier, rfout open, detectors read at their outputs
+.include $ROOT/benches/lib/fixture.inc
+.include $ROOT/benches/lib/lo.inc
+.include $ROOT/benches/codes/testmode.sp
+.model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
+
+.param alo=0.35 code_skew=50p
+
+* test mode, which also turns on the rfout termination
+* TEST rises after TRSTN and before the first TCLK edge at 0.4 ns, so the third edge loads step 1
+vtest test_source 0 pwl(0 0 0.3n 0 0.35n {vdd12})
+rtest test_source test 50
+
+* tclk from the generated stimulus, fast where no figure is read
+xclock tclk 0 test_clock
+
+* loads: rfout open, because the tester has no rf probe there, and the tester's 20 pF at TOUT
+ctout tout 0 20p
+
+.control
+.include $ROOT/benches/lib/save.inc
+save v(tout) v(xdut.xcore.det1) v(xdut.xcore.det2) v(xdut.xcore.det3) v(xdut.xcore.det4)
+save v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
+save v(xdut.w1_3) v(xdut.w2_3) v(xdut.w3_3) v(xdut.w4_3)
+
+* the run ends with step 14, so way 4's unary and full rows are never loaded; the full row was
+* already read in step 4, and the whole amplifier costs about 35 s of cpu a nanosecond
+tran 0.5p $&test_stop 0 0.5p
+.include $ROOT/benches/lib/vce.inc
+
+let icc = -i(vvcc)
+let tout = v(tout)
+let det1 = v(xdut.xcore.det1)
+let det2 = v(xdut.xcore.det2)
+let det3 = v(xdut.xcore.det3)
+let det4 = v(xdut.xcore.det4)
+let sel1 = v(xdut.sel1)
+let sel2 = v(xdut.sel2)
+let sel3 = v(xdut.sel3)
+let sel4 = v(xdut.sel4)
+let unary1 = v(xdut.w1_3)
+let unary2 = v(xdut.w2_3)
+let unary3 = v(xdut.w3_3)
+let unary4 = v(xdut.w4_3)
+set wr_singlescale
+set wr_vecnames
+wrdata testmode.dat state icc tout det1 det2 det3 det4 sel1 sel2 sel3 sel4 unary1 unary2 unary3 unary4
+.endc
+.end

@@ -1,0 +1,115 @@
+* godohertyarray_core: the analog amplifier, driven by the sequencer's cell enables and detector select
+
+.subckt godohertyarray_core loip loin loqp loqn
++ w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w1_6 w1_7 w1_8 w1_9
++ w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 w2_8 w2_9
++ w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 w3_8 w3_9
++ w4_0 w4_1 w4_2 w4_3 w4_4 w4_5 w4_6 w4_7 w4_8 w4_9
++ sel1 sel2 sel3 sel4 test iref tout rfout vcc vdd vss
++ selft=0 cnscale=1 lbase1=420p lbase2=270p lbase3=410p lbase4=710p
+
+* bias
+xbias iref vtail vbase vdet ibamp vdd vss bias_mirror
+
+* lo distribution; ways 3 and 4 take the pins crossed, so the ways sit at 0, 90, 180 and 270 deg
+xlo1 loip loin b1p b1n vdd vss lo_buffer
+xlo2 loqp loqn b2p b2n vdd vss lo_buffer
+xlo3 loin loip b3p b3n vdd vss lo_buffer
+xlo4 loqn loqp b4p b4n vdd vss lo_buffer
+
+* base tanks, centre taps at VBASE; each resonates its base bus (140, 215, 143 and 82 fF a side
+* from an ac run of the arrays, between zero and full code)
+xbt1 b1p b1n vbase base_tank l={lbase1}
+xbt2 b2p b2n vbase base_tank l={lbase2}
+xbt3 b3p b3n vbase base_tank l={lbase3}
+xbt4 b4p b4n vbase base_tank l={lbase4}
+
+* cell arrays
+xa1 c1p c1n b1p b1n g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 vtail vss array_main cnscale={cnscale} selft={selft}
+xa2 c2p c2n b2p b2n g2_0 g2_1 g2_2 g2_3 g2_4 g2_5 g2_6 g2_7 g2_8 g2_9 vtail vss array_peak scale=1.84 nxb2=2 nxu=3 cnscale={cnscale} selft={selft}
+xa3 c3p c3n b3p b3n g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 g3_8 g3_9 vtail vss array_peak scale=1.11 nxb2=1 nxu=2 cnscale={cnscale} selft={selft}
+xa4 c4p c4n b4p b4n g4_0 g4_1 g4_2 g4_3 g4_4 g4_5 g4_6 g4_7 g4_8 g4_9 vtail vss array_peak scale=0.56 nxb2=1 nxu=1 cnscale={cnscale} selft={selft}
+
+* code drivers, scale in 64 um tail-gate units, plus 0.25 for the code line
+xd1_0 w1_0 g1_0 vdd vss code_driver scale=1.25
+xd1_1 w1_1 g1_1 vdd vss code_driver scale=2.25
+xd1_2 w1_2 g1_2 vdd vss code_driver scale=4.25
+xd1_3 w1_3 g1_3 vdd vss code_driver scale=8.25
+xd1_4 w1_4 g1_4 vdd vss code_driver scale=8.25
+xd1_5 w1_5 g1_5 vdd vss code_driver scale=8.25
+xd1_6 w1_6 g1_6 vdd vss code_driver scale=8.25
+xd1_7 w1_7 g1_7 vdd vss code_driver scale=8.25
+xd1_8 w1_8 g1_8 vdd vss code_driver scale=8.25
+xd1_9 w1_9 g1_9 vdd vss code_driver scale=8.25
+xd2_0 w2_0 g2_0 vdd vss code_driver scale=2.09
+xd2_1 w2_1 g2_1 vdd vss code_driver scale=3.93
+xd2_2 w2_2 g2_2 vdd vss code_driver scale=7.61
+xd2_3 w2_3 g2_3 vdd vss code_driver scale=14.97
+xd2_4 w2_4 g2_4 vdd vss code_driver scale=14.97
+xd2_5 w2_5 g2_5 vdd vss code_driver scale=14.97
+xd2_6 w2_6 g2_6 vdd vss code_driver scale=14.97
+xd2_7 w2_7 g2_7 vdd vss code_driver scale=14.97
+xd2_8 w2_8 g2_8 vdd vss code_driver scale=14.97
+xd2_9 w2_9 g2_9 vdd vss code_driver scale=14.97
+xd3_0 w3_0 g3_0 vdd vss code_driver scale=1.36
+xd3_1 w3_1 g3_1 vdd vss code_driver scale=2.47
+xd3_2 w3_2 g3_2 vdd vss code_driver scale=4.69
+xd3_3 w3_3 g3_3 vdd vss code_driver scale=9.13
+xd3_4 w3_4 g3_4 vdd vss code_driver scale=9.13
+xd3_5 w3_5 g3_5 vdd vss code_driver scale=9.13
+xd3_6 w3_6 g3_6 vdd vss code_driver scale=9.13
+xd3_7 w3_7 g3_7 vdd vss code_driver scale=9.13
+xd3_8 w3_8 g3_8 vdd vss code_driver scale=9.13
+xd3_9 w3_9 g3_9 vdd vss code_driver scale=9.13
+xd4_0 w4_0 g4_0 vdd vss code_driver scale=0.81
+xd4_1 w4_1 g4_1 vdd vss code_driver scale=1.37
+xd4_2 w4_2 g4_2 vdd vss code_driver scale=2.49
+xd4_3 w4_3 g4_3 vdd vss code_driver scale=4.73
+xd4_4 w4_4 g4_4 vdd vss code_driver scale=4.73
+xd4_5 w4_5 g4_5 vdd vss code_driver scale=4.73
+xd4_6 w4_6 g4_6 vdd vss code_driver scale=4.73
+xd4_7 w4_7 g4_7 vdd vss code_driver scale=4.73
+xd4_8 w4_8 g4_8 vdd vss code_driver scale=4.73
+xd4_9 w4_9 g4_9 vdd vss code_driver scale=4.73
+
+* series Doherty combiner and the test-mode termination
+xcomb c1p c1n c2p c2n c3p c3n c4p c4n vcc rfout vss combiner
+xterm rfout test vss rfout_term
+
+* detectors and test path
+xdet1 c1p c1n det1 vdet vdd vss detector
+xdet2 c2p c2n det2 vdet vdd vss detector
+xdet3 c3p c3n det3 vdet vdd vss detector
+xdet4 c4p c4n det4 vdet vdd vss detector
+xmux det1 det2 det3 det4 sel1 sel2 sel3 sel4 tmux vdd vss test_mux
+xbuf tmux tout ibamp vdd vss test_buffer
+.ends godohertyarray_core
+
+* godohertyarray: the sequencer's co-simulation and the analog core
+
+.subckt godohertyarray loip loin loqp loqn
++ code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8 code1_9
++ code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7 code2_8 code2_9
++ code3_0 code3_1 code3_2 code3_3 code3_4 code3_5 code3_6 code3_7 code3_8 code3_9
++ code4_0 code4_1 code4_2 code4_3 code4_4 code4_5 code4_6 code4_7 code4_8 code4_9
++ test tclk trstn iref tout rfout vcc vdd vss
++ selft=0 cnscale=1 code_skew=0
+xseq
++ code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8 code1_9
++ code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7 code2_8 code2_9
++ code3_0 code3_1 code3_2 code3_3 code3_4 code3_5 code3_6 code3_7 code3_8 code3_9
++ code4_0 code4_1 code4_2 code4_3 code4_4 code4_5 code4_6 code4_7 code4_8 code4_9
++ test tclk trstn
++ w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w1_6 w1_7 w1_8 w1_9
++ w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 w2_8 w2_9
++ w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 w3_8 w3_9
++ w4_0 w4_1 w4_2 w4_3 w4_4 w4_5 w4_6 w4_7 w4_8 w4_9
++ sel1 sel2 sel3 sel4 vdd vss sequencer_cosim code_skew={code_skew}
+
+xcore loip loin loqp loqn
++ w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w1_6 w1_7 w1_8 w1_9
++ w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 w2_8 w2_9
++ w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 w3_8 w3_9
++ w4_0 w4_1 w4_2 w4_3 w4_4 w4_5 w4_6 w4_7 w4_8 w4_9
++ sel1 sel2 sel3 sel4 test iref tout rfout vcc vdd vss godohertyarray_core selft={selft} cnscale={cnscale}
+.ends godohertyarray
