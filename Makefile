@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/godohertyarray.toml
 
-.PHONY: all venv tables logic codes typ corners mismatch testmode check signoff clean
+.PHONY: all venv tables logic codes typ corners mismatch blocks testmode check signoff clean
 
 all: tables logic codes
 
@@ -39,8 +39,14 @@ corners: all
 mismatch: all
 	$(PY) tools/run_bench.py pa --corner tt --seeds 1 2 3 4 5 --record results/mismatch.csv
 
+blocks: all
+	for bench in combiner bias_step detector cell_tail tout_settle buffer_loop seq_cosim; do \
+		$(PY) tools/run_bench.py $$bench --corner $(CORNERS) --record results/blocks/$$bench.csv || exit 1; \
+	done
+
 testmode: all
-	$(PY) tools/run_bench.py testmode --corner tt
+	$(PY) tools/run_bench.py seq_cosim --corner tt
+	$(PY) tools/run_bench.py testmode --corner tt --record results/testmode.csv
 
 check: all
 	$(PY) -m pytest -q tests

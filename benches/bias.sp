@@ -9,10 +9,12 @@ rirefpar vdd iref 200k
 
 xbias iref vtail vbase vdet ibamp vdd 0 bias_mirror
 
-* one tail unit under an npn pair, both bases at vbase
-xq1 vcc vbase emitter 0 npn13G2 Nx=1 selft=0
-xq2 vcc vbase emitter 0 npn13G2 Nx=1 selft=0
-xmunit emitter vtail tailsrc 0 sg13_lv_nmos w=64u l=0.13u ad=21.8p as=21.8p pd=128.7u ps=128.7u
+* the smallest cell's pair over its tail switch and unit, the bases lifted by the LO's mean
+vlift lifted vbase dc 50m
+xq1 vcc lifted emitter 0 npn13G2 Nx=1 selft=0
+xq2 vcc lifted emitter 0 npn13G2 Nx=1 selft=0
+xsunit emitter vdd mid 0 sg13_lv_nmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+xmunit mid vtail tailsrc 0 sg13_lv_nmos w=64u l=0.13u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 vtailsense tailsrc 0 dc 0
 
 * array base current, 45 uA stepping to 200 uA

@@ -18,6 +18,7 @@ ctout tout 0 1p
 
 .control
 .include $ROOT/benches/lib/save.inc
+save v(xdut.xcore.b1p) v(xdut.xcore.b1n)
 tran 0.5p 5.4n 0 0.5p
 .include $ROOT/benches/lib/vce.inc
 
@@ -25,8 +26,9 @@ let rf = v(rfout)
 let pcc = -v(vcc)*i(vvcc)
 let pdd = -v(vdd)*i(vvdd)
 let vbase = v(xdut.xcore.vbase)
+let base1 = v(xdut.xcore.b1p) - v(xdut.xcore.b1n)
 set wr_singlescale
 set wr_vecnames
-wrdata pa.dat state rf pcc pdd vbase
+wrdata pa.dat state rf pcc pdd vbase base1
 .endc
 .end

@@ -7,13 +7,11 @@ sequencer co-simulation in test mode with the code drivers
 .include $ROOT/benches/lib/sequencer.inc
 
 * the rtl has no timing, so TCLK runs at 2.67 GHz to make each 16-cycle step 6 ns long
-.param period=375p vtail_level=0.55 test_end=102n code_fall=105n code_skew=0
+.param period=375p test_end=102n code_fall=105n code_skew=0
 
 * supplies
-* an ideal VTAIL stands in for the bias mirror, which is acceptable in this block bench only
 vvdd vdd 0 {vdd12}
 vvss vss 0 0
-vvtail vtail 0 {vtail_level}
 
 * tester inputs through 50 ohm with 50 ps edges
 vtclk tclk_source 0 pulse(0 {vdd12} 0 50p 50p {period/2-50p} {period})
@@ -36,9 +34,9 @@ xsequencer
 + enable4_0 enable4_1 enable4_2 enable4_3 enable4_4 enable4_5 enable4_6 enable4_7 enable4_8 enable4_9
 + sel1 sel2 sel3 sel4 vdd vss sequencer_cosim code_skew={code_skew}
 
-* tail switch gate of one cell and its code line
+* tail switch gate of one cell (half its current source's width) and its code line
 * the 10 fF is an estimate of 200 um of code line at 5 fF per 100 um
-.subckt tail_gate gate vss params: width=64u
+.subckt tail_gate gate vss params: width=32u
 .param fingers={2*max(1, floor(width/16u+0.5))}
 xswitch vss gate vss vss sg13_lv_nmos w={width} l=0.13u ng={fingers}
 + ad={width*0.19u} as={width*0.19u} pd={width+0.38u*fingers} ps={width+0.38u*fingers}
@@ -46,45 +44,45 @@ cline gate vss 10f
 .ends tail_gate
 
 * drivers of the binary cells and the first unary cell of each way
-* way scales 1.0, 1.5, 1.0, 0.5, and a driver's scale is its weight times its way's scale plus 0.25
-xdriver1_1 enable1_0 tail1_1 vtail vdd vss code_driver scale=1.25
-xload1_1 tail1_1 vss tail_gate width=64u
-xdriver1_2 enable1_1 tail1_2 vtail vdd vss code_driver scale=2.25
-xload1_2 tail1_2 vss tail_gate width=128u
-xdriver1_4 enable1_2 tail1_4 vtail vdd vss code_driver scale=4.25
-xload1_4 tail1_4 vss tail_gate width=256u
-xdriver1_8 enable1_3 tail1_8 vtail vdd vss code_driver scale=8.25
-xload1_8 tail1_8 vss tail_gate width=512u
+* way scales 1.0, 1.84, 1.11, 0.56, and a driver's scale is its weight times its way's scale plus 0.25
+xdriver1_1 enable1_0 tail1_1 vdd vss code_driver scale=1.25
+xload1_1 tail1_1 vss tail_gate width=32u
+xdriver1_2 enable1_1 tail1_2 vdd vss code_driver scale=2.25
+xload1_2 tail1_2 vss tail_gate width=64u
+xdriver1_4 enable1_2 tail1_4 vdd vss code_driver scale=4.25
+xload1_4 tail1_4 vss tail_gate width=128u
+xdriver1_8 enable1_3 tail1_8 vdd vss code_driver scale=8.25
+xload1_8 tail1_8 vss tail_gate width=256u
 
-xdriver2_1 enable2_0 tail2_1 vtail vdd vss code_driver scale=1.75
-xload2_1 tail2_1 vss tail_gate width=96u
-xdriver2_2 enable2_1 tail2_2 vtail vdd vss code_driver scale=3.25
-xload2_2 tail2_2 vss tail_gate width=192u
-xdriver2_4 enable2_2 tail2_4 vtail vdd vss code_driver scale=6.25
-xload2_4 tail2_4 vss tail_gate width=384u
-xdriver2_8 enable2_3 tail2_8 vtail vdd vss code_driver scale=12.25
-xload2_8 tail2_8 vss tail_gate width=768u
+xdriver2_1 enable2_0 tail2_1 vdd vss code_driver scale=2.09
+xload2_1 tail2_1 vss tail_gate width=58.88u
+xdriver2_2 enable2_1 tail2_2 vdd vss code_driver scale=3.93
+xload2_2 tail2_2 vss tail_gate width=117.8u
+xdriver2_4 enable2_2 tail2_4 vdd vss code_driver scale=7.61
+xload2_4 tail2_4 vss tail_gate width=235.5u
+xdriver2_8 enable2_3 tail2_8 vdd vss code_driver scale=14.97
+xload2_8 tail2_8 vss tail_gate width=471u
 
-xdriver3_1 enable3_0 tail3_1 vtail vdd vss code_driver scale=1.25
-xload3_1 tail3_1 vss tail_gate width=64u
-xdriver3_2 enable3_1 tail3_2 vtail vdd vss code_driver scale=2.25
-xload3_2 tail3_2 vss tail_gate width=128u
-xdriver3_4 enable3_2 tail3_4 vtail vdd vss code_driver scale=4.25
-xload3_4 tail3_4 vss tail_gate width=256u
-xdriver3_8 enable3_3 tail3_8 vtail vdd vss code_driver scale=8.25
-xload3_8 tail3_8 vss tail_gate width=512u
+xdriver3_1 enable3_0 tail3_1 vdd vss code_driver scale=1.36
+xload3_1 tail3_1 vss tail_gate width=35.52u
+xdriver3_2 enable3_1 tail3_2 vdd vss code_driver scale=2.47
+xload3_2 tail3_2 vss tail_gate width=71.04u
+xdriver3_4 enable3_2 tail3_4 vdd vss code_driver scale=4.69
+xload3_4 tail3_4 vss tail_gate width=142.1u
+xdriver3_8 enable3_3 tail3_8 vdd vss code_driver scale=9.13
+xload3_8 tail3_8 vss tail_gate width=284.2u
 
-xdriver4_1 enable4_0 tail4_1 vtail vdd vss code_driver scale=0.75
-xload4_1 tail4_1 vss tail_gate width=32u
-xdriver4_2 enable4_1 tail4_2 vtail vdd vss code_driver scale=1.25
-xload4_2 tail4_2 vss tail_gate width=64u
-xdriver4_4 enable4_2 tail4_4 vtail vdd vss code_driver scale=2.25
-xload4_4 tail4_4 vss tail_gate width=128u
-xdriver4_8 enable4_3 tail4_8 vtail vdd vss code_driver scale=4.25
-xload4_8 tail4_8 vss tail_gate width=256u
+xdriver4_1 enable4_0 tail4_1 vdd vss code_driver scale=0.81
+xload4_1 tail4_1 vss tail_gate width=17.92u
+xdriver4_2 enable4_1 tail4_2 vdd vss code_driver scale=1.37
+xload4_2 tail4_2 vss tail_gate width=35.84u
+xdriver4_4 enable4_2 tail4_4 vdd vss code_driver scale=2.49
+xload4_4 tail4_4 vss tail_gate width=71.68u
+xdriver4_8 enable4_3 tail4_8 vdd vss code_driver scale=4.73
+xload4_8 tail4_8 vss tail_gate width=143.4u
 
 .control
-save vdd vtail test code tclk sel1 sel2 sel3 sel4
+save vdd test code tclk sel1 sel2 sel3 sel4
 save enable1_0 enable1_1 enable1_2 enable1_3 enable1_4 enable1_5 enable1_6 enable1_7 enable1_8 enable1_9
 save enable2_0 enable2_1 enable2_2 enable2_3 enable2_4 enable2_5 enable2_6 enable2_7 enable2_8 enable2_9
 save enable3_0 enable3_1 enable3_2 enable3_3 enable3_4 enable3_5 enable3_6 enable3_7 enable3_8 enable3_9
@@ -95,7 +93,7 @@ tran 1p 108n 0 20p
 
 * levels and times taken from the run
 let half = v(vdd)[0]/2
-let vt = v(vtail)[0]
+let vt = v(vdd)[0]
 let index = vector(length(time))
 let clock_high = v(tclk) gt half
 let first_clock = vecmin(time + (1 - clock_high*(time gt 10n)))

@@ -11,7 +11,8 @@ godohertyarray testmode bench: the sequencer's test rows on the whole amplifier,
 vtest test_source 0 pwl(0 0 0.3n 0 0.35n {vdd12})
 rtest test_source test 50
 
-* tclk from the generated stimulus, fast where no figure is read
+* tclk from the generated stimulus. the rtl has no timing, so the clock is not uniform: steps
+* that a figure is read in are long, and the others pass in 0.3 ns
 xclock tclk 0 test_clock
 
 * loads: rfout open, because the tester has no rf probe there, and the tester's 20 pF at TOUT
@@ -44,6 +45,6 @@ let unary3 = v(xdut.w3_3)
 let unary4 = v(xdut.w4_3)
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.dat state icc tout det1 det2 det3 det4 sel1 sel2 sel3 sel4 unary1 unary2 unary3 unary4
+wrdata testmode.dat state vdd icc tout det1 det2 det3 det4 sel1 sel2 sel3 sel4 unary1 unary2 unary3 unary4
 .endc
 .end

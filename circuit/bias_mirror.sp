@@ -29,9 +29,10 @@ xcpcascode pcascode vdd cap_cmim w=20u l=20u
 xpvtail tailref vdet vdd vdd sg13_lv_pmos w=16.4u l=2u m=20 ad=5.58p as=5.58p pd=33.48u ps=33.48u
 * gm/ID 13 at L 0.13u: 4.5 uA/um
 xpvtailcas tailsense pcascode tailref vdd sg13_lv_pmos w=80u l=0.13u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
-* ten emitters at 41 uA put the replica's emitter about 45 mV above the target, where the LO
-* holds the cells' emitters on average (npn table at 27 C: Vbe 0.765 V against 0.81 V at 207 uA)
-xqtail tailsense vbase etail vss npn13G2 Nx=10 selft=0
+* one emitter at 414 uA, nearest the cells' density: a unary cell with the LO running sits at
+* 1.65 mA an emitter, and a sparser replica left its tail 10 % short in the cell_tail bench
+* (npn table at 27 C: Vbe 0.84 V at 414 uA)
+xqtail tailsense vbase etail vss npn13G2 Nx=1 selft=0
 xstail etail vdd stail vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 * gm/ID 14 at L 0.13u: 6.5 uA/um, as in the cells
 xmtail stail vtail vss vss sg13_lv_nmos w=64u l=0.13u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u

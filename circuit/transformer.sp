@@ -1,11 +1,13 @@
 .subckt transformer p n ct sp sn params: lp=215p ls=325p k=0.41 q=12
 * winding loss as series r of omega l / q at 29.5 GHz
-* the primary is two half-windings around the centre tap. their mutual coupling of 0.75, as in a
-* centre-tapped spiral, sets the common-mode inductance seen from ct (at 0.3 it resonated near
-* 29.5 GHz with the arrays' common-mode capacitance), and the coupling to the secondary is scaled
-* so that the whole primary keeps lp and k.
+* the primary is two half-windings around the centre tap, and their mutual coupling sets the
+* common-mode inductance seen from ct. the coupling to the secondary is scaled so that the whole
+* primary keeps lp and k.
+* the halves couple at 0.9 (interwound turns), because at 0.75 the collectors carried a 2 f0
+* common-mode swing of 0.16 V that cost way 1 about 1.5 dB at full code. at 0.3 the common mode
+* resonated near 29.5 GHz with the arrays' common-mode capacitance.
 .param omega = {2*3.14159265*29.5e9}
-.param halfcoupling = 0.75
+.param halfcoupling = 0.9
 .param half = {lp/(2*(1+halfcoupling))}
 .param khalf = {k*sqrt((1+halfcoupling)/2)}
 

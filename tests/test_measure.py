@@ -11,7 +11,7 @@ PERIOD = 1 / F0
 
 def record(levels, state_ns=1.0, step_ps=0.37, phase=0.3):
     """A pa.dat-like record: per state, an RF amplitude and a collector power, uneven time steps."""
-    columns = {name: [] for name in ("time", "state", "rf", "pcc", "pdd", "vbase")}
+    columns = {name: [] for name in ("time", "state", "rf", "pcc", "pdd", "vbase", "base1")}
     time, index = 0.0, 0
     end = state_ns * 1e-9 * len(levels)
     while time < end:
@@ -23,6 +23,7 @@ def record(levels, state_ns=1.0, step_ps=0.37, phase=0.3):
         columns["pcc"].append(collector)
         columns["pdd"].append(0.02)
         columns["vbase"].append(0.95 + 0.001 * index)
+        columns["base1"].append(0.2 * math.sin(2 * math.pi * F0 * time))
         time += step_ps * 1e-12 * (1.3 if len(columns["time"]) % 2 else 0.7)
     return columns
 
@@ -60,6 +61,7 @@ def test_pa_figures_from_known_states():
     assert result["power_full_mw"] == pytest.approx(120, rel=1e-6)
     assert result["min_step_db"] == pytest.approx(2.0, abs=0.02)
     assert result["vbase_shift_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert result["base_swing_full_mv"] == pytest.approx(200, rel=2e-3)
 
 
 def test_backoff_not_bracketed_gives_no_value():

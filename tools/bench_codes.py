@@ -11,18 +11,18 @@ import code_table  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 EDGE_PS = 50
 
-# (amplitude m, state length in ns); the pa bench brackets 11.5 dB back-off with m = 3/16 and 4/16
+# (amplitude m, state length in ns); the pa bench brackets 11.5 dB back-off with m = 4/16 and 5/16
 SCHEDULES = {
-    "pa": [(0.0, 1.2), (3 / 16, 1.2), (4 / 16, 1.2), (1.0, 1.2), (0.0, 0.6)],
+    "pa": [(0.0, 1.2), (4 / 16, 1.2), (5 / 16, 1.2), (1.0, 1.2), (0.0, 0.6)],
     "sweep": [(0.0, 1.2)] + [(index / 16, 0.7) for index in range(1, 17)],
     "idle": [(0.0, 0.3), (1.0, 3.7)],
 }
 
-# test sequence clock, times in ns. the rtl has no timing, so each step's 16 cycles are spread
-# over a length of its own: steps that a figure is read in get the time the detector (about 1.3 ns)
-# or the collector current (about 0.5 ns) needs, and the others pass in 0.3 ns, still over twice
-# the tanks' 0.13 ns time constant. the first step starts cold and gets 2.3 ns. each row reaches
-# the cells about 0.15 ns after its edge, which every length includes
+# test sequence clock, times in ns. the rtl has no timing, so the clock is not uniform: each step's
+# 16 cycles are spread over a length of its own. steps that a figure is read in get the time the
+# detectors (about 1.3 ns) or the collector current (0.5 ns plus the 0.15 ns a row takes to reach
+# the cells) need, and the others pass in 0.3 ns, still over twice the tanks' 0.13 ns time
+# constant. step 1 starts cold and ends at 2.8 ns
 TEST_SYNC_EDGES = (0.4, 0.45)
 TEST_HOLD_CYCLES = 16
 TEST_LENGTHS = (2.3, 0.7, 0.3, 1.3, 1.3, 0.7, 0.3, 0.3, 1.3, 0.7, 0.3, 0.3, 1.3, 0.7, 0.3, 0.3)

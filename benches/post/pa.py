@@ -40,6 +40,7 @@ def figures(columns):
         "eff_backoff_high_pct": efficiency[BACKOFF_HIGH],
         "vbase_zero_v": vbase[ZERO],
         "vbase_shift_mv": 1e3 * (vbase[FULL] - vbase[ZERO]),
+        "base_swing_full_mv": 1e3 * measure.fundamental(time, columns["base1"], *measure.window(spans[FULL][1], PERIODS))[0],
     }
     backoff = measure.interpolate_at(
         [(pout[index] - pout[FULL], efficiency[index]) for index in (BACKOFF_LOW, BACKOFF_HIGH)], -BACKOFF_DB)
@@ -50,7 +51,7 @@ def figures(columns):
 
 def main():
     try:
-        columns = measure.read_columns(measure.run_folder() / "pa.dat", ["state", "rf", "pcc", "pdd", "vbase"])
+        columns = measure.read_columns(measure.run_folder() / "pa.dat", ["state", "rf", "pcc", "pdd", "vbase", "base1"])
         for name, value in figures(columns).items():
             measure.emit(name, value)
     except measure.MeasureError as error:

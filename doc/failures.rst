@@ -1,0 +1,108 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures come from schematic simulation at
+the corner named.
+
+Tail gate switched to VTAIL
+---------------------------
+The first cell drove its tail current source's gate between VSS and VTAIL. A step from zero to
+full code charged about 25 pF of tail gate from VTAIL (about 14 pC), VTAIL collapsed, and the
+mirror's 414 uA recharged it over tens of ns, so the pa bench saw 3 mA of collector current at full
+code (tt). The tail is now a current source whose gate stays at VTAIL, with a switch driven between
+VSS and VDD above it. A first try with the switch below the source failed the same way on a smaller
+scale: the source's own source node moved by 0.3 V and pulled VTAIL down by 170 mV through C_gs.
+
+Bias loops too slow for code steps
+----------------------------------
+With the stacked tail, full code still drew 230 mA instead of about 118 mA (tt). The arrays' base
+current made VBASE sag 49 mV within 1 ns, because the VBASE loop recovers in 20 to 30 ns. The
+VTAIL replica's npn sits at VBASE, so the replica lost drain voltage and the loop raised VTAIL
+by 30 mV, and the cells, whose emitters sit about 50 mV higher with the LO running, took almost
+twice their current. The VBASE and VTAIL loops were made faster and the emitter target raised
+(see the bias mirror's own notes below and benches/bias_step.sp).
+
+Common-mode oscillation at full code
+------------------------------------
+At full code way 1's base swing fell from 0.27 V to 0.10 V and its bases carried 0.5 V of
+common mode at 29.5 GHz (tt, ideal bias). The base tanks' and primaries' half-windings were
+coupled at 0.3, which put the common-mode inductance in resonance with the arrays' common-mode
+capacitance near the LO frequency, and the neutralisation capacitors, which cancel C_bc only for
+the differential mode, closed the loop. The half-windings now couple at 0.75, as in a centre-tapped
+spiral, and full code gives 10.7 dBm.
+
+Quadrature sign of the bench LO
+-------------------------------
+The first pa bench made LOQ lag LOI by 90 degrees. The combiner's dots need way 2 to lead way 1,
+so at full code the ways partly cancelled (4.2 dBm at tt). The benches now make LOQ lead LOI,
+which is the convention the datasheet states.
+
+Code skew lets way 1 run alone
+------------------------------
+With 0.3 ns of skew between way 1's cell enables and the peaking ways' (way 1 on first and off
+last), the step from full code to zero left way 1 alone at full current for 0.3 ns, and its
+collectors reached 2.13 V of Vce (tt). The benches now apply a 50 ps skew budget, which the
+routed sequencer must meet.
+
+Neutralisation sized from the on-state capacitance
+--------------------------------------------------
+The neutralisation MIM was first sized from C_bc measured with the pair conducting (3.2 fF an
+emitter). At zero code the pair is off and C_bc is about 2.1 fF, so the arrays were
+over-neutralised and LO feedthrough of way 1 was 12 dB worse than at the optimum. The MIM is now
+1.14 um square an emitter, the minimum width, which matches the off-state C_bc.
+
+Plan's combiner values
+----------------------
+The plan's turns ratios with 30, 45, 30 and 15 mA ways gave 14.2 dBm with primary swings of 1.07 V
+to 1.18 V in the phasor model, past the cells' headroom. The turns ratios were lowered to 1.67,
+0.79, 0.62 and 0.76, way 1's primary raised to 445 pH, and the currents set to 26, 48, 29 and
+14.5 mA (benches/combiner.sp).
+
+Test-mode termination
+---------------------
+Without a DC block, the termination switch's drain junction forward-biased on negative RFOUT
+peaks and the channel turned on from the drain side. A cap_cmim in series now lets the drain
+self-bias. The off switch still cost 0.4 dB of output power at full code through its capacitance
+and clamping junction.
+
+MOS current density against finger width
+----------------------------------------
+The kit's MOS models give a different current density for different finger widths (an NMOS at
+3.7, 6.8, 10.9 and 14.2 uA/um for fingers of 2.56, 13.9, 64 and 320 um). A VTAIL replica ratioed
+by width was 25 % off, and a single wide PMOS finger starved the test buffer's output stage. Every
+tail current source and its replica now use fingers of about 8 um, and wide PMOS devices are
+built from 10 um fingers.
+
+Reference mirror in weak inversion
+----------------------------------
+The IREF mirror first ran at a Vgs of 0.30 V and copied 11 % to 20 % high, because DIBL between
+the diode and the copy's drain is amplified in weak inversion. It now runs at W/L 1 and L 2 um,
+near 0.58 V, within 3 %.
+
+VBASE loop railed at the corners
+--------------------------------
+The first VBASE pass device could not be throttled at ff_cold or opened far enough at ss_cold,
+so the loop railed with a 16 mV to 30 mV error. The pass device went to L 0.5 um and the error
+amplifier's input pair to a higher Vsg.
+
+Slow detector settling
+----------------------
+The detector's filter capacitor charged through the load and filter resistors in series, and a
+reading took 6.4 ns to settle to 2 %. Smaller capacitors and a 1.3 kohm filter resistor bring it
+to 2.0 ns to 2.8 ns.
+
+Co-simulation ports wider than 32 bits
+--------------------------------------
+ngspice hung as soon as CODE switched. The Icarus shim of d_cosim keeps each port in one 32-bit
+word, and the sequencer wrapper had a 43-bit input. The wrapper now has ports of at most 32 bits.
+
+Slow code-driver edges at ss_cold
+---------------------------------
+While the drivers' output stage ran from VTAIL, its PMOS had only 0.55 V of gate drive and rose in
+365 ps at ss_cold. With the stacked tail the drivers run from VDD.
+
+Run time of the whole-amplifier benches
+---------------------------------------
+The first pa bench took about 95 s of CPU per ns. The LO pulse sources put eight breakpoints in
+every LO period, and ngspice cut the truncation tolerance to 1 beside the sequencer's XSPICE
+devices. Tanh-shaped LO sources with 8 ps edges and xtrtol=7 bring it to about 35 s per ns.
