@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/godohertyarray.toml
 
-.PHONY: all venv tables logic codes typ corners mismatch blocks testmode check signoff clean
+.PHONY: all venv tables logic codes typ corners mismatch blocks testmode datasheet check signoff clean
 
 all: tables logic codes
 
@@ -53,6 +53,9 @@ check: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+datasheet: $(PY)
+	$(PY) tools/datasheet.py
 
 clean:
 	rm -rf build

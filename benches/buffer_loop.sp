@@ -6,9 +6,14 @@ iiref vdd iref dc 100u
 rirefpar vdd iref 200k
 xbias iref vtail vbase vdet ibamp vdd 0 bias_mirror
 
-* input at a detector level through the mux's on-resistance
-vin src 0 dc 0.95
-rsource src inp 2k
+* input from its real source: way 1's detector on a primary at VCC (no rf), through the mux
+vvcc vcc 0 dc {vdd}
+rprimaryp vcc primaryp 1
+rprimaryn vcc primaryn 1
+xdet primaryp primaryn det1 vdet vdd 0 detector
+vsel1 sel1 0 dc {vdd12}
+vsel0 sel0 0 dc 0
+xmux det1 det1 det1 det1 sel1 sel0 sel0 sel0 inp vdd 0 test_mux
 
 * loop opened for ac only
 xamp inp inn out ibamp vdd 0 test_buffer_amp

@@ -1,4 +1,4 @@
-godohertyarray pa bench: zero, two back-off codes and full code, then back to zero
+godohertyarray pa bench: zero, three back-off codes and full code, then back to zero
 .include $ROOT/benches/lib/fixture.inc
 .include $ROOT/benches/lib/lo.inc
 .include $ROOT/benches/codes/pa.sp
@@ -19,7 +19,7 @@ ctout tout 0 1p
 .control
 .include $ROOT/benches/lib/save.inc
 save v(xdut.xcore.b1p) v(xdut.xcore.b1n)
-tran 0.5p 5.4n 0 0.5p
+tran 0.5p 5.87n 0 0.5p
 .include $ROOT/benches/lib/vce.inc
 
 let rf = v(rfout)

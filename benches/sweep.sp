@@ -18,7 +18,7 @@ ctout tout 0 1p
 
 .control
 save v(rfout) v(state) v(vcc) v(vdd) i(vvcc) i(vvdd)
-tran 0.5p 12.4n 0 0.5p
+tran 0.5p 12.58n 0 0.5p
 
 let rf = v(rfout)
 let pcc = -v(vcc)*i(vvcc)

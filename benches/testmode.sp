@@ -24,8 +24,8 @@ save v(tout) v(xdut.xcore.det1) v(xdut.xcore.det2) v(xdut.xcore.det3) v(xdut.xco
 save v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
 save v(xdut.w1_3) v(xdut.w2_3) v(xdut.w3_3) v(xdut.w4_3)
 
-* the run ends with step 14, so way 4's unary and full rows are never loaded; the full row was
-* already read in step 4, and the whole amplifier costs about 35 s of cpu a nanosecond
+* the run ends with step 14, so way 4's unary and full rows are never loaded. the full row was
+* already read in step 4, and the whole amplifier costs about 47 s of cpu a nanosecond here
 tran 0.5p $&test_stop 0 0.5p
 .include $ROOT/benches/lib/vce.inc
 

@@ -46,6 +46,6 @@ def test_test_rows_change_one_way_at_the_step():
 
 def test_stimulus_holds_each_state():
     text = bench_codes.pwl([0, 1, 1, 0], [1.0, 2.0, 1.0, 1.0], "{vdd12}")
-    assert text == "0.0000n 0 1.0000n 0 1.0500n {vdd12} 4.0000n {vdd12} 4.0500n 0"
+    assert text == "0.0000n 0 1.0000n 0 1.0508n {vdd12} 4.0000n {vdd12} 4.0508n 0"
     marker = bench_codes.pwl([0, 1, 2], [1.0, 1.0, 1.0])
-    assert marker == "0.0000n 0 1.0000n 0 1.0500n 1 2.0000n 1 2.0500n 2"
+    assert marker == "0.0000n 0 1.0000n 0 1.0508n 1 2.0000n 1 2.0508n 2"

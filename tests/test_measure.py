@@ -49,8 +49,8 @@ def test_power_of_half_volt_into_fifty_ohm():
 
 def test_pa_figures_from_known_states():
     full = 1.0
-    low, high = full * 10 ** (-12.5 / 20), full * 10 ** (-10.5 / 20)
-    columns = record([(0.005, 0.002), (low, 0.05), (high, 0.06), (full, 0.1), (0.0, 0.002)])
+    lowest, low, high = (full * 10 ** (level / 20) for level in (-14.5, -12.5, -10.5))
+    columns = record([(0.005, 0.002), (lowest, 0.04), (low, 0.05), (high, 0.06), (full, 0.1), (0.0, 0.002)])
     result = pa.figures(columns)
     assert result["pout_full_dbm"] == pytest.approx(measure.power_dbm(full), abs=0.01)
     assert result["lo_feedthrough_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.02)
@@ -60,18 +60,18 @@ def test_pa_figures_from_known_states():
     assert result["eff_backoff_pct"] == pytest.approx(0.5 * (eff_low + eff_high), rel=5e-3)
     assert result["power_full_mw"] == pytest.approx(120, rel=1e-6)
     assert result["min_step_db"] == pytest.approx(2.0, abs=0.02)
-    assert result["vbase_shift_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert result["vbase_shift_mv"] == pytest.approx(4.0, abs=1e-6)
     assert result["base_swing_full_mv"] == pytest.approx(200, rel=2e-3)
 
 
 def test_backoff_not_bracketed_gives_no_value():
     full = 1.0
-    columns = record([(0.005, 0.002), (0.5, 0.05), (0.6, 0.06), (full, 0.1), (0.0, 0.002)])
+    columns = record([(0.005, 0.002), (0.4, 0.04), (0.5, 0.05), (0.6, 0.06), (full, 0.1), (0.0, 0.002)])
     assert "eff_backoff_pct" not in pa.figures(columns)
 
 
 def test_states_in_wrong_order_show_a_fall():
-    columns = record([(0.005, 0.002), (0.3, 0.06), (0.25, 0.05), (1.0, 0.1), (0.0, 0.002)])
+    columns = record([(0.005, 0.002), (0.2, 0.04), (0.3, 0.06), (0.25, 0.05), (1.0, 0.1), (0.0, 0.002)])
     assert pa.figures(columns)["min_step_db"] < 0
 
 
@@ -99,7 +99,7 @@ def test_missing_and_garbled_records_fail(tmp_path):
 
 
 def test_truncated_record_fails():
-    columns = record([(0.005, 0.002), (0.3, 0.05), (0.4, 0.06)])
+    columns = record([(0.005, 0.002), (0.2, 0.04), (0.3, 0.05), (0.4, 0.06)])
     with pytest.raises(measure.MeasureError):
         pa.figures(columns)
     short = {name: values[:40] for name, values in record([(0.1, 0.01)]).items()}

@@ -15,8 +15,8 @@ vvdd vdd 0 {vdd12}
 iiref vdd iref 100u
 riref vdd iref 200k
 
-* reset released after 0.2 ns
-vtrstn trstn 0 pwl(0 0 0.2n 0 0.25n {vdd12})
+* reset released after 0.2 ns, its corners midway between lo edges
+vtrstn trstn 0 pwl(0 0 0.2076n 0 0.2585n {vdd12})
 
 xcodes
 + code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8 code1_9

@@ -64,7 +64,8 @@ def figures(columns):
         result[f"det_delta_way{way}_mv"] = 1e3 * (levels[zero_step(way)] - levels[FULL_STEP])
     result["det_delta_min_mv"] = min(result[f"det_delta_way{way}_mv"] for way in WAYS)
 
-    # change of a reading over the last few periods of its window, which shows a step too short to settle
+    # change of a reading over the last five periods, because 1.3 ns leaves a detector short of
+    # settled after the largest row changes
     result["det_drift_max_mv"] = 1e3 * drift
 
     for way in WAYS:
