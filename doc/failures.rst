@@ -22,6 +22,22 @@ by 30 mV, and the cells, whose emitters sit about 50 mV higher with the LO runni
 twice their current. The VBASE and VTAIL loops were made faster and the emitter target raised
 (see the bias mirror's own notes below and benches/bias_step.sp).
 
+Bias loop details
+-----------------
+Four faults met while making the loops fast: the VBASE sense npn's emitter sat on the bypassed
+target resistor, which followed the sense current, so VBASE sagged 11 mV for several ns (the target
+is now a level shift in front of the sense base); the NMOS copy of IREF followed VDD by up to 3 %
+(wide-swing cascodes now); the tail sense node carried 0.27 pF from the 2 um reference source and
+held the loop to 44 degrees (a PMOS cascode now); and the VBASE shunt's driver loaded its own sense
+node, leaving 37 degrees at ff_cold (a smaller driver and a 10-emitter shunt now).
+
+Tail replica density
+--------------------
+A VTAIL replica npn with ten emitters at 41 uA lifted the replica's emitter by 45 mV, which was
+meant to match the LO's lift of the cells' emitters. A unary cell with the LO running sits at
+1.65 mA an emitter, well below that lift, and carried 10 % less than nominal in the cell_tail bench.
+The replica now has one emitter at 414 uA, and the cell is 1.7 % low at tt.
+
 Common-mode oscillation at full code
 ------------------------------------
 At full code way 1's base swing fell from 0.27 V to 0.10 V and its bases carried 0.5 V of
@@ -31,11 +47,32 @@ capacitance near the LO frequency, and the neutralisation capacitors, which canc
 the differential mode, closed the loop. The half-windings now couple at 0.75, as in a centre-tapped
 spiral, and full code gives 10.7 dBm.
 
+Collector common mode at twice the LO
+-------------------------------------
+With the primaries' half-windings at 0.75, way 1's collectors still carried 0.16 V of common mode
+at 2 f0, fed by 26 mA of 2 f0 current through the centre tap, and way 1's full-code fundamental
+fell to 0.73 V. Coupling the halves at 0.9 (interwound turns) cut the ripple to 0.04 V and raised
+full-code power by 1.5 dB. The layout must keep each centre tap's VCC connection under about 10 pH.
+
+Stimulus corners on LO edges
+----------------------------
+The sweep bench stopped at 1.9 ns with a time step too small in the VTAIL replica's npn. Every
+code step started exactly there, and 1.9 ns fell on an edge of the LO, where ngspice restarted
+with a tiny step on an 8 ps slope. The stimulus corners now sit an eighth of a period after an
+edge, in whole LO periods, and a tanh-shaped TCLK that removed corners stopped the testmode run
+the same way, so its clock stays a PWL.
+
 Quadrature sign of the bench LO
 -------------------------------
 The first pa bench made LOQ lag LOI by 90 degrees. The combiner's dots need way 2 to lead way 1,
 so at full code the ways partly cancelled (4.2 dBm at tt). The benches now make LOQ lead LOI,
 which is the convention the datasheet states.
+
+Detector steps too short in the testmode bench
+----------------------------------------------
+The testmode bench reads the detectors after 1.3 ns steps to stay near its time budget. Full-to-zero
+row changes leave a tail of 0.6 ns to 0.9 ns, so the readings are 30 mV to 40 mV short and way 2
+reads 40 mV at tt. Not fixed; the bench prints det_drift_max_mv so the error shows.
 
 Code skew lets way 1 run alone
 ------------------------------

@@ -3,6 +3,7 @@ import math
 import pytest
 
 import measure
+from records import write
 import pa
 
 F0 = measure.F0
@@ -26,13 +27,6 @@ def record(levels, state_ns=1.0, step_ps=0.37, phase=0.3):
         columns["base1"].append(0.2 * math.sin(2 * math.pi * F0 * time))
         time += step_ps * 1e-12 * (1.3 if len(columns["time"]) % 2 else 0.7)
     return columns
-
-
-def write(path, columns):
-    names = list(columns)
-    lines = [" ".join(names)]
-    lines += [" ".join(f"{columns[name][row]:.12e}" for name in names) for row in range(len(columns["time"]))]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def test_fundamental_of_known_sine():

@@ -3,6 +3,7 @@ import math
 import pytest
 
 import measure
+from records import write
 import testmode
 
 F0 = measure.F0
@@ -41,13 +42,6 @@ def record(deltas, steps=14, step_ns=0.6, step_ps=2.0, marker_offset=0):
         sample += 1
         time += step_ps * 1e-12 * (1.3 if sample % 2 else 0.7)
     return columns
-
-
-def write(path, columns):
-    names = list(columns)
-    lines = [" ".join(names)]
-    lines += [" ".join(f"{columns[name][row]:.12e}" for name in names) for row in range(len(columns["time"]))]
-    path.write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("deltas", [(12.0, 25.0, 38.0, 51.0), (51.0, 38.0, 25.0, 12.0)])

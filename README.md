@@ -19,7 +19,40 @@ four detectors and a buffered test pin let a production tester check every way w
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from schematic simulation in ngspice; no layout is drawn yet. The pa figures
+are from `make corners` (results/corners.csv), the sweep from `make typ` (results/typ.csv), and the
+test-mode and idle figures from the sign-off run of a clean-clone CI run, and the buffer's phase
+margin from `tools/sim.py benches/buffer_loop.sp` at each corner and load. The worst corner is
+named beside its figure. The datasheet (doc/datasheet.md) has every corner, the crossed cap and HBT
+corners and the mismatch samples.
+
+| Requirement | Limit | tt | Worst locked corner | Met |
+|---|---|---|---|---|
+| Saturated output power | at least 11 dBm | 12.45 dBm | 9.21 dBm (ss_hot) | tt only |
+| Collector efficiency, 11.5 dB back-off | at least 10 % | 16.6 % | 10.0 % (ss_hot) | yes |
+| Peak Vce of any cell, code steps included | at most 1.6 V | 1.70 V | 1.99 V (ff_cold) | no |
+| Peak Vce over the test-mode states | at most 1.6 V | 1.67 V | 1.94 V (ff_cold) | no |
+| LO feedthrough, zero code | at most -35 dBc | -45.2 dBc | -43.2 dBc (ss_hot) | yes |
+| LO feedthrough, five mismatch samples at tt | at most -35 dBc | -43.1 dBc (worst sample) | | yes |
+| Power from both supplies, full code | at most 180 mW at tt | 142.5 mW | | yes |
+| Detector reading, full minus zero code | at least 50 mV | 40 mV (way 2) | -13 mV (way 2, ss_hot) | no |
+| Smallest rise between the pa bench's codes | at least 1 dB | 1.79 dB | 1.64 dB (ff_cold) | yes |
+| Smallest rise over the 17-row code sweep | at least 0.2 dB | 0.53 dB | (tt only) | yes |
+| Test buffer phase margin, 1 pF and 20 pF | at least 45 deg | 78 deg (20 pF) | 75 deg (20 pF, ff_cold) | yes |
+| Output swing after an LO burst stops | at most 1 mV | 0.03 mV | 0.40 mV (ff_cold) | yes |
+| Collector efficiency at full code (stretch) | 25 % | 14.5 % | 7.5 % (ss_hot) | no |
+
+The detector readings come from 1.3 ns test steps, which end before the readings settle (way 2's
+settled change at tt is about 75 mV); at the slow corners the full-code swing is also too small.
+Each way's VCC current step in test mode, which catches a dead way, reads 2.7 mA or more at every
+corner against a 1 mA row.
+
+Rows that are not met, and the parts not built yet (the drawn array, the error model and EVM, the
+sequencer's bench and flow, three planted faults), stand in signoff/pending. The whole-amplifier
+benches run with selft = 0; the cell_tail bench shows that self-heating moves a cell's tail current
+by under 0.1 %.
+
+![collector efficiency against back-off, tt](doc/img/sweep_tt.png)
 
 ## Use
 
@@ -58,4 +91,19 @@ the Icarus shim of d_cosim, Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT, a
 
 ## Bench run times
 
-CPU_TIMES
+Wall time of each ngspice run in the sign-off stage of a clean-clone CI run on the 8-core machine,
+one thread a run and eight runs at once. The testmode bench is over the plan's 8-minute budget.
+
+| Bench | Runs | Time a run (s) |
+|---|---|---|
+| pa | 4 corners, 5 mismatch samples | 211 to 261 |
+| sweep | tt | 413 |
+| testmode | 4 corners | 518 to 632 |
+| idle | 4 corners | 116 to 151 |
+| cell_tail | 4 corners | 20 to 29 |
+| seq_cosim | 4 corners | 22 to 24 |
+| tout_settle | 4 corners | 8 to 11 |
+| buffer_loop | 4 corners, 2 loads | under 1 |
+
+The sign-off spec stage took 865 s and the two planted faults 535 s; the whole CI run took about
+24 minutes.
