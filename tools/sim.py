@@ -42,7 +42,7 @@ def text_with_includes(path, seen=None):
 
 
 def cells_for(deck_path):
-    """Leaf cells named in the deck or its includes, each found in its own schematic, children first."""
+    """Schematics of the leaf cells named in the deck or its includes, children first, each file once."""
     cells = leaf_cells()
     chosen, queue = [], [text_with_includes(deck_path)]
     while queue:
@@ -53,7 +53,11 @@ def cells_for(deck_path):
                     raise spice.SimulationError(f"cell {name}: schematic {schematic} is missing")
                 chosen.append(name)
                 queue.append(schematic.read_text())
-    return [cells[name] for name in reversed(chosen)]
+    paths = []
+    for name in reversed(chosen):
+        if cells[name] not in paths:
+            paths.append(cells[name])
+    return paths
 
 
 def deck_text(deck_path, corner, seed=None, params=None, overrides=None):
