@@ -53,11 +53,7 @@ def cells_for(deck_path):
                     raise spice.SimulationError(f"cell {name}: schematic {schematic} is missing")
                 chosen.append(name)
                 queue.append(schematic.read_text())
-    paths = []
-    for name in reversed(chosen):
-        if cells[name] not in paths:
-            paths.append(cells[name])
-    return paths
+    return list(dict.fromkeys(cells[name] for name in reversed(chosen)))
 
 
 def deck_text(deck_path, corner, seed=None, params=None, overrides=None):

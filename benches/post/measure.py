@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 F0 = 29.5e9
@@ -109,6 +110,11 @@ def power_dbm(amplitude, load=LOAD_OHM):
     return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
 
 
+def collector_efficiency_pct(amplitude, collector_w, load=LOAD_OHM):
+    """Output power of a fundamental of this peak amplitude over the collector supply power, in %."""
+    return 100 * (amplitude ** 2 / (2 * load)) / collector_w if collector_w > 0 else 0.0
+
+
 def interpolate_at(points, target):
     """Linear interpolation of (x, y) pairs at x = target between the two bracketing points; None if none bracket."""
     ordered = sorted(points)
@@ -127,3 +133,13 @@ def min_step(levels):
 
 def emit(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def report(record, names, figures, bench):
+    """Reads the run's record, prints every figure, and exits non-zero with the reason when it can't."""
+    try:
+        columns = read_columns(run_folder() / record, names)
+        for name, value in figures(columns).items():
+            emit(name, value)
+    except MeasureError as error:
+        sys.exit(f"{bench} post: {error}")

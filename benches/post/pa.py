@@ -26,7 +26,7 @@ def figures(columns):
         amplitude, _ = measure.fundamental(time, columns["rf"], start, stop)
         collector = measure.average(time, columns["pcc"], start, stop)
         pout[index] = measure.power_dbm(amplitude)
-        efficiency[index] = 100 * (amplitude ** 2 / (2 * measure.LOAD_OHM)) / collector if collector > 0 else 0.0
+        efficiency[index] = measure.collector_efficiency_pct(amplitude, collector)
         supply[index] = collector + measure.average(time, columns["pdd"], start, stop)
         vbase[index] = measure.average(time, columns["vbase"], start, stop)
 
@@ -50,12 +50,7 @@ def figures(columns):
 
 
 def main():
-    try:
-        columns = measure.read_columns(measure.run_folder() / "pa.dat", ["state", "rf", "pcc", "pdd", "vbase", "base1"])
-        for name, value in figures(columns).items():
-            measure.emit(name, value)
-    except measure.MeasureError as error:
-        sys.exit(f"pa post: {error}")
+    measure.report("pa.dat", ["state", "rf", "pcc", "pdd", "vbase", "base1"], figures, "pa")
 
 
 if __name__ == "__main__":

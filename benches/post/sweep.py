@@ -26,7 +26,7 @@ def figures(columns):
         pout = measure.power_dbm(amplitude)
         levels.append(pout)
         result[f"pout_dbm_{index:02d}"] = pout
-        result[f"eff_pct_{index:02d}"] = 100 * (amplitude ** 2 / (2 * measure.LOAD_OHM)) / collector if collector > 0 else 0.0
+        result[f"eff_pct_{index:02d}"] = measure.collector_efficiency_pct(amplitude, collector)
         for way, value in enumerate(code_table.code(index / 16), start=1):
             result[f"code{way}_{index:02d}"] = value
     result["min_step_db"] = measure.min_step(levels)
@@ -34,12 +34,7 @@ def figures(columns):
 
 
 def main():
-    try:
-        columns = measure.read_columns(measure.run_folder() / "sweep.dat", ["state", "rf", "pcc"])
-        for name, value in figures(columns).items():
-            measure.emit(name, value)
-    except measure.MeasureError as error:
-        sys.exit(f"sweep post: {error}")
+    measure.report("sweep.dat", ["state", "rf", "pcc"], figures, "sweep")
 
 
 if __name__ == "__main__":

@@ -77,12 +77,7 @@ def figures(columns):
 
 
 def main():
-    try:
-        columns = measure.read_columns(measure.run_folder() / "testmode.dat", COLUMNS)
-        for name, value in figures(columns).items():
-            measure.emit(name, value)
-    except measure.MeasureError as error:
-        sys.exit(f"testmode post: {error}")
+    measure.report("testmode.dat", COLUMNS, figures, "testmode")
 
 
 if __name__ == "__main__":
