@@ -1,12 +1,21 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CORNERS := tt ss_hot ss_cold ff_cold
+CORNERS := tt,ss_hot,ss_cold,ff_cold
 CONFIG := signoff/godohertyarray.toml
+JOBS ?= 4
+SIM := signoff sim -j $(JOBS) $(CONFIG)
+BLOCK_BENCHES := cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops detector rfout_term combiner bias_step
+CROSSED_BENCHES :=
 
-.PHONY: all venv tables logic codes typ corners mismatch blocks testmode datasheet check signoff clean
+.PHONY: all venv tables logic codes typ corners mismatch blocks crossed testmode datasheet check signoff layout clean
 
-all: tables logic codes
+GDS := build/gds/array_main.gds
+EXTRACTED := build/extracted/array_main_sim.spice
+
+all: tables logic codes $(EXTRACTED)
 
 $(PY):
 	$(PYTHON) -m venv $(VENV)
@@ -15,8 +24,8 @@ $(PY):
 
 venv: $(PY)
 
-tables: $(PY)
-	$(PY) tools/device_tables.py
+tables:
+	signoff sim $(CONFIG) tables --corner tt --samples 0 --out build/signoff/tables
 
 logic: build/logic/sequencer.vvp
 
@@ -31,28 +40,49 @@ codes: $(PY)
 	$(PY) tools/bench_codes.py --out build/codes
 
 typ: all
-	$(PY) tools/run_bench.py sweep --corner tt --record results/typ.csv
+	$(SIM) sweep --corner tt --samples 0 --out build/signoff/typ | tee results/typ.txt
+	cp build/signoff/typ/spec/values.csv results/typ.csv
 
 corners: all
-	$(PY) tools/run_bench.py pa --corner $(CORNERS) --crossed --record results/corners.csv
+	$(SIM) pa --corner $(CORNERS) --samples 0 --out build/signoff/corners | tee results/corners.txt
+	cp build/signoff/corners/spec/values.csv results/corners.csv
 
 mismatch: all
-	$(PY) tools/run_bench.py pa --corner tt --seeds 1 2 3 4 5 --record results/mismatch.csv
+	$(SIM) pa --corner tt --samples 5 --out build/signoff/mismatch | tee results/mismatch.txt
+	cp build/signoff/mismatch/spec/values.csv results/mismatch.csv
 
 blocks: all
-	for bench in combiner bias_step detector cell_tail tout_settle buffer_loop seq_cosim; do \
-		$(PY) tools/run_bench.py $$bench --corner $(CORNERS) --record results/blocks/$$bench.csv || exit 1; \
-	done
+	$(SIM) $(BLOCK_BENCHES) --corner $(CORNERS) --samples 0 --out build/signoff/blocks | tee results/blocks.txt
+	cp build/signoff/blocks/spec/values.csv results/blocks.csv
+
+crossed: all
+	signoff sim signoff/crossed.toml $(CROSSED_BENCHES) --out build/signoff/crossed | tee results/crossed.txt
+	cp build/signoff/crossed/spec/values.csv results/crossed.csv
 
 testmode: all
-	$(PY) tools/run_bench.py seq_cosim --corner tt
-	$(PY) tools/run_bench.py testmode --corner tt --record results/testmode.csv
+	$(SIM) seq_cosim testmode --corner tt --samples 0 --out build/signoff/testmode | tee results/testmode.txt
+	cp build/signoff/testmode/spec/values.csv results/testmode.csv
 
 check: all
 	$(PY) -m pytest -q tests
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the drawn main-way array and the extraction that the whole-amplifier benches simulate. Magic
+# gives each MOS finger as a device of its own, 780 in all, which made a pa run three times
+# slower, so the fingers are merged back into the schematic's multi-finger devices with every
+# parasitic capacitor kept, and the npn lines get the schematic's selft = 0
+$(GDS): tools/layout_array_main.py | $(PY)
+	$(PY) tools/layout_array_main.py --no-picture
+
+$(EXTRACTED): $(GDS) circuit/array_main.sp tools/merge_fingers.py
+	signoff extract signoff/array_main.toml array_main
+	$(PY) tools/merge_fingers.py build/extracted/array_main.spice > $@
+
+layout: $(PY)
+	$(PY) tools/layout_array_main.py
+	signoff run signoff/array_main.toml
 
 datasheet: $(PY)
 	$(PY) tools/datasheet.py

@@ -42,6 +42,16 @@ let tail_spread_pct = 100*(vecmax(currents) - vecmin(currents))/mean
 echo "tail_ma = $&mean"
 echo "tail_spread_pct = $&tail_spread_pct"
 
+* the strongest drive the amplifier's base tanks reach (ff_cold), printed and not judged
+alterparam alo = 0.17
+reset
+tran 0.5p 1.2n 0 0.5p
+meas tran istrong avg i(vsense) from=0.5220n to=1.2n
+let tail_170mv_ma = 1e3*istrong
+let strong_rise_pct = 100*(tail_170mv_ma - currents[0])/currents[0]
+echo "tail_170mv_ma = $&tail_170mv_ma"
+echo "strong_rise_pct = $&strong_rise_pct"
+
 * self-heating at the middle amplitude; its thermal time constant is about 5 ns, so the run is longer
 alterparam alo = 0.10
 alterparam heat = 1

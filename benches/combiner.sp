@@ -60,7 +60,8 @@ rload rfout vss {rload}
 rattach rfout terminal {attach}
 vtest testsource vss {test}
 rtest testsource test 200
-xterm terminal test vss rfout_term
+vvdd vdd vss {vdd12}
+xterm terminal test vdd vss rfout_term
 
 .control
 save v(rfout) v(w1p) v(w1n) v(w2p) v(w2n) v(w3p) v(w3n) v(w4p) v(w4n) v(vcc) i(vcc)

@@ -6,7 +6,7 @@ godohertyarray pa bench: zero, three back-off codes and full code, then back to 
 
 * code_skew is the budget for bit-to-bit skew of the routed sequencer; 0.3 ns lets way 1 run
 * alone long enough to reach 2.1 V of Vce
-.param alo=0.35 code_skew=50p
+.param alo=0.45 code_skew=50p
 
 * normal mode
 vtest test 0 0
@@ -18,17 +18,42 @@ ctout tout 0 1p
 
 .control
 .include $ROOT/benches/lib/save.inc
-save v(xdut.xcore.b1p) v(xdut.xcore.b1n)
-tran 0.5p 5.87n 0 0.5p
+save v(xdut.xcore.xa1.mid_u0)
+foreach way 1 2 3 4
+  save v(xdut.xcore.b{$way}p) v(xdut.xcore.b{$way}n)
+  save i(v.xdut.xcore.vcol{$way}p) i(v.xdut.xcore.vcol{$way}n)
+end
+foreach way 2 3 4
+  save v(xdut.xcore.xa{$way}.xu0.mid)
+end
+tran 0.5p 6.48n 0 0.5p
 .include $ROOT/benches/lib/vce.inc
 
 let rf = v(rfout)
 let pcc = -v(vcc)*i(vvcc)
 let pdd = -v(vdd)*i(vvdd)
 let vbase = v(xdut.xcore.vbase)
-let base1 = v(xdut.xcore.b1p) - v(xdut.xcore.b1n)
+
+* per way: base and primary swings, collector currents, trough forward bias, vce of a unary cell
+* and its tail source's drain; the larger of two sides is (a + b + |a - b|) / 2
+let mid1 = v(xdut.xcore.xa1.mid_u0)
+foreach way 2 3 4
+  let mid{$way} = v(xdut.xcore.xa{$way}.xu0.mid)
+end
+foreach way 1 2 3 4
+  let base{$way} = v(xdut.xcore.b{$way}p) - v(xdut.xcore.b{$way}n)
+  let primary{$way} = v(xdut.xcore.c{$way}p) - v(xdut.xcore.c{$way}n)
+  let icp{$way} = -i(v.xdut.xcore.vcol{$way}p)
+  let icn{$way} = -i(v.xdut.xcore.vcol{$way}n)
+  let fbp = v(xdut.xcore.b{$way}p) - v(xdut.xcore.c{$way}p)
+  let fbn = v(xdut.xcore.b{$way}n) - v(xdut.xcore.c{$way}n)
+  let trough{$way} = (fbp + fbn + abs(fbp - fbn))/2
+  let vcep = v(xdut.xcore.c{$way}p) - tail{$way}_u0
+  let vcen = v(xdut.xcore.c{$way}n) - tail{$way}_u0
+  let vce{$way} = (vcep + vcen + abs(vcep - vcen))/2
+end
 set wr_singlescale
 set wr_vecnames
-wrdata pa.dat state rf pcc pdd vbase base1
+wrdata pa.dat state rf pcc pdd vbase base1 base2 base3 base4 primary1 primary2 primary3 primary4 icp1 icn1 icp2 icn2 icp3 icn3 icp4 icn4 trough1 trough2 trough3 trough4 vce1 vce2 vce3 vce4 mid1 mid2 mid3 mid4
 .endc
 .end

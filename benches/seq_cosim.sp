@@ -7,7 +7,7 @@ sequencer co-simulation in test mode with the code drivers
 .include $ROOT/benches/lib/sequencer.inc
 
 * the rtl has no timing, so TCLK runs at 2.67 GHz to make each 16-cycle step 6 ns long
-.param period=375p test_end=102n code_fall=105n code_skew=0
+.param period=375p test_end=104n code_fall=110n code_skew=0
 
 * supplies
 vvdd vdd 0 {vdd12}
@@ -32,7 +32,7 @@ xsequencer
 + enable2_0 enable2_1 enable2_2 enable2_3 enable2_4 enable2_5 enable2_6 enable2_7 enable2_8 enable2_9
 + enable3_0 enable3_1 enable3_2 enable3_3 enable3_4 enable3_5 enable3_6 enable3_7 enable3_8 enable3_9
 + enable4_0 enable4_1 enable4_2 enable4_3 enable4_4 enable4_5 enable4_6 enable4_7 enable4_8 enable4_9
-+ sel1 sel2 sel3 sel4 vdd vss sequencer_cosim code_skew={code_skew}
++ sel1 sel2 sel3 sel4 term vdd vss sequencer_cosim code_skew={code_skew}
 
 * tail switch gate of one cell (half its current source's width) and its code line
 * the 10 fF is an estimate of 200 um of code line at 5 fF per 100 um
@@ -82,14 +82,14 @@ xdriver4_8 enable4_3 tail4_8 vdd vss code_driver scale=4.73
 xload4_8 tail4_8 vss tail_gate width=143.4u
 
 .control
-save vdd test code tclk sel1 sel2 sel3 sel4
+save vdd test code tclk sel1 sel2 sel3 sel4 term
 save enable1_0 enable1_1 enable1_2 enable1_3 enable1_4 enable1_5 enable1_6 enable1_7 enable1_8 enable1_9
 save enable2_0 enable2_1 enable2_2 enable2_3 enable2_4 enable2_5 enable2_6 enable2_7 enable2_8 enable2_9
 save enable3_0 enable3_1 enable3_2 enable3_3 enable3_4 enable3_5 enable3_6 enable3_7 enable3_8 enable3_9
 save enable4_0 enable4_1 enable4_2 enable4_3 enable4_4 enable4_5 enable4_6 enable4_7 enable4_8 enable4_9
 save tail1_1 tail1_2 tail1_4 tail1_8 tail2_1 tail2_2 tail2_4 tail2_8
 save tail3_1 tail3_2 tail3_4 tail3_8 tail4_1 tail4_2 tail4_4 tail4_8
-tran 1p 108n 0 20p
+tran 1p 114n 0 20p
 
 * levels and times taken from the run
 let half = v(vdd)[0]/2
@@ -191,6 +191,26 @@ foreach select sel1 sel2 sel3 sel4
 end
 let idle_ok = (idle_high eq 0)*(vecmax(window) gt 0)
 echo "seq_idle_ok = $&idle_ok"
+
+* entry and exit
+* the termination must be on a cycle before the first row, and stay on with every line low from
+* TEST falling until it turns off; only then may CODE pass
+let term_rise = vecmin(time + (1 - (v(term) gt half)*(time gt 1n)))
+let term_fall = vecmin(time + (1 - (v(term) lt half)*(time gt test_fall)))
+let entry_ok = (first - term_rise) gt period
+let window = (time gt test_fall)*(time lt term_fall)
+let exit_high = 0
+foreach prefix enable1_ enable2_ enable3_ enable4_
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    let exit_high = exit_high + vecmax((v($prefix$bit) gt half)*window)
+  end
+end
+let code_pass = vecmin(time + (1 - (v(enable1_0) gt half)*(time gt test_fall)))
+let exit_ok = (exit_high eq 0)*((term_fall - test_fall) gt 3*period)*(code_pass ge term_fall)*(term_fall lt code_fall)
+let term_hold_ns = (term_fall - test_fall)*1e9
+echo "seq_entry_ok = $&entry_ok"
+echo "seq_exit_ok = $&exit_ok"
+echo "term_hold_ns = $&term_hold_ns"
 
 * driver edges
 * when TEST falls, CODE passes and every code line rises, and all fall with CODE

@@ -6,7 +6,7 @@ godohertyarray sweep bench: the Doherty code table at 17 amplitudes
 
 * code_skew is the budget for bit-to-bit skew of the routed sequencer; 0.3 ns lets way 1 run
 * alone long enough to reach 2.1 V of Vce
-.param alo=0.35 code_skew=50p
+.param alo=0.45 code_skew=50p
 
 * normal mode
 vtest test 0 0

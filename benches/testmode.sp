@@ -4,11 +4,12 @@ godohertyarray testmode bench: the sequencer's test rows on the whole amplifier,
 .include $ROOT/benches/codes/testmode.sp
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
 
-.param alo=0.35 code_skew=50p
+.param alo=0.45 code_skew=50p
 
-* test mode, which also turns on the rfout termination
-* TEST rises after TRSTN and before the first TCLK edge at 0.4 ns, so the third edge loads step 1
-vtest test_source 0 pwl(0 0 0.3n 0 0.35n {vdd12})
+* test mode
+* TEST rises after TRSTN and before the first TCLK edge at 0.4 ns. the third edge turns the rfout
+* termination on and the eighth loads step 1
+vtest test_source 0 pwl(0 0 0.2924n 0 0.3432n {vdd12})
 rtest test_source test 50
 
 * tclk from the generated stimulus. the rtl has no timing, so the clock is not uniform: steps
@@ -21,12 +22,12 @@ ctout tout 0 20p
 .control
 .include $ROOT/benches/lib/save.inc
 save v(tout) v(xdut.xcore.det1) v(xdut.xcore.det2) v(xdut.xcore.det3) v(xdut.xcore.det4)
-save v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
+save v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.term)
 save v(xdut.w1_3) v(xdut.w2_3) v(xdut.w3_3) v(xdut.w4_3)
 
-* the run ends with step 14, so way 4's unary and full rows are never loaded. the full row was
-* already read in step 4, and the whole amplifier costs about 47 s of cpu a nanosecond here
-tran 0.5p $&test_stop 0 0.5p
+* the run ends with step 14, so way 4's unary and full rows are never loaded. every full level is
+* read in step 4. a 1 ps step bound, 34 points an lo period, keeps the run within 10 minutes
+tran 1p $&test_stop 0 1p
 .include $ROOT/benches/lib/vce.inc
 
 let icc = -i(vvcc)
@@ -43,8 +44,9 @@ let unary1 = v(xdut.w1_3)
 let unary2 = v(xdut.w2_3)
 let unary3 = v(xdut.w3_3)
 let unary4 = v(xdut.w4_3)
+let term = v(xdut.term)
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.dat state vdd icc tout det1 det2 det3 det4 sel1 sel2 sel3 sel4 unary1 unary2 unary3 unary4
+wrdata testmode.dat state vdd icc tout det1 det2 det3 det4 sel1 sel2 sel3 sel4 unary1 unary2 unary3 unary4 term
 .endc
 .end

@@ -7,7 +7,10 @@
 * series secondaries, way 1 at rfout
 * the 270 pH arms of the quarter-wave sections are the leakage ls(1-k^2), one arm in
 * xt1 and xt4, two in xt2 and xt3. n = sqrt(lp/ls)/k is 1.67, 0.79, 0.62, 0.76.
-xt1 w1p w1n vcc rfout a transformer lp=445p ls=430p k=0.61
+* xt1's lp is 280 pH, down from 445 pH, because the drawn array carries about 40 fF more
+* differential capacitance on its collectors than the wire estimate; ls and k moved with it to
+* keep n and the 270 pH arm
+xt1 w1p w1n vcc rfout a transformer lp=280p ls=370p k=0.521
 xt2 w2p w2n vcc a b transformer lp=125p ls=735p k=0.52
 xt3 w3p w3n vcc b c transformer lp=160p ls=960p k=0.66
 xt4 w4p w4n vcc c vss transformer lp=275p ls=745p k=0.80
@@ -21,9 +24,12 @@ xc3 c vss cap_cmim w=6.27u l=6.27u
 
 * primary tuning
 * each resonates lp at 29.5 GHz with half the array's own side capacitance, from an ac run of
-* the arrays between zero and full code (107, 163, 110 and 64 fF per side): 12, 151, 127 and 74 fF
-xct1 w1p w1n cap_cmim w=2.78u l=2.78u
+* the arrays between zero and full code (107, 163, 110 and 64 fF per side): 12, 151, 127 and 74 fF.
+* moved from there to centre each primary's phase over the corners (pa bench): way 1 4 fF and
+* way 3 110 fF, which stood 17 and 11 degrees capacitive at tt, and way 4 90 fF, which stood
+* 18 degrees inductive
+xct1 w1p w1n cap_cmim w=1.58u l=1.58u
 xct2 w2p w2n cap_cmim w=10.0u l=10.0u
-xct3 w3p w3n cap_cmim w=9.15u l=9.15u
-xct4 w4p w4n cap_cmim w=6.97u l=6.97u
+xct3 w3p w3n cap_cmim w=8.5u l=8.5u
+xct4 w4p w4n cap_cmim w=7.69u l=7.69u
 .ends combiner

@@ -5,27 +5,29 @@
 + w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 w2_8 w2_9
 + w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 w3_8 w3_9
 + w4_0 w4_1 w4_2 w4_3 w4_4 w4_5 w4_6 w4_7 w4_8 w4_9
-+ sel1 sel2 sel3 sel4 test iref tout rfout vcc vdd vss
-+ selft=0 cnscale=1 lbase1=420p lbase2=270p lbase3=410p lbase4=710p
++ sel1 sel2 sel3 sel4 term iref tout rfout vcc vdd vss
++ selft=0 cnscale=1 lbase1=330p lbase2=270p lbase3=410p lbase4=710p
 
 * bias
 xbias iref vtail vbase vdet ibamp vdd vss bias_mirror
 
 * lo distribution; ways 3 and 4 take the pins crossed, so the ways sit at 0, 90, 180 and 270 deg
-xlo1 loip loin b1p b1n vdd vss lo_buffer
-xlo2 loqp loqn b2p b2n vdd vss lo_buffer
-xlo3 loin loip b3p b3n vdd vss lo_buffer
-xlo4 loqn loqp b4p b4n vdd vss lo_buffer
+* followers scaled with each way's tail current
+xlo1 loip loin b1p b1n vdd vss lo_buffer nx=1 scale=1.7
+xlo2 loqp loqn b2p b2n vdd vss lo_buffer nx=2 scale=3
+xlo3 loin loip b3p b3n vdd vss lo_buffer nx=1 scale=1.9
+xlo4 loqn loqp b4p b4n vdd vss lo_buffer nx=1 scale=1
 
 * base tanks, centre taps at VBASE; each resonates its base bus (140, 215, 143 and 82 fF a side
-* from an ac run of the arrays, between zero and full code)
+* from an ac run of the arrays, between zero and full code). way 1's drawn base buses add about
+* 19 fF differential, so its tank is 330 pH
 xbt1 b1p b1n vbase base_tank l={lbase1}
 xbt2 b2p b2n vbase base_tank l={lbase2}
 xbt3 b3p b3n vbase base_tank l={lbase3}
 xbt4 b4p b4n vbase base_tank l={lbase4}
 
 * cell arrays
-xa1 c1p c1n b1p b1n g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 vtail vss array_main cnscale={cnscale} selft={selft}
+xa1 c1p c1n b1p b1n g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 vtail vss array_main
 xa2 c2p c2n b2p b2n g2_0 g2_1 g2_2 g2_3 g2_4 g2_5 g2_6 g2_7 g2_8 g2_9 vtail vss array_peak scale=1.84 nxb2=2 nxu=3 cnscale={cnscale} selft={selft}
 xa3 c3p c3n b3p b3n g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 g3_8 g3_9 vtail vss array_peak scale=1.11 nxb2=1 nxu=2 cnscale={cnscale} selft={selft}
 xa4 c4p c4n b4p b4n g4_0 g4_1 g4_2 g4_3 g4_4 g4_5 g4_6 g4_7 g4_8 g4_9 vtail vss array_peak scale=0.56 nxb2=1 nxu=1 cnscale={cnscale} selft={selft}
@@ -72,9 +74,61 @@ xd4_7 w4_7 g4_7 vdd vss code_driver scale=4.73
 xd4_8 w4_8 g4_8 vdd vss code_driver scale=4.73
 xd4_9 w4_9 g4_9 vdd vss code_driver scale=4.73
 
-* series Doherty combiner and the test-mode termination
-xcomb c1p c1n c2p c2n c3p c3n c4p c4n vcc rfout vss combiner
-xterm rfout test vss rfout_term
+* charge cancellation on VTAIL, one stage per driver, sized as its driver
+xk1_0 g1_0 vtail vdd vss tail_cancel scale=1.25
+xk1_1 g1_1 vtail vdd vss tail_cancel scale=2.25
+xk1_2 g1_2 vtail vdd vss tail_cancel scale=4.25
+xk1_3 g1_3 vtail vdd vss tail_cancel scale=8.25
+xk1_4 g1_4 vtail vdd vss tail_cancel scale=8.25
+xk1_5 g1_5 vtail vdd vss tail_cancel scale=8.25
+xk1_6 g1_6 vtail vdd vss tail_cancel scale=8.25
+xk1_7 g1_7 vtail vdd vss tail_cancel scale=8.25
+xk1_8 g1_8 vtail vdd vss tail_cancel scale=8.25
+xk1_9 g1_9 vtail vdd vss tail_cancel scale=8.25
+xk2_0 g2_0 vtail vdd vss tail_cancel scale=2.09
+xk2_1 g2_1 vtail vdd vss tail_cancel scale=3.93
+xk2_2 g2_2 vtail vdd vss tail_cancel scale=7.61
+xk2_3 g2_3 vtail vdd vss tail_cancel scale=14.97
+xk2_4 g2_4 vtail vdd vss tail_cancel scale=14.97
+xk2_5 g2_5 vtail vdd vss tail_cancel scale=14.97
+xk2_6 g2_6 vtail vdd vss tail_cancel scale=14.97
+xk2_7 g2_7 vtail vdd vss tail_cancel scale=14.97
+xk2_8 g2_8 vtail vdd vss tail_cancel scale=14.97
+xk2_9 g2_9 vtail vdd vss tail_cancel scale=14.97
+xk3_0 g3_0 vtail vdd vss tail_cancel scale=1.36
+xk3_1 g3_1 vtail vdd vss tail_cancel scale=2.47
+xk3_2 g3_2 vtail vdd vss tail_cancel scale=4.69
+xk3_3 g3_3 vtail vdd vss tail_cancel scale=9.13
+xk3_4 g3_4 vtail vdd vss tail_cancel scale=9.13
+xk3_5 g3_5 vtail vdd vss tail_cancel scale=9.13
+xk3_6 g3_6 vtail vdd vss tail_cancel scale=9.13
+xk3_7 g3_7 vtail vdd vss tail_cancel scale=9.13
+xk3_8 g3_8 vtail vdd vss tail_cancel scale=9.13
+xk3_9 g3_9 vtail vdd vss tail_cancel scale=9.13
+xk4_0 g4_0 vtail vdd vss tail_cancel scale=0.81
+xk4_1 g4_1 vtail vdd vss tail_cancel scale=1.37
+xk4_2 g4_2 vtail vdd vss tail_cancel scale=2.49
+xk4_3 g4_3 vtail vdd vss tail_cancel scale=4.73
+xk4_4 g4_4 vtail vdd vss tail_cancel scale=4.73
+xk4_5 g4_5 vtail vdd vss tail_cancel scale=4.73
+xk4_6 g4_6 vtail vdd vss tail_cancel scale=4.73
+xk4_7 g4_7 vtail vdd vss tail_cancel scale=4.73
+xk4_8 g4_8 vtail vdd vss tail_cancel scale=4.73
+xk4_9 g4_9 vtail vdd vss tail_cancel scale=4.73
+
+* collector ammeters, 0 V, for the benches' per-way currents
+vcol1p c1p k1p 0
+vcol1n c1n k1n 0
+vcol2p c2p k2p 0
+vcol2n c2n k2n 0
+vcol3p c3p k3p 0
+vcol3n c3n k3n 0
+vcol4p c4p k4p 0
+vcol4n c4n k4n 0
+
+* series Doherty combiner and the test-mode termination, on with the sequencer's TERM
+xcomb k1p k1n k2p k2n k3p k3n k4p k4n vcc rfout vss combiner
+xterm rfout term vdd vss rfout_term
 
 * detectors and test path
 xdet1 c1p c1n det1 vdet vdd vss detector
@@ -104,12 +158,12 @@ xseq
 + w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 w2_8 w2_9
 + w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 w3_8 w3_9
 + w4_0 w4_1 w4_2 w4_3 w4_4 w4_5 w4_6 w4_7 w4_8 w4_9
-+ sel1 sel2 sel3 sel4 vdd vss sequencer_cosim code_skew={code_skew}
++ sel1 sel2 sel3 sel4 term vdd vss sequencer_cosim code_skew={code_skew}
 
 xcore loip loin loqp loqn
 + w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w1_6 w1_7 w1_8 w1_9
 + w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 w2_8 w2_9
 + w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 w3_8 w3_9
 + w4_0 w4_1 w4_2 w4_3 w4_4 w4_5 w4_6 w4_7 w4_8 w4_9
-+ sel1 sel2 sel3 sel4 test iref tout rfout vcc vdd vss godohertyarray_core selft={selft} cnscale={cnscale}
++ sel1 sel2 sel3 sel4 term iref tout rfout vcc vdd vss godohertyarray_core selft={selft} cnscale={cnscale}
 .ends godohertyarray

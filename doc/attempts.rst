@@ -1,8 +1,8 @@
 Attempts on unmet rows
 ======================
 
-Each attempt names what changed and the figures of the pa bench at tt that followed, from
-schematic simulation. "Ideal bias" runs replaced the bias mirror by ideal VTAIL and VBASE
+Each attempt names what changed and the figures of the pa bench that followed, from schematic
+simulation (`signoff sim signoff/godohertyarray.toml pa --corner C --samples 0`). "Ideal bias" runs replaced the bias mirror by ideal VTAIL and VBASE
 sources in a scratch copy of the top level while the mirror was reworked; every other run uses
 the project's circuits as committed at the time.
 
@@ -66,6 +66,156 @@ to zero the way that switches off last overshoots while the combiner's stored en
      - 12.43
      - fails its own purpose: way 1 swings 1.44 V with RFOUT open
 
-The row stays pending at 1.71 V. The next things to try are a sequencer that slews large code
-changes over a few steps, and ordering the falling edge so that the peaking ways leave first
-while the rising edge brings them in first.
+Attempts 1 to 8 came before the code-step repairs. The next ones put slope-limited drivers and
+charge cancellation after every source of change (the code drivers), as the code-step rule asks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 56 12 12 12
+
+   * - Attempt
+     - Change
+     - tt (V)
+     - ff_cold (V)
+     - Note
+   * - 9
+     - Code drivers with L = 0.5 um output stages scaled with their load (gate edges near 0.5 ns
+       at every way), and an inverter on each gate line driving 2.6 fF a unit into VTAIL to
+       cancel the drains' kick
+     - 1.668
+     - 1.932
+     - way 1 still runs alone at turn-on (4.72 ns at tt)
+
+Attempt 9 keeps way currents within 7 % of steady at turn-on (way 1: 28.1 mA against 26.2 mA, from
+38 mA before) and the VTAIL overshoot within 1 %, but a slow gate ramp does not slope the
+current: the tail switch turns the current over while its gate crosses about 0.1 V near
+threshold, which takes 50 ps to 80 ps even with a 0.5 ns ramp, so the 50 ps skew budget still lets
+way 1 run alone for about one LO period. At ff_cold the steady Vce is already 1.50 V (see the
+output-power attempts), so no code-step mechanism alone brings that corner under 1.6 V. The row
+stays pending with 1.668 V at tt and 1.932 V at ff_cold from attempt 9 (pa bench, schematic, with
+the drivers of attempt 9 and the LO drive of output-power attempt 1).
+
+Turn-off current peak (code_step_turnoff, at most 105 %)
+--------------------------------------------------------
+
+code_step bench at tt, way 1's largest one-period collector current after the step to zero, against
+its settled full-code current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 16 16
+
+   * - Attempt
+     - Change
+     - overshoot (%)
+     - turn-off (%)
+   * - 1
+     - The committed drivers, one array on the real VTAIL
+     - 9.9
+     - 232
+   * - 2
+     - Output stages 8 times weaker (32 times: -0.1 % and 119 %, but the gate takes 0.45 ns to fall)
+     - 3.3
+     - 185
+   * - 3
+     - L = 0.5 um output stages with the other ways' kick on VTAIL, no cancellation
+     - 12.9
+     - 134
+   * - 4
+     - Attempt 3 with 2.6 fF a unit of cancellation, inverter threshold near 0.6 V
+     - 3.1
+     - 133
+   * - 5
+     - Cancellation inverter threshold near 0.5 V and a weaker pull-down (0.7 um a unit)
+     - 1.0
+     - 124
+
+Attempt 5 is the design (ff_cold: 0.94 % and 135 %). When a tail switch's gate falls, its channel
+and overlap charge (about 1 pC for way 1) can leave only through the npn emitters, so it shows as
+collector current, and slowing the gate spreads the charge without removing it. Meeting 105 %
+needs either a much narrower switch or a half-size dummy switch on the emitter node with a
+complementary gate, both changes inside dpa_cell, which was being drawn. The row stays pending at
+124 % (tt) and 135 % (ff_cold).
+
+VBASE loop ringing (bias_loop_stability_vbase, at most 20 %)
+------------------------------------------------------------
+
+bias_loops bench at ff_cold, the worst corner: VBASE's swing below rest after a 0.5 pC kick, in
+percent of the first peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 70 22
+
+   * - Attempt
+     - Change
+     - ring (%)
+   * - 1
+     - The committed mirror, 141 um square MIM on VBASE
+     - 44.2
+   * - 2
+     - 200 um square MIM
+     - 28
+   * - 3
+     - 280 um square MIM
+     - 32
+   * - 4
+     - 141 um MIM with 3 ohm of rppd in series
+     - 36.2
+   * - 5
+     - 141 um MIM with 10 ohm of rppd in series
+     - 59.9
+
+Neither more capacitance nor a series resistor damps the loop, so the ringing comes from the
+loop's own second pole at the sense node rather than from the decoupling, and the compensation of
+the VBASE shunt must be redone. The row stays pending at 44 % (ff_cold) and 22 % to 31 % at the
+other corners. The VTAIL loop rings 7 % to 10 %, and both loops start within 188 ns to 230 ns of VDD
+reaching its level.
+
+Saturated output power (pout_sat, at least 11 dBm)
+--------------------------------------------------
+
+The pa bench prints each way's fundamental collector current as a share of 2/pi of its tail, its
+tuning (how far its primary voltage stands from antiphase with its current), its base swing and its
+trough forward bias. Before these attempts, at ss_hot, way 2's base swing was 144 mV (204 mV at tt)
+and its fundamental share 61 % (85 % at tt), and way 3 stood 40 degrees off antiphase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 12 12 12 12
+
+   * - Attempt
+     - Change
+     - ss_hot (dBm)
+     - tt (dBm)
+     - ff_cold (dBm)
+     - tt power (mW)
+   * - 1
+     - LO followers scaled with each way's tail (2.5, 4.5, 2.8 and 1.5 mA), because a class-A
+       follower sinks no more than its standing current and way 2's RF base current is larger
+     - 9.99
+     - 12.57
+     - 14.28
+     - 152.0
+   * - 2
+     - Attempt 1 with every tail current raised 1.2 times and every primary inductance lowered
+       1.2 times (tuning capacitors and base tanks moved to match)
+     - 10.46
+     - 13.09
+     - not run
+     - 180.8
+   * - 3
+     - Attempt 1 with the LO drive raised from 0.35 V to 0.45 V a side (0 dBm available,
+       differential) and way 3's tuning capacitor lowered from 127 fF to 110 fF
+     - 11.04
+     - 13.20
+     - 14.61
+     - 155.7
+
+Attempt 2 broke the supply-power row and its way 1 swing fell at ss_hot, so it was dropped.
+Attempt 3 is the design: ss_cold reads 11.86 dBm, and every way's fundamental share at ss_hot
+is 78 % to 97 % (72 % to 86 % after attempt 1). The margin at ss_hot is 0.04 dB against the 0.5 dB
+aimed for. What is left of the spread is load modulation: at ff_cold the peaking ways run at
+104 % to 131 % of 2/pi (their array capacitance carries part of the current, way 4 stands 29
+degrees off), so way 1 sees a higher load, saturates (0.73 V of trough forward bias) and swings
+1.37 V differential, and the steady Vce reaches 1.50 V there.

@@ -77,8 +77,8 @@ Review of the plan
      - cap_cmim moves with the cap corner while C_bc moves with the HBT corner, so where the two
        cross, LO feedthrough rises to -30.5 dBc to -33 dBc.
      - medium
-     - The crossed corners are run and recorded by ``make corners``, misses included.
-     - ``make corners`` (results/corners.csv)
+     - The crossed corners have a configuration of their own, run in CI, misses listed.
+     - signoff/crossed.toml (pa and every block bench at seven crossings)
    * - 10
      - With self-heating, each code change needs about 16 ns to settle, so CI would take 90 to
        180 minutes.
@@ -124,3 +124,125 @@ Second review
      - The benches apply a 50 ps bit-to-bit skew budget with way 1 on first and off last; 0.3 ns
        gave 2.13 V of Vce. The routed sequencer must meet the budget.
      - pa and testmode benches (code_skew); the flow's skew report is not built yet
+
+Review of the first landing
+---------------------------
+
+The first transistor-level landing was reviewed by reading its netlists and rerunning the pa
+bench with 0 V probes on each way's collectors. Rows 12 to 22 come from that review and rows 23 to
+27 from a second reading of the revised plan. "Open" means that the row is in signoff/pending
+with its attempts in the attempts record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - VTAIL, shared by every cell, rose 40 mV within 70 ps of the step to full code, so the way
+       currents overshot by up to 37 %.
+     - high
+     - A small inverter on each code line drives a MIM of 2.6 fF a tail unit into VTAIL,
+       cancelling the drains' kick, and the drivers slew every way's gates at one rate.
+     - code_step bench (code_step_overshoot at every corner, on the schematic and, in
+       signoff/array_main.toml, on the extracted array)
+   * - 13
+     - On the step to zero, the ways that switched off drew one LO period of about twice their
+       full current through the switch gate's coupling into the emitter node.
+     - high
+     - Slower gate edges cut the peak from 232 % to 124 % (tt). The switch's channel charge still
+       leaves through the emitters, and the fix left is inside dpa_cell. Open.
+     - code_step bench (code_step_turnoff)
+   * - 14
+     - With the 50 ps enable skew, way 1 ran alone for about one LO period and reached 1.70 V of
+       Vce (tt), 1.99 V (ff_cold).
+     - high
+     - Slope-limited drivers, as row 24. A slow gate does not slope the current, which turns over
+       within about 0.1 V of gate swing, so way 1 still runs alone. Open.
+     - pa and testmode benches with the skew applied (vce_peak, vce_peak_testmode)
+   * - 15
+     - At ss_hot way 2's base swing fell to 144 mV and its fundamental current to 61 % of 2/pi of
+       its tail, and way 3 stood 40 degrees off antiphase.
+     - high
+     - LO followers scaled with each way's tail, LO drive of 0 dBm differential, primary tuning
+       moved to centre each way's phase over the corners.
+     - pa bench prints each way's fundamental share, tuning, base swing at every corner;
+       pout_sat
+   * - 16
+     - Base-collector forward bias at the collector trough reached 0.61 V (tt) and 0.70 V
+       (ff_cold), and ff_cold's steady Vce was 1.50 V.
+     - high
+     - The swing is set for the slow corners. The ff_cold spread remains, from load modulation
+       by the peaking ways. Open under vce_peak.
+     - pa bench prints each way's trough forward bias, steady Vce and tail source's smallest Vds
+   * - 17
+     - rfout_term off: the thin-oxide switch's drain swung -0.47 V to +2.08 V at tt full power.
+     - high
+     - See rfout_term's notes in the design failures.
+     - rfout_term bench, DC blocks started at their self-biased level (term_vds, term_vgd)
+   * - 18
+     - rfout_term on: the switch left triode, and at ss_hot the termination looked like 79 to
+       89 ohm.
+     - high
+     - The on state is sized for ss_hot with TEST at 1.14 V.
+     - rfout_term bench (term_on_ohm); detector_delta and vce_peak_testmode
+   * - 19
+     - The detector settled in 2.0 to 2.8 ns, and testmode read it after 1.3 ns steps.
+     - high
+     - Detector poles moved to settle within 1 ns; testmode reads settled rows.
+     - detector bench (detector_settling); testmode bench
+   * - 20
+     - Dropping TEST with CODE at full drove full code into an open RFOUT with the termination
+       off.
+     - medium
+     - The termination and the code mux follow one sequencer signal, and the enables are held at
+       zero with the termination on until the exit completes.
+     - seq_cosim bench (seq_cosim_entry, seq_cosim_exit); test_exit bench (test_exit_vce)
+   * - 21
+     - The project ran its benches through its own runner, which wrote its own corner headers.
+     - medium
+     - The runner is gone; every make target calls ``signoff sim``, and the device tables are the
+       command bench ``tables``.
+     - make typ, corners, mismatch, blocks, crossed, testmode, tables
+   * - 22
+     - The VBASE and VTAIL shunt loops are feedback amplifiers with no stability or start-up row.
+     - medium
+     - Rows beside the bias mirror. The VBASE loop rings 22 % to 44 % after a kick. Open.
+     - bias_loops bench (bias_loop_stability_vtail, bias_loop_stability_vbase, bias_startup)
+   * - 23
+     - At VCC = 0.95 V only the trough edge binds, and the usable swing at the slow corners is
+       about 0.35 V single-ended.
+     - high
+     - The LO drive and followers were raised so that every way switches hard at ss_hot, which
+       brought ss_hot from 9.2 dBm to 11.4 dBm within the 180 mW supply row.
+     - pa bench at every corner (pout_sat, power_full); the output-power attempts record
+   * - 24
+     - No order of ways is safe for a full-scale step in a series combiner.
+     - high
+     - Slope-limited drivers after every source of change (attempt 9 of the Vce record). Open.
+     - pa with the skew budget (vce_peak)
+   * - 25
+     - The exit rule, a termination driven from the TEST pin and the asynchronous TRSTN
+       conflicted.
+     - high
+     - One sequencer signal drives the termination and the mux; exit holds the enables at zero
+       with the termination on; TRSTN clears to way 1 with the enables at zero.
+     - seq_cosim bench (entry and exit rows); test_exit bench (TEST falling at full code and TRSTN
+       during a full row, RFOUT open)
+   * - 26
+     - "Within 10 % of 50 ohm at every corner" cannot be met, and the DC block pumps the off
+       switch's drain over microseconds.
+     - high
+     - The termination serves detector_delta and vce_peak_testmode and keeps every device within
+       its rating; its bench starts the DC blocks at their self-biased level.
+     - rfout_term bench (term_vds, term_vgd, term_on_ohm); pa's output power with it off
+   * - 27
+     - CI time grew past the plan's 30 minutes.
+     - medium
+     - The README keeps a table of runs and CPU time per bench from the CI run; testmode reads
+       the four full levels from one full row, and the exit and reset cases have their own bench.
+     - README, table of bench run times

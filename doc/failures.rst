@@ -143,3 +143,61 @@ Run time of the whole-amplifier benches
 The first pa bench took about 95 s of CPU per ns. The LO pulse sources put eight breakpoints in
 every LO period, and ngspice cut the truncation tolerance to 1 beside the sequencer's XSPICE
 devices. Tanh-shaped LO sources with 8 ps edges and xtrtol=7 bring it to about 35 s per ns.
+
+LO followers too weak for the large ways
+----------------------------------------
+At ss_hot way 2's base swing fell to 144 mV (204 mV at tt) and its fundamental collector current
+to 61 % of 2/pi of its tail, and the amplifier gave 9.2 dBm. Every way had the same 1.5 mA
+follower, but an emitter follower is class A and sinks no more than its standing current, while
+the RF base current of a switching array grows with its tail (about 2 tau_F I f0). The followers
+are now scaled with their way's tail (2.5, 4.5, 2.8 and 1.5 mA, way 2 on two emitters), and the
+LO drive is 0.45 V a side from 50 ohm (0 dBm available, differential) instead of 0.35 V. The pa
+bench now prints each way's fundamental share, tuning, base swing and trough forward bias from
+0 V ammeters between the arrays and the combiner, so this shows at every corner.
+
+Thin-oxide termination switch at full swing
+-------------------------------------------
+With the termination off, its DC block pumps the switch drain to about 2 Vpk - 0.3 V, so a single
+sg13_lv_nmos saw 2 V to 2.7 V across drain and source and across gate and drain. An sg13_hv_nmos
+rated for 3 V was tried first and dropped. With only VDD on its gate, 100 um of it gave 42 ohm
+and 1 mS of off conductance at ss_hot, so a 20 ohm switch would cost about 0.45 dB off and still
+saturate at the test row's current. The termination is now three sg13_lv_nmos in series between
+two DC blocks, with 2 kohm gate resistors so that the gates follow the channel. Off, bias
+resistors hold the stack at VDD and the gates sit a PMOS threshold lower, which keeps every
+terminal pair under the kit's 1.6 V. The drain of the top device still reaches 2.7 V to 3.0 V
+above the substrate against the kit's VDB_MAX of 1.6 V, which no device with a grounded bulk can
+meet at this swing.
+
+Termination slow to turn on
+---------------------------
+The first stack took about 2 ns to turn on, because both DC blocks had to discharge from VDD
+through 10 kohm, the gate resistors were 10 kohm, and the small inverter that drives the four
+bias resistors could not pull them low. The test_exit bench read 1.79 V of Vce at tt on the first
+full row. A clamp now empties the lower block, the gate resistors are 2 kohm and the inverters are
+larger, so the stack is on about 1 ns after TERM rises, well inside the entry wait.
+
+Slow detector
+-------------
+After the filter was reworked the detector still took 2.0 ns to 2.8 ns to settle, because the
+collectors of the squaring pair add about 90 fF to the 4 kohm load node. The load is now 1.4 kohm
+at three times the current, which keeps the same drop, and the base and filter capacitors are
+smaller. It settles in 0.63 ns to 0.84 ns.
+
+Code steps: kick, turn-off charge and a narrow switching window
+---------------------------------------------------------------
+On a step to full code the tail sources' drains rose together and lifted the shared VTAIL by
+40 mV through C_gd, so the way currents overshot by up to 37 % (tt), and on the step to zero the
+ways that switched off drew one LO period of about twice their full current. The code drivers now
+have L = 0.5 um output stages scaled with their load, so every way's gate moves at one rate (about
+0.5 ns), and a small inverter on each gate line drives 2.6 fF a unit into VTAIL against the drains'
+kick. The overshoot is now under 1 % (code_step bench). Two faults remain and are listed. The
+switch's channel charge still leaves through the emitters when it turns off (124 % at tt, 135 % at
+ff_cold), which a slower gate cannot remove. And a slow gate does not slope the current, because
+the switch turns the current over within about 0.1 V of gate swing, so way 1 still runs alone for
+the 50 ps skew budget.
+
+VBASE shunt loop rings
+----------------------
+The bias_loops bench kicks VBASE with 0.5 pC and reads the swing below rest. It rings 22 % to 44 %
+(ff_cold worst), where the VTAIL loop rings under 10 %. More decoupling and a series resistor in it
+did not help, so the loop's compensation has to change. The row is listed.

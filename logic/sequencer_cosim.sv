@@ -2,13 +2,13 @@
 
 // Icarus's d_cosim shim carries each port in one 32-bit word, so no port may be wider than 32 bits.
 // d_cosim takes the ports in this order with each vector's top bit first, so the instance in
-// benches/lib/sequencer.inc lists trstn first and code1_0 last, then sel4 first and enable1_0 last.
+// benches/lib/sequencer.inc lists trstn first and code1_0 last, then term first and enable1_0 last.
 
 module sequencer_cosim (
     input  logic [2:0]  control,       // {TRSTN, TCLK, TEST}
     input  logic [19:0] code_upper,    // {CODE4, CODE3}
     input  logic [19:0] code_lower,    // {CODE2, CODE1}
-    output logic [3:0]  select,        // SEL
+    output logic [4:0]  select,        // {TERM, SEL}
     output logic [19:0] enable_upper,  // {ENABLE4, ENABLE3}
     output logic [19:0] enable_lower   // {ENABLE2, ENABLE1}
 );
@@ -25,7 +25,8 @@ module sequencer_cosim (
         .ENABLE2(enable_lower[19:10]),
         .ENABLE3(enable_upper[9:0]),
         .ENABLE4(enable_upper[19:10]),
-        .SEL    (select)
+        .SEL    (select[3:0]),
+        .TERM   (select[4])
     );
 
 endmodule

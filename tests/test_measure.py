@@ -12,7 +12,7 @@ PERIOD = 1 / F0
 
 def record(levels, state_ns=1.0, step_ps=0.37, phase=0.3):
     """A pa.dat-like record: per state, an RF amplitude and a collector power, uneven time steps."""
-    columns = {name: [] for name in ("time", "state", "rf", "pcc", "pdd", "vbase", "base1")}
+    columns = {name: [] for name in ("time", "state", "rf", "pcc", "pdd", "vbase", *pa.WAY_COLUMNS)}
     time, index = 0.0, 0
     end = state_ns * 1e-9 * len(levels)
     while time < end:
@@ -24,9 +24,29 @@ def record(levels, state_ns=1.0, step_ps=0.37, phase=0.3):
         columns["pcc"].append(collector)
         columns["pdd"].append(0.02)
         columns["vbase"].append(0.95 + 0.001 * index)
-        columns["base1"].append(0.2 * math.sin(2 * math.pi * F0 * time))
+        for way in pa.WAYS:
+            add_way(columns, way, time)
         time += step_ps * 1e-12 * (1.3 if len(columns["time"]) % 2 else 0.7)
     return columns
+
+
+# per way: tail current, fundamental share of 2/pi of it, and tuning offset from antiphase
+WAY_CURRENT = {1: 0.026, 2: 0.048, 3: 0.029, 4: 0.015}
+WAY_SHARE = {1: 0.9, 2: 0.6, 3: 0.8, 4: 1.0}
+WAY_TUNING_DEG = {1: 20.0, 2: -20.0, 3: 40.0, 4: 0.0}
+
+
+def add_way(columns, way, time):
+    omega_t = 2 * math.pi * F0 * time
+    current = WAY_CURRENT[way]
+    amplitude = WAY_SHARE[way] * 2 / math.pi * current
+    columns[f"icp{way}"].append(current / 2 + amplitude * math.cos(omega_t))
+    columns[f"icn{way}"].append(current / 2 - amplitude * math.cos(omega_t))
+    columns[f"primary{way}"].append(-0.8 * math.cos(omega_t + math.radians(WAY_TUNING_DEG[way])))
+    columns[f"base{way}"].append(0.05 * way * math.sin(omega_t))
+    columns[f"trough{way}"].append(0.4 + 0.01 * way * math.cos(omega_t))
+    columns[f"vce{way}"].append(1.2 + 0.02 * way * math.cos(omega_t))
+    columns[f"mid{way}"].append(0.2 - 0.03 * way * math.cos(omega_t))
 
 
 def test_fundamental_of_known_sine():
@@ -55,7 +75,42 @@ def test_pa_figures_from_known_states():
     assert result["power_full_mw"] == pytest.approx(120, rel=1e-6)
     assert result["min_step_db"] == pytest.approx(2.0, abs=0.02)
     assert result["vbase_shift_mv"] == pytest.approx(4.0, abs=1e-6)
-    assert result["base_swing_full_mv"] == pytest.approx(200, rel=2e-3)
+
+
+def test_way_figures_from_known_currents():
+    columns = record([(0.005, 0.002), (0.2, 0.04), (0.3, 0.05), (0.4, 0.06), (1.0, 0.1), (0.0, 0.002)])
+    result = pa.figures(columns)
+    for way in pa.WAYS:
+        assert result[f"way{way}_current_ma"] == pytest.approx(1e3 * WAY_CURRENT[way], rel=2e-3)
+        assert result[f"way{way}_fundamental_pct"] == pytest.approx(100 * WAY_SHARE[way], rel=3e-3)
+        assert result[f"way{way}_tuning_deg"] == pytest.approx(WAY_TUNING_DEG[way], abs=0.3)
+        assert result[f"way{way}_base_swing_mv"] == pytest.approx(50 * way, rel=3e-3)
+        assert result[f"way{way}_primary_swing_v"] == pytest.approx(0.8, rel=3e-3)
+        assert result[f"way{way}_trough_bias_v"] == pytest.approx(0.4 + 0.01 * way, abs=1e-4)
+        assert result[f"way{way}_vce_steady_v"] == pytest.approx(1.2 + 0.02 * way, abs=1e-4)
+        assert result[f"way{way}_tail_vds_min_v"] == pytest.approx(0.2 - 0.03 * way, abs=1e-4)
+
+
+def test_tuning_sign_and_wrap():
+    assert measure.load_phase_deg(math.pi + 0.2, 0.0) == pytest.approx(math.degrees(0.2))
+    assert measure.load_phase_deg(0.0, math.pi + 0.2) == pytest.approx(-math.degrees(0.2))
+    assert measure.load_phase_deg(-math.pi + 0.1, 0.0) == pytest.approx(math.degrees(0.1))
+
+
+def test_fundamental_fraction_needs_current():
+    assert measure.fundamental_fraction_pct(2 / math.pi * 0.01, 0.01) == pytest.approx(100)
+    assert measure.fundamental_fraction_pct(1 / math.pi * 0.01, 0.01) == pytest.approx(50)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental_fraction_pct(0.001, 0.0)
+
+
+def test_extreme_picks_inside_window_only():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [9.0, 1.0, 3.0, 2.0, -9.0]
+    assert measure.extreme(time, values, 0.5, 3.5, max) == 3.0
+    assert measure.extreme(time, values, 0.5, 3.5, min) == 1.0
+    with pytest.raises(measure.MeasureError):
+        measure.extreme(time, values, 5.0, 6.0, max)
 
 
 def test_backoff_not_bracketed_gives_no_value():

@@ -12,9 +12,10 @@ FULL_LEVELS = (0.80, 0.82, 0.84, 0.86)
 ZERO_CURRENTS = (0.002, 0.030, 0.045, 0.060)
 
 
-def record(deltas, steps=14, step_ns=0.6, step_ps=2.0, marker_offset=0):
+def record(deltas, steps=14, step_ns=1.6, step_ps=2.0, marker_offset=0):
     """A testmode.dat-like record: detector k reads FULL_LEVELS[k] plus deltas[k] at its way's zero row,
-    way k's code-8 row adds (k + 1) mA, and the select lines and unary enables follow the sequence."""
+    way k's code-8 row adds (k + 1) mA, the select lines and unary enables follow the sequence and the
+    termination is on from step 1."""
     names = ["time", *testmode.COLUMNS]
     columns = {name: [] for name in names}
     time, sample = 0.0, 0
@@ -38,6 +39,7 @@ def record(deltas, steps=14, step_ns=0.6, step_ps=2.0, marker_offset=0):
         columns["time"].append(time)
         columns["state"].append(float(step + marker_offset))
         columns["vdd"].append(SUPPLY)
+        columns["term"].append(SUPPLY if step else 0.0)
         columns["icc"].append(current + 0.02 * math.cos(2 * math.pi * F0 * time))
         sample += 1
         time += step_ps * 1e-12 * (1.3 if sample % 2 else 0.7)
@@ -99,3 +101,17 @@ def test_missing_step_fails():
 def test_marker_out_of_step_fails():
     with pytest.raises(measure.MeasureError, match="out of step"):
         testmode.figures(record((10.0, 20.0, 30.0, 40.0), steps=15, marker_offset=1))
+
+
+def test_short_detector_step_fails():
+    with pytest.raises(measure.MeasureError, match="less than 1 ns to settle"):
+        testmode.figures(record((10.0, 20.0, 30.0, 40.0), step_ns=1.3))
+
+
+def test_termination_off_fails():
+    columns = record((10.0, 20.0, 30.0, 40.0))
+    for row, time in enumerate(columns["time"]):
+        if round(columns["state"][row]) == testmode.zero_step(3) and time > 1.6e-9 * testmode.zero_step(3) + 1.3e-9:
+            columns["term"][row] = 0.0
+    with pytest.raises(measure.MeasureError, match="termination is off"):
+        testmode.figures(columns)

@@ -23,26 +23,37 @@ def lo_periods(count):
 EDGE_PS = 1e3 * lo_periods(1.5)
 FIRST_NS = lo_periods(35.125)
 
-# (amplitude m, state length in ns); the pa bench brackets 11.5 dB back-off with m = 3/16 to 5/16
+# (amplitude m, state length in ns); the pa bench brackets 11.5 dB back-off with m = 4/16 to 6/16
 SCHEDULES = {
-    "pa": [(0.0, FIRST_NS)] + [(m, lo_periods(30)) for m in (3 / 16, 4 / 16, 5 / 16, 1.0)] + [(0.0, lo_periods(18))],
+    "pa": [(0.0, FIRST_NS)] + [(m, lo_periods(30)) for m in (4 / 16, 5 / 16, 6 / 16, 1.0)] + [(0.0, lo_periods(36))],
     "sweep": [(0.0, FIRST_NS)] + [(index / 16, lo_periods(21)) for index in range(1, 17)],
     "idle": [(0.0, lo_periods(9.125)), (1.0, lo_periods(110))],
 }
 
-# test sequence clock, times in ns. the rtl has no timing, so the clock is not uniform: each step's
-# 16 cycles are spread over a length of its own. steps that a detector figure is read in get 1.3 ns,
-# the code-8 steps 0.7 ns (0.5 ns for the collector current and 0.15 ns for the row to reach the
-# cells), and the others pass in 0.3 ns, still over twice the tanks' 0.13 ns time constant. step 1
-# starts cold and ends at 2.8 ns
-TEST_SYNC_EDGES = (0.4, 0.45)
+# test sequence clock. the rtl has no timing, so the clock is not uniform: each step's 16 cycles
+# have a length of their own. every tclk and marker corner sits on the grid of quarter lo periods
+# offset by an eighth, midway between lo edges, and each clock edge takes one quarter period.
+# the first two edges synchronise TEST, the third turns the termination on and four more pass the
+# entry wait, so the eighth loads step 1. steps that a detector is read in get 11 quarters a cycle
+# (1.49 ns), so the ten-period window starts 1.15 ns after the loading edge. the code-8 steps get 5
+# (0.68 ns: 0.5 ns for the collector current and 0.15 ns for the row to reach the cells), and the
+# others 2 (0.27 ns), still twice the tanks' 0.13 ns time constant
+QUARTER_NS = LO_PERIOD_NS / 4
+TEST_FIRST_QUARTER = 47
+TEST_ENTRY_EDGES = 7
+TEST_ENTRY_CYCLE = 6
 TEST_HOLD_CYCLES = 16
-TEST_LENGTHS = (2.3, 0.7, 0.3, 1.3, 1.3, 0.7, 0.3, 0.3, 1.3, 0.7, 0.3, 0.3, 1.3, 0.7, 0.3, 0.3)
-CLOCK_EDGE_PS = 4
+TEST_CYCLES = (11, 5, 2, 11, 11, 5, 2, 2, 11, 5, 2, 2, 11, 5, 2, 2)
+TEST_LENGTHS = tuple(TEST_HOLD_CYCLES * cycle * QUARTER_NS for cycle in TEST_CYCLES)
 
-# the run stops at the end of step 14: way 4's unary and full rows add no figure, because the
-# full row was read in step 4, and the run must stay near 7 minutes of cpu
+# the run stops at the end of step 14: way 4's unary and full rows add no figure, because every
+# full level is read in step 4, and the run must stay within 10 minutes of cpu
 TEST_RUN_STEPS = 14
+
+
+def grid(quarter):
+    """Time in ns of a stimulus corner, an eighth of a period off the lo's i edges."""
+    return (quarter + 0.5) * QUARTER_NS
 
 
 def pwl(levels, lengths, high=None):
@@ -80,26 +91,35 @@ def continued(points, per_line=8):
     return "\n".join("+ " + " ".join(points[index:index + per_line]) for index in range(0, len(points), per_line))
 
 
+def cycle_quarters():
+    """(first quarter, quarters) of every tclk cycle: the entry edges, then each step's cycles."""
+    cycles = [TEST_ENTRY_CYCLE] * TEST_ENTRY_EDGES
+    for length in TEST_CYCLES:
+        cycles += [length] * TEST_HOLD_CYCLES
+    firsts, quarter = [], TEST_FIRST_QUARTER
+    for length in cycles:
+        firsts.append(quarter)
+        quarter += length
+    return list(zip(firsts, cycles)), quarter
+
+
 def step_starts():
-    """Loading edge of each test step, and the end of the last, in ns; the third edge loads step 1."""
-    starts = [2 * TEST_SYNC_EDGES[1] - TEST_SYNC_EDGES[0]]
-    for length in TEST_LENGTHS:
-        starts.append(starts[-1] + length)
-    return starts
+    """Corner time in ns at which each test step's loading edge begins, and the end of the last."""
+    cycles, end = cycle_quarters()
+    loading = [first for first, _ in cycles[TEST_ENTRY_EDGES::TEST_HOLD_CYCLES]]
+    return [grid(quarter) for quarter in loading + [end]]
 
 
 def clock_points():
-    """TCLK PWL points: the synchroniser edges, then each step's cycles spread evenly over its length."""
-    starts = step_starts()
-    edges = list(TEST_SYNC_EDGES)
-    for start, length in zip(starts, TEST_LENGTHS):
-        edges += [start + cycle * length / TEST_HOLD_CYCLES for cycle in range(TEST_HOLD_CYCLES)]
-    half = CLOCK_EDGE_PS * 1e-3 / 2
+    """TCLK PWL points: one quarter period up, high, one quarter down and low for every cycle."""
     points = ["0n 0"]
-    for edge, following in zip(edges, edges[1:] + [starts[-1]]):
-        middle = 0.5 * (edge + following)
-        points += [f"{edge - half:.4f}n 0", f"{edge + half:.4f}n {{vdd12}}",
-                   f"{middle - half:.4f}n {{vdd12}}", f"{middle + half:.4f}n 0"]
+    for first, length in cycle_quarters()[0]:
+        high = max(0, length // 2 - 1)
+        for quarter, level in ((first, "0"), (first + 1, "{vdd12}"), (first + 1 + high, "{vdd12}"),
+                               (first + 2 + high, "0")):
+            point = f"{grid(quarter):.4f}n {level}"
+            if point != points[-1]:
+                points.append(point)
     return points
 
 
@@ -109,11 +129,11 @@ def testmode_text(starts=code_table.STARTS):
     marker = pwl(list(range(len(TEST_LENGTHS) + 1)), [loading[0], *TEST_LENGTHS]).split()
     marker = [f"{moment} {level}" for moment, level in zip(marker[::2], marker[1::2])]
     ports = " ".join(f"code{way}_{bit}" for way in range(1, 5) for bit in range(10))
-    steps = ", ".join(f"{index} way {way} {code_table.STEP_NAMES[step - 1]} codes {'/'.join(map(str, codes))} for {length:g} ns"
+    steps = ", ".join(f"{index} way {way} {code_table.STEP_NAMES[step - 1]} codes {'/'.join(map(str, codes))} for {length:.3f} ns"
                       for index, ((way, step, _, codes), length) in enumerate(zip(rows, TEST_LENGTHS), start=1))
     lines = [
         f"* generated by tools/bench_codes.py from the code table (starts {', '.join(f'{value:g}' for value in starts)}); do not edit",
-        f"* state 0 is reset and synchronisation, state n is step n from the TCLK edge that loads it: {steps}",
+        f"* state 0 is reset, synchronisation and entry, state n is step n from the TCLK edge that loads it: {steps}",
         f".csparam test_stop={loading[TEST_RUN_STEPS] * 1e-9:.4e}",
         "",
         "* codes held low, because test mode ignores them",

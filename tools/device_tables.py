@@ -1,21 +1,24 @@
 #!/usr/bin/env python3
-"""Writes the npn13G2 and sg13_lv MOS design tables under build/tables from ngspice runs at typical models."""
+"""Writes the npn13G2 and sg13_lv MOS design tables under build/tables; the sign-off bench `tables` runs it at tt."""
 
-import argparse
 import csv
 import math
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+FAILED = re.compile(r"^.*(\bError\b|\berror:|[Tt]imestep too small|aborted|no such vector|Could not find).*$", re.M)
 
 TEMPERATURES = (-20, 27, 85)
 EMITTER_AREA_UM2 = 0.96 * 0.12
 PROBE_HZ = 5e9
 
 NPN_DECK = """npn13G2 table at {temp} C
-{header}
+.include {header}
+.include {netlist}
 .temp {temp}
 vb b 0 dc 0.7 ac 1
 vc c 0 dc {vce}
@@ -36,7 +39,8 @@ end
 """
 
 MOS_DECK = """{device} table at L = {length}
-{header}
+.include {header}
+.include {netlist}
 .temp 27
 vg g 0 dc 0 ac 1
 vd d 0 dc {vds}
@@ -57,17 +61,37 @@ end
 """
 
 
+class TableError(RuntimeError):
+    pass
+
+
+def run(deck, folder):
+    """One ngspice run in its own folder; any ngspice error is raised."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "run.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise TableError("ngspice is not on PATH") from error
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    failed = FAILED.search(log)
+    if result.returncode != 0 or failed:
+        raise TableError(f"{path}: ngspice failed ({failed[0].strip() if failed else 'exit ' + str(result.returncode)})")
+    return log
+
+
 def rows(log):
     for line in log.splitlines():
         if line.startswith("row "):
             yield {key: float(value) for key, value in (item.split("=") for item in line.split()[1:])}
 
 
-def npn_table(folder, vce):
-    header = spice.corner_header("tt")
+def npn_table(folder, header, vce):
     table = []
     for temp in TEMPERATURES:
-        log = spice.run(NPN_DECK.format(temp=temp, header=header, vce=vce, probe=PROBE_HZ), folder / f"npn_{temp}")
+        log = run(NPN_DECK.format(temp=temp, header=header, netlist=os.environ["SIGNOFF_NETLIST"], vce=vce, probe=PROBE_HZ), folder / f"npn_{temp}")
         for row in rows(log):
             table.append({
                 "temp_c": temp, "vbe_v": round(row["vbe"], 3), "ic_ma": row["ic"] * 1e3, "gm_ms": row["gm"] * 1e3,
@@ -76,13 +100,12 @@ def npn_table(folder, vce):
     return table
 
 
-def mos_table(folder, device, lengths, vds):
+def mos_table(folder, header, device, lengths, vds):
     sign = "-" if "pmos" in device else ""
-    header = spice.corner_header("tt")
     table = []
     for length in lengths:
-        deck = MOS_DECK.format(device=device, length=length, header=header, vds=f"{sign}{vds}", sign=sign, probe=PROBE_HZ)
-        for row in rows(spice.run(deck, folder / f"{device}_{length}")):
+        deck = MOS_DECK.format(device=device, length=length, header=header, netlist=os.environ["SIGNOFF_NETLIST"], vds=f"{sign}{vds}", sign=sign, probe=PROBE_HZ)
+        for row in rows(run(deck, folder / f"{device}_{length}")):
             if row["id"] <= 0 or row["gm"] <= 0:
                 continue
             gm_id = row["gm"] / row["id"]
@@ -114,25 +137,29 @@ def summary(npn, nmos):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(spice.ROOT / "build" / "tables"))
-    arguments = parser.parse_args()
-    folder = Path(arguments.out)
-    folder.mkdir(parents=True, exist_ok=True)
+    header, work = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_DIR")
+    if not header or not work or not os.environ.get("SIGNOFF_NETLIST"):
+        sys.exit("device_tables: run it as the sign-off bench `tables` (make tables), which sets SIGNOFF_HEADER and SIGNOFF_DIR")
+    if os.environ.get("SIGNOFF_CORNER") != "tt":
+        sys.exit(f"device_tables: the tables are taken at tt, not {os.environ.get('SIGNOFF_CORNER')}")
+    runs = Path(work)
     try:
-        npn = npn_table(folder / "runs", vce=0.6)
-        nmos = mos_table(folder / "runs", "sg13_lv_nmos", ["0.13u", "0.2u", "0.5u"], vds=0.3)
-        pmos = mos_table(folder / "runs", "sg13_lv_pmos", ["0.13u", "0.2u", "0.5u"], vds=0.3)
-    except spice.SimulationError as error:
+        npn = npn_table(runs, header, vce=0.6)
+        nmos = mos_table(runs, header, "sg13_lv_nmos", ["0.13u", "0.2u", "0.5u"], vds=0.3)
+        pmos = mos_table(runs, header, "sg13_lv_pmos", ["0.13u", "0.2u", "0.5u"], vds=0.3)
+    except TableError as error:
         sys.exit(f"device_tables: {error}")
     if not npn or not nmos or not pmos:
         sys.exit("device_tables: a table came out empty")
+    folder = ROOT / "build" / "tables"
+    folder.mkdir(parents=True, exist_ok=True)
     write(folder / "npn13G2.csv", npn)
     write(folder / "sg13_lv_nmos.csv", nmos)
     write(folder / "sg13_lv_pmos.csv", pmos)
     text = summary(npn, nmos)
     (folder / "summary.txt").write_text(text)
     print(text, end="")
+    print(f"table_rows = {len(npn) + len(nmos) + len(pmos)}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
-* lo from 50 ohm sources; tanh-shaped squares with 8 ps 10-90 edges, which have no corners for
-* the time step to stop at. q leads i by a quarter period, as the combiner's dots need. after
-* lo_stop the burst dies within about 10 ps and the pins rest lo_rest apart
+* lo from 50 ohm sources of alo volts a side, 0.45 V being 0 dBm of available power differential.
+* tanh-shaped squares with 8 ps 10-90 edges, which have no corners for the time step to stop at.
+* q leads i by a quarter period, as the combiner's dots need. after lo_stop the burst dies within
+* about 10 ps and the pins rest lo_rest apart
 .param f0=29.5e9 edge=8p lo_stop=1 lo_rest=0
 .param sharp={2*atanh(0.8)/(2*3.14159265*f0*edge)}
 .func lo_on(t) {0.5*(1-tanh((t-lo_stop)/edge))}

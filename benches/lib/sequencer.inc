@@ -8,7 +8,7 @@
 + enable2_0 enable2_1 enable2_2 enable2_3 enable2_4 enable2_5 enable2_6 enable2_7 enable2_8 enable2_9
 + enable3_0 enable3_1 enable3_2 enable3_3 enable3_4 enable3_5 enable3_6 enable3_7 enable3_8 enable3_9
 + enable4_0 enable4_1 enable4_2 enable4_3 enable4_4 enable4_5 enable4_6 enable4_7 enable4_8 enable4_9
-+ sel1 sel2 sel3 sel4 vdd vss
++ sel1 sel2 sel3 sel4 term vdd vss
 + params: code_skew=0
 
 * vdd is not used inside, because the bridges take their levels from vdd12
@@ -40,7 +40,7 @@ asequencer
 + d_code3_3 d_code3_2 d_code3_1 d_code3_0 d_code2_9 d_code2_8 d_code2_7 d_code2_6 d_code2_5
 + d_code2_4 d_code2_3 d_code2_2 d_code2_1 d_code2_0 d_code1_9 d_code1_8 d_code1_7 d_code1_6
 + d_code1_5 d_code1_4 d_code1_3 d_code1_2 d_code1_1 d_code1_0 ]
-+ [ d_sel4 d_sel3 d_sel2 d_sel1 d_raw4_9 d_raw4_8 d_raw4_7 d_raw4_6 d_raw4_5 d_raw4_4 d_raw4_3
++ [ d_term d_sel4 d_sel3 d_sel2 d_sel1 d_raw4_9 d_raw4_8 d_raw4_7 d_raw4_6 d_raw4_5 d_raw4_4 d_raw4_3
 + d_raw4_2 d_raw4_1 d_raw4_0 d_raw3_9 d_raw3_8 d_raw3_7 d_raw3_6 d_raw3_5 d_raw3_4 d_raw3_3
 + d_raw3_2 d_raw3_1 d_raw3_0 d_raw2_9 d_raw2_8 d_raw2_7 d_raw2_6 d_raw2_5 d_raw2_4 d_raw2_3
 + d_raw2_2 d_raw2_1 d_raw2_0 d_raw1_9 d_raw1_8 d_raw1_7 d_raw1_6 d_raw1_5 d_raw1_4 d_raw1_3
@@ -99,7 +99,7 @@ aoutputs
 + d_enable2_6 d_enable2_7 d_enable2_8 d_enable2_9 d_enable3_0 d_enable3_1 d_enable3_2 d_enable3_3
 + d_enable3_4 d_enable3_5 d_enable3_6 d_enable3_7 d_enable3_8 d_enable3_9 d_enable4_0 d_enable4_1
 + d_enable4_2 d_enable4_3 d_enable4_4 d_enable4_5 d_enable4_6 d_enable4_7 d_enable4_8 d_enable4_9
-+ d_sel1 d_sel2 d_sel3 d_sel4 ]
++ d_sel1 d_sel2 d_sel3 d_sel4 d_term ]
 + [ %vd(enable1_0 vss) %vd(enable1_1 vss) %vd(enable1_2 vss) %vd(enable1_3 vss) %vd(enable1_4 vss)
 + %vd(enable1_5 vss) %vd(enable1_6 vss) %vd(enable1_7 vss) %vd(enable1_8 vss) %vd(enable1_9 vss)
 + %vd(enable2_0 vss) %vd(enable2_1 vss) %vd(enable2_2 vss) %vd(enable2_3 vss) %vd(enable2_4 vss)
@@ -108,7 +108,7 @@ aoutputs
 + %vd(enable3_5 vss) %vd(enable3_6 vss) %vd(enable3_7 vss) %vd(enable3_8 vss) %vd(enable3_9 vss)
 + %vd(enable4_0 vss) %vd(enable4_1 vss) %vd(enable4_2 vss) %vd(enable4_3 vss) %vd(enable4_4 vss)
 + %vd(enable4_5 vss) %vd(enable4_6 vss) %vd(enable4_7 vss) %vd(enable4_8 vss) %vd(enable4_9 vss)
-+ %vd(sel1 vss) %vd(sel2 vss) %vd(sel3 vss) %vd(sel4 vss) ]
++ %vd(sel1 vss) %vd(sel2 vss) %vd(sel3 vss) %vd(sel4 vss) %vd(term vss) ]
 + output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd12} t_rise=50p t_fall=50p
 

@@ -104,6 +104,27 @@ def fundamental(time, values, start, stop, frequency=F0):
     return math.hypot(inphase, quadrature), math.atan2(-quadrature, inphase)
 
 
+def extreme(time, values, start, stop, pick):
+    """max or min (pick) of the samples within [start, stop]."""
+    inside = [value for moment, value in zip(time, values) if start <= moment <= stop]
+    if not inside:
+        raise MeasureError(f"no sample between {start:.4g} and {stop:.4g} s")
+    return pick(inside)
+
+
+def fundamental_fraction_pct(amplitude, current):
+    """A differential pair's fundamental current amplitude as a share of a square wave's, 2/pi of its tail."""
+    if current <= 0:
+        raise MeasureError(f"tail current {current:.4g} A is not positive")
+    return 100 * amplitude / (2 / math.pi * current)
+
+
+def load_phase_deg(voltage_phase, current_phase):
+    """How far a collector's voltage stands from antiphase with the current it sinks, in degrees within +-180."""
+    offset = math.degrees(voltage_phase - current_phase) - 180.0
+    return (offset + 180.0) % 360.0 - 180.0
+
+
 def power_dbm(amplitude, load=LOAD_OHM):
     if amplitude <= 0:
         return -200.0

@@ -11,6 +11,29 @@ BACKOFF_DB = 11.5
 ZERO, FULL = 0, 4
 BACKOFF = (1, 2, 3)
 MEASURED = (ZERO, *BACKOFF, FULL)
+WAYS = (1, 2, 3, 4)
+WAY_COLUMNS = [f"{name}{way}" for way in WAYS
+               for name in ("base", "primary", "icp", "icn", "trough", "vce", "mid")]
+
+
+def way_figures(columns, way, start, stop):
+    """One way at full code: its current, how much of it reaches the fundamental, its tuning and its headroom."""
+    time = columns["time"]
+    current = (measure.average(time, columns[f"icp{way}"], start, stop)
+               + measure.average(time, columns[f"icn{way}"], start, stop))
+    differential = [(p - n) / 2 for p, n in zip(columns[f"icp{way}"], columns[f"icn{way}"])]
+    current_amplitude, current_phase = measure.fundamental(time, differential, start, stop)
+    _, voltage_phase = measure.fundamental(time, columns[f"primary{way}"], start, stop)
+    return {
+        f"way{way}_current_ma": 1e3 * current,
+        f"way{way}_fundamental_pct": measure.fundamental_fraction_pct(current_amplitude, current),
+        f"way{way}_tuning_deg": measure.load_phase_deg(voltage_phase, current_phase),
+        f"way{way}_base_swing_mv": 1e3 * measure.fundamental(time, columns[f"base{way}"], start, stop)[0],
+        f"way{way}_primary_swing_v": measure.fundamental(time, columns[f"primary{way}"], start, stop)[0],
+        f"way{way}_trough_bias_v": measure.extreme(time, columns[f"trough{way}"], start, stop, max),
+        f"way{way}_vce_steady_v": measure.extreme(time, columns[f"vce{way}"], start, stop, max),
+        f"way{way}_tail_vds_min_v": measure.extreme(time, columns[f"mid{way}"], start, stop, min),
+    }
 
 
 def figures(columns):
@@ -38,7 +61,6 @@ def figures(columns):
         "min_step_db": measure.min_step([pout[index] for index in MEASURED]),
         "vbase_zero_v": vbase[ZERO],
         "vbase_shift_mv": 1e3 * (vbase[FULL] - vbase[ZERO]),
-        "base_swing_full_mv": 1e3 * measure.fundamental(time, columns["base1"], *measure.window(spans[FULL][1], PERIODS))[0],
     }
     for number, index in enumerate(BACKOFF, start=1):
         result[f"pout_backoff{number}_dbm"] = pout[index]
@@ -46,11 +68,14 @@ def figures(columns):
     backoff = measure.interpolate_at([(pout[index] - pout[FULL], efficiency[index]) for index in BACKOFF], -BACKOFF_DB)
     if backoff is not None:
         result["eff_backoff_pct"] = backoff
+    full_window = measure.window(spans[FULL][1], PERIODS)
+    for way in WAYS:
+        result.update(way_figures(columns, way, *full_window))
     return result
 
 
 def main():
-    measure.report("pa.dat", ["state", "rf", "pcc", "pdd", "vbase", "base1"], figures, "pa")
+    measure.report("pa.dat", ["state", "rf", "pcc", "pdd", "vbase", *WAY_COLUMNS], figures, "pa")
 
 
 if __name__ == "__main__":

@@ -8,9 +8,10 @@ import measure  # noqa: E402
 
 PERIODS = 10
 DRIFT_PERIODS = 5
+DETECTOR_SETTLE_S = 1e-9
 WAYS = (1, 2, 3, 4)
 FULL_STEP = 4
-COLUMNS = ["state", "vdd", "icc", *(f"{name}{way}" for name in ("det", "sel", "unary") for way in WAYS)]
+COLUMNS = ["state", "vdd", "icc", *(f"{name}{way}" for name in ("det", "sel", "unary") for way in WAYS), "term"]
 
 
 def zero_step(way):
@@ -22,16 +23,19 @@ def raised_step(way):
 
 
 def check_row(columns, step, way, start, stop):
-    """Fails unless only way's select line is high over the window and way's first unary enable matches the step."""
+    """Fails unless only way's select line is high over the window, way's first unary enable matches the step
+    and the termination is on."""
     unary_high = step != zero_step(way)
-    for time, supply, *levels in zip(columns["time"], columns["vdd"],
-                                     *(columns[f"sel{other}"] for other in WAYS), columns[f"unary{way}"]):
+    for time, supply, *levels in zip(columns["time"], columns["vdd"], *(columns[f"sel{other}"] for other in WAYS),
+                                     columns[f"unary{way}"], columns["term"]):
         if start <= time <= stop:
             selects, unary = [level > supply / 2 for level in levels[:4]], levels[4] > supply / 2
             if selects != [other == way for other in WAYS] or unary != unary_high:
                 raise measure.MeasureError(
                     f"step {step} at {time * 1e9:.3f} ns: select lines {selects}, unary enable {unary}; "
                     f"expected way {way} and unary {unary_high}, so the state marker is out of step with the sequencer")
+            if levels[5] < supply / 2:
+                raise measure.MeasureError(f"step {step} at {time * 1e9:.3f} ns: the termination is off")
 
 
 def figures(columns):
@@ -48,6 +52,8 @@ def figures(columns):
         start, stop = measure.window(spans[step][1], PERIODS)
         if start - DRIFT_PERIODS / measure.F0 < spans[step][0]:
             raise measure.MeasureError(f"step {step} is shorter than {PERIODS + DRIFT_PERIODS} lo periods")
+        if step in detector_steps and start - spans[step][0] < DETECTOR_SETTLE_S:
+            raise measure.MeasureError(f"step {step} leaves the detectors less than 1 ns to settle before their window")
         check_row(columns, step, (step - 1) // 4 + 1, start, stop)
         windows[step] = start, stop
 
@@ -64,8 +70,7 @@ def figures(columns):
         result[f"det_delta_way{way}_mv"] = 1e3 * (levels[zero_step(way)] - levels[FULL_STEP])
     result["det_delta_min_mv"] = min(result[f"det_delta_way{way}_mv"] for way in WAYS)
 
-    # change of a reading over the last five periods, because 1.3 ns leaves a detector short of
-    # settled after the largest row changes
+    # change of a reading over the last five periods, which shows a detector still settling
     result["det_drift_max_mv"] = 1e3 * drift
 
     for way in WAYS:

@@ -1,0 +1,168 @@
+rfout termination at full-code swing through the combiner, off with its dc blocks at their self-biased level and on with rfout open
+.include $ROOT/circuit/combiner.sp
+
+* drive and state
+* off, drive scales the ways' ideal currents by 1.23, which gave 14.3 dBm into 50 ohm, the largest
+* full-code output measured on the whole amplifier (ff_cold), and prints the power as pout_none_dbm.
+* on, the ways carry their designed full-code currents
+.param drive = 1.23
+.param rload = 50
+.param on = 0
+.param attach = 1m
+.param cnone = 1a
+.param tail1 = {26m*drive} tail2 = {48m*drive} tail3 = {29m*drive} tail4 = {14.5m*drive}
+.param f0 = 29.5g
+.param fundamental = {2/3.14159265}
+
+* supplies
+vground vss 0 0
+vcc vcc vss {vdd}
+vvdd vdd vss {vdd12}
+
+* ways at full code, each leading the one before by 90 degrees
+iw1p w1p vss sin({tail1/2} {fundamental*tail1} {f0} 0 0 0)
+iw1n w1n vss sin({tail1/2} {fundamental*tail1} {f0} 0 0 180)
+iw2p w2p vss sin({tail2/2} {fundamental*tail2} {f0} 0 0 90)
+iw2n w2n vss sin({tail2/2} {fundamental*tail2} {f0} 0 0 270)
+iw3p w3p vss sin({tail3/2} {fundamental*tail3} {f0} 0 0 180)
+iw3n w3n vss sin({tail3/2} {fundamental*tail3} {f0} 0 0 0)
+iw4p w4p vss sin({tail4/2} {fundamental*tail4} {f0} 0 0 270)
+iw4n w4n vss sin({tail4/2} {fundamental*tail4} {f0} 0 0 90)
+
+* array collector load estimates, per side
+cw1p w1p vss 90f
+cw1n w1n vss 90f
+cw2p w2p vss 130f
+cw2n w2n vss 130f
+cw3p w3p vss 90f
+cw3n w3n vss 90f
+cw4p w4p vss 50f
+cw4n w4n vss 50f
+
+xcombiner w1p w1n w2p w2n w3p w3n w4p w4n vcc rfout vss combiner
+
+* load and termination
+* attach = 1T takes the termination off rfout, for the output power with none. cnone then stands
+* for the off termination's capacitance, which the combiner absorbs, so that the two powers differ
+* by the termination's loss alone
+rload rfout vss {rload}
+cnone rfout vss {cnone}
+rattach rfout sense {attach}
+vsense sense terminal 0
+venable enablesource vss {on*vdd12}
+renable enablesource enable 50
+xterm terminal enable vdd vss rfout_term
+
+* a second termination, off, for its small-signal capacitance
+vprobe probe vss dc 0 ac 1
+xprobe probe vss vdd vss rfout_term
+
+* off, the bias resistors hold the stack at VDD and the blocks charge to it; the rf then pumps
+* them only where a drain swings below the substrate, which the deck checks from the block current
+.ic v(xterm.d1)={(1-on)*vdd12} v(xterm.n2)={(1-on)*vdd12} v(xterm.n3)={(1-on)*vdd12} v(xterm.bottom)={(1-on)*vdd12}
+
+.control
+save v(rfout) v(terminal) i(vsense) i(vprobe)
+save v(xterm.d1) v(xterm.n2) v(xterm.n3) v(xterm.bottom) v(xterm.g1) v(xterm.g2) v(xterm.g3)
+let period = 1/29.5e9
+let stop = 1.5e-9
+let begin = stop - 20*period
+
+* off capacitance at the fundamental
+ac lin 1 29.5g 29.5g
+let capacitance = imag(-i(vprobe))/(2*pi*29.5e9)
+let term_off_ff = capacitance*1e15
+let term_off_us = real(-i(vprobe))*1e6
+echo "term_off_ff = $&term_off_ff"
+echo "term_off_us = $&term_off_us"
+set coff = $&capacitance
+
+* none
+alterparam attach = 1e12
+alterparam cnone = $coff
+reset
+tran 0.25p 1.5n 0 0.25p
+let loadpower = v(rfout)^2/50
+meas tran pnone avg loadpower from=$&begin to=$&stop
+let pout_none_dbm = 10*log10(pnone/1e-3)
+meas tran rfhigh max v(rfout) from=$&begin to=$&stop
+meas tran rflow min v(rfout) from=$&begin to=$&stop
+let rfout_peak_v = (rfhigh - rflow)/2
+echo "pout_none_dbm = $&pout_none_dbm"
+* plots do not carry vectors across runs, so the figure is kept as a variable
+set none = $&pout_none_dbm
+echo "rfout_peak_v = $&rfout_peak_v"
+
+* off, into 50 ohm
+alterparam attach = 1m
+alterparam cnone = 1a
+reset
+tran 0.25p 1.5n 0 0.25p
+let loadpower = v(rfout)^2/50
+meas tran poff avg loadpower from=$&begin to=$&stop
+let pout_off_dbm = 10*log10(poff/1e-3)
+let term_off_loss_db = $none - pout_off_dbm
+echo "pout_off_dbm = $&pout_off_dbm"
+echo "term_off_loss_db = $&term_off_loss_db"
+
+* largest device voltages over the last 20 periods
+let window = (time ge begin)
+let vds = 0
+let vgd = 0
+let vgs = 0
+let drains = vector(3)
+foreach device 1 2 3
+  if $device eq 1
+    let drain = v(xterm.d1)
+    let source = v(xterm.n2)
+  end
+  if $device eq 2
+    let drain = v(xterm.n2)
+    let source = v(xterm.n3)
+  end
+  if $device eq 3
+    let drain = v(xterm.n3)
+    let source = v(xterm.bottom)
+  end
+  let gate = v(xterm.g{$device})
+  let value = vecmax(abs(drain - source)*window)
+  let vds = value gt vds ? value : vds
+  let value = vecmax(abs(gate - drain)*window)
+  let vgd = value gt vgd ? value : vgd
+  let value = vecmax(abs(gate - source)*window)
+  let vgs = value gt vgs ? value : vgs
+end
+let term_vds_max_v = vds
+let term_vgd_max_v = vgd
+let term_vgs_max_v = vgs
+let term_vdb_max_v = vecmax(v(xterm.d1)*window)
+let term_drain_min_v = vecmin(v(xterm.d1) + 10*(1 - window))
+echo "term_vds_max_v = $&term_vds_max_v"
+echo "term_vgd_max_v = $&term_vgd_max_v"
+echo "term_vgs_max_v = $&term_vgs_max_v"
+echo "term_vdb_max_v = $&term_vdb_max_v"
+echo "term_drain_min_v = $&term_drain_min_v"
+* a mean current into the block shows that it was not started at its self-biased level
+let blockcurrent = i(vsense)
+meas tran block avg blockcurrent from=$&begin to=$&stop
+let term_block_ua = block*1e6
+echo "term_block_ua = $&term_block_ua"
+
+* on, rfout open
+alterparam rload = 1e12
+alterparam on = 1
+alterparam drive = 1
+reset
+tran 0.25p 1.5n 0 0.25p
+let power = v(terminal)*i(vsense)
+let square = i(vsense)^2
+meas tran pterm avg power from=$&begin to=$&stop
+meas tran isquare avg square from=$&begin to=$&stop
+let term_on_ohm = pterm/isquare
+meas tran rfhigh max v(rfout) from=$&begin to=$&stop
+meas tran rflow min v(rfout) from=$&begin to=$&stop
+let rfout_test_peak_v = (rfhigh - rflow)/2
+echo "term_on_ohm = $&term_on_ohm"
+echo "rfout_test_peak_v = $&rfout_test_peak_v"
+.endc
+.end
