@@ -85,6 +85,12 @@ charge cancellation after every source of change (the code drivers), as the code
      - 1.668
      - 1.932
      - way 1 still runs alone at turn-on (4.72 ns at tt)
+   * - 10
+     - Attempt 9 with output stages twice as strong (0.25 ns edges at tt), the output-power
+       attempts' drive and tuning, and way 1 from its extraction (CI run of this landing)
+     - 1.613
+     - 1.800
+     - ff_cold's steady Vce is 1.54 V
 
 Attempt 9 keeps way currents within 7 % of steady at turn-on (way 1: 28.1 mA against 26.2 mA, from
 38 mA before) and the VTAIL overshoot within 1 %, but a slow gate ramp does not slope the
@@ -92,8 +98,8 @@ current: the tail switch turns the current over while its gate crosses about 0.1
 threshold, which takes 50 ps to 80 ps even with a 0.5 ns ramp, so the 50 ps skew budget still lets
 way 1 run alone for about one LO period. At ff_cold the steady Vce is already 1.50 V (see the
 output-power attempts), so no code-step mechanism alone brings that corner under 1.6 V. The row
-stays pending with 1.668 V at tt and 1.932 V at ff_cold from attempt 9 (pa bench, schematic, with
-the drivers of attempt 9 and the LO drive of output-power attempt 1).
+stays pending with 1.613 V at tt and 1.800 V at ff_cold from attempt 10 (pa bench, way 1
+extracted).
 
 Turn-off current peak (code_step_turnoff, at most 105 %)
 --------------------------------------------------------
@@ -134,8 +140,10 @@ Attempt 5 is the design (ff_cold: 0.94 % and 135 %). When a tail switch's gate f
 and overlap charge (about 1 pC for way 1) can leave only through the npn emitters, so it shows as
 collector current, and slowing the gate spreads the charge without removing it. Meeting 105 %
 needs either a much narrower switch or a half-size dummy switch on the emitter node with a
-complementary gate, both changes inside dpa_cell, which was being drawn. The row stays pending at
-124 % (tt) and 135 % (ff_cold).
+complementary gate, both changes inside dpa_cell, which was being drawn. With the output stages
+made twice as strong for the pa bench's 1 ns states (see the design failures), the CI run of this
+landing reads 127 % (tt), 116 % (ss_hot), 121 % (ss_cold) and 142 % (ff_cold), and the row stays
+pending.
 
 VBASE loop ringing (bias_loop_stability_vbase, at most 20 %)
 ------------------------------------------------------------
@@ -212,10 +220,88 @@ and its fundamental share 61 % (85 % at tt), and way 3 stood 40 degrees off anti
      - 14.61
      - 155.7
 
-Attempt 2 broke the supply-power row and its way 1 swing fell at ss_hot, so it was dropped.
-Attempt 3 is the design: ss_cold reads 11.86 dBm, and every way's fundamental share at ss_hot
-is 78 % to 97 % (72 % to 86 % after attempt 1). The margin at ss_hot is 0.04 dB against the 0.5 dB
-aimed for. What is left of the spread is load modulation: at ff_cold the peaking ways run at
-104 % to 131 % of 2/pi (their array capacitance carries part of the current, way 4 stands 29
-degrees off), so way 1 sees a higher load, saturates (0.73 V of trough forward bias) and swings
-1.37 V differential, and the steady Vce reaches 1.50 V there.
+   * - 4
+     - Attempt 3 with the primary tuning moved to centre each way's phase over the corners (way 1
+       4 fF, way 4 90 fF)
+     - 11.18
+     - not run
+     - 14.75
+     - not run
+   * - 5
+     - Attempt 4 with way 1 drawn and simulated from its extraction, its primary retuned to
+       280 pH for the drawn buses, the slewing code drivers and the new termination (CI run of
+       this landing, extracted way 1)
+     - 11.27
+     - 13.50
+     - 14.96
+     - 161.8
+
+Attempts 1 to 4 were run on a copy of the tree with the code drivers and termination of the first
+landing and the estimated wire loads of way 1. Attempt 2 broke the supply-power row and its way 1
+swing fell at ss_hot, so it was dropped. Attempt 5 is the design: ss_cold reads 12.24 dBm, and the
+margin at ss_hot is 0.27 dB against the 0.5 dB aimed for. What is left of the spread is load
+modulation. At ff_cold ways 3 and 4 deliver 112 % and 126 % of 2/pi of their tails (their array
+capacitance carries part of the current, and way 4 stands 22 degrees off antiphase), so way 1 sees
+a higher load, saturates (0.75 V of trough forward bias) and swings 1.37 V differential, and its
+steady Vce reaches 1.54 V there.
+
+Test-mode rows
+--------------
+
+Test-mode Vce (vce_peak_testmode, at most 1.6 V), the exit and reset cases (test_exit_vce, at most
+1.6 V) and the detector change (detector_delta, at least 50 mV), testmode and test_exit benches
+with RFOUT open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 48 22 22
+
+   * - Attempt
+     - Change
+     - vce_peak_testmode (V)
+     - detector_delta (mV)
+   * - 1
+     - The first landing: 1.3 ns detector steps after unlike rows, termination on the TEST pin
+     - 1.67 tt, 1.94 ff_cold
+     - 40 tt, -13 ss_hot
+   * - 2
+     - Termination as a three-device stack on the sequencer's TERM, detector settling within
+       1 ns, each way read between settled rows (tt only)
+     - 1.63 tt
+     - 106 tt
+   * - 3
+     - Attempt 2 with the stronger LO drive, the retuned primaries, the slewing drivers and way 1
+       from its extraction (CI run of this landing)
+     - 1.57 tt, 1.40 ss_hot, 1.43 ss_cold, 1.77 ff_cold
+     - 107 tt, 43 ss_hot, 77 ss_cold, 144 ff_cold
+
+The test-mode Vce misses only at ff_cold, from the same code steps and steady swing as vce_peak.
+At ss_hot way 2's detector changes by 43 mV: way 2's primary swings only 0.65 V differential at
+full code there (0.95 V at tt), because its tails run about 7 % short of their tt current and its
+load falls as the other ways come in. Both rows stay pending. test_exit reads 1.56 V at tt and
+1.88 V at ff_cold (attempt 2), again from the code steps into the full test row.
+
+Termination drain to substrate (term_vdb, at most 1.6 V)
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - One sg13_lv_nmos switch of 40 um with a DC block (first landing)
+     - drain -0.47 V to +2.67 V at ff_cold, Vds and Vgd over 2 V
+   * - 2
+     - sg13_hv_nmos, 100 um, gate at VDD
+     - 42 ohm on and 1 mS off at ss_hot, which would cost about 0.45 dB off; dropped
+   * - 3
+     - Three sg13_lv_nmos in series between two DC blocks, gates following the channel through
+       2 kohm, the stack held at VDD when off
+     - Vds, Vgd, Vgs within 1.6 V at every corner; drain 2.7 V to 3.1 V above the substrate
+
+The kit lists the same 1.6 V drain-to-bulk limit for sg13_hv_nmos, so no device with a grounded
+bulk meets it at this swing. The next step is a stack in an isolated p-well, whose bulk can follow
+the channel. The row stays pending at 3.1 V (ff_cold).

@@ -154,7 +154,7 @@ with its attempts in the attempts record.
      - On the step to zero, the ways that switched off drew one LO period of about twice their
        full current through the switch gate's coupling into the emitter node.
      - high
-     - Slower gate edges cut the peak from 232 % to 124 % (tt). The switch's channel charge still
+     - Slower gate edges cut the peak from 232 % to 127 % (tt). The switch's channel charge still
        leaves through the emitters, and the fix left is inside dpa_cell. Open.
      - code_step bench (code_step_turnoff)
    * - 14
@@ -218,7 +218,7 @@ with its attempts in the attempts record.
        about 0.35 V single-ended.
      - high
      - The LO drive and followers were raised so that every way switches hard at ss_hot, which
-       brought ss_hot from 9.2 dBm to 11.4 dBm within the 180 mW supply row.
+       brought ss_hot from 9.2 dBm to 11.3 dBm within the 180 mW supply row (161.8 mW at tt).
      - pa bench at every corner (pout_sat, power_full); the output-power attempts record
    * - 24
      - No order of ways is safe for a full-scale step in a series combiner.

@@ -188,9 +188,13 @@ Code steps: kick, turn-off charge and a narrow switching window
 On a step to full code the tail sources' drains rose together and lifted the shared VTAIL by
 40 mV through C_gd, so the way currents overshot by up to 37 % (tt), and on the step to zero the
 ways that switched off drew one LO period of about twice their full current. The code drivers now
-have L = 0.5 um output stages scaled with their load, so every way's gate moves at one rate (about
-0.5 ns), and a small inverter on each gate line drives 2.6 fF a unit into VTAIL against the drains'
-kick. The overshoot is now under 1 % (code_step bench). Two faults remain and are listed. The
+have L = 0.5 um output stages scaled with their load, so every way's gate moves at one rate, and a
+small inverter on each gate line drives 2.6 fF a unit into VTAIL against the drains'
+kick. The overshoot is now under 1 % (code_step bench). Edges of about 0.5 ns at tt left the tails
+of ways 2 to 4 about 9 % short of their current at the end of a 1 ns state at ss_hot, and way 4's
+VCC step in test mode fell to 0.62 mA, so the output stages were made twice as strong (about
+0.25 ns at tt), which costs little on the code_step bench (turn-off 120 % instead of 114 % at
+ss_hot). Two faults remain and are listed. The
 switch's channel charge still leaves through the emitters when it turns off (124 % at tt, 135 % at
 ff_cold), which a slower gate cannot remove. And a slow gate does not slope the current, because
 the switch turns the current over within about 0.1 V of gate swing, so way 1 still runs alone for
@@ -201,3 +205,31 @@ VBASE shunt loop rings
 The bias_loops bench kicks VBASE with 0.5 pC and reads the swing below rest. It rings 22 % to 44 %
 (ff_cold worst), where the VTAIL loop rings under 10 %. More decoupling and a series resistor in it
 did not help, so the loop's compensation has to change. The row is listed.
+
+Layout rules met while drawing the array
+----------------------------------------
+The kit's smallest cap_cmim, 1.14 um square, is 1.2996 um2, under the 1.30 um2 of rule MIM.f, so the
+binary cells' capacitors are drawn at 1.145 um (0.9 % more capacitance, inside LVS's 1 %). The MIM
+PCell's top plate is narrower than TopMetal1's minimum width (TM1.a), so a 1.64 um TopMetal1 stub
+covers it. Centring an odd-sized MIM put it off the 5 nm grid, gate contacts stuck out past the
+poly (Cnt.g), and via arrays filled their landing pads edge to edge (V3.c, V4.c, M4.c); each was
+mended in the layout script. LVS refused the schematic's estimated wire-load capacitors as ideal
+elements, so they were removed when the extraction took their place.
+
+Way 1 detuned by the drawn array
+--------------------------------
+The drawn array is 365 um long against the 60 um that the wire estimates assumed, and its
+collector buses carry 40 fF and 50 fF to VSS and 26 fF between them (20 fF each estimated), about
+40 fF more differential capacitance. On the extraction way 1's primary resonated near 24 GHz, its
+fundamental current into the combiner fell to 9 % of 2/pi of its tail, and the amplifier gave
+10.1 dBm at tt. xt1's primary is now 280 pH (445 pH before), with its secondary and coupling
+moved to keep its turns ratio and the 270 pH quarter-wave arm, and way 1's base tank is 330 pH
+for the 19 fF its base buses add.
+
+Extraction simulated finger by finger
+-------------------------------------
+Magic gives each MOS finger of the array as a device of its own, 780 in all, and a pa run on that
+netlist took two to three times as long as on the schematic, which would have taken CI past its
+limit. The netlist that the benches simulate keeps every extracted capacitor and merges each MOS's
+fingers back into one multi-finger device (tools/merge_fingers.py), and gives the npn13G2 lines
+the schematic's selft = 0. A pa run at tt gave 13.45 dBm on it and 13.46 dBm finger by finger.

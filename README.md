@@ -5,7 +5,8 @@ a 5G radio on IHP SG13G2. Four segmented arrays of npn13G2 switching pairs steer
 currents with a constant-envelope LO. An amplitude code per way sets how many cells conduct, and a
 series Doherty combiner of four transformers and three shunt capacitors sums the ways into 50 ohm
 while modulating each way's load, so efficiency holds 11.5 dB below saturation. A test sequencer,
-four detectors and a buffered test pin let a production tester check every way with DC readings.
+four detectors, an RFOUT termination and a buffered test pin let a production tester check every
+way with DC readings.
 
 ```
  LOIP/LOIN ──┬─► lo_buffer 1 ─► base tank 1 ─► array_main (way 1, 26 mA) ─► T1 ┐
@@ -13,50 +14,125 @@ four detectors and a buffered test pin let a production tester check every way w
  LOQP/LOQN ──┬─► lo_buffer 2 ─► base tank 2 ─► array_peak (way 2, 48 mA) ─► T2 ├─ C1, C2, C3 shunt ─► RFOUT
  (90 deg)    └─► lo_buffer 4 ─► base tank 4 ─► array_peak (way 4, 14.6 mA) ► T4 ┘   (50 ohm, test termination)
  IREF ─► bias_mirror ─► VTAIL (tail current sources), VBASE (base bias), detector and op-amp bias
- CODE1..4, TEST, TCLK, TRSTN ─► sequencer ─► code drivers ─► tail switches, detector select
+ CODE1..4, TEST, TCLK, TRSTN ─► sequencer ─► code drivers ─► tail switches; TERM ─► termination
  way k primary ─► detector k ─► test_mux ─► test_buffer ─► TOUT
 ```
 
+The LO is driven at 0.45 V a side from 50 ohm (0 dBm available, differential). Way 1's array is
+drawn, and every whole-amplifier bench simulates its extraction.
+
 ## Results
 
-Every figure comes from schematic simulation in ngspice; no layout is drawn yet. The pa figures
-are from `make corners` (results/corners.csv), the sweep from `make typ` (results/typ.csv), and the
-test-mode and idle figures from the sign-off run of a clean-clone CI run, and the buffer's phase
-margin from `tools/sim.py benches/buffer_loop.sp` at each corner and load. The worst corner is
-named beside its figure. The datasheet (doc/datasheet.md) has every corner, the crossed cap and HBT
-corners and the mismatch samples.
+The figures come from the sign-off run of a clean-clone CI run (`bash .ci/run` on commit 3ea864e,
+8 cores). The commits after it changed only documents, the pending list and two rows' reasons in
+signoff/crossed.toml. Every whole-amplifier figure simulates way 1's array from its extracted
+layout (Magic capacitance) and every other block from its schematic, which is all that is drawn;
+the block benches are schematic. Rows that are not met stand in signoff/pending with their reasons,
+and their attempts are in doc/attempts.rst.
 
-| Requirement | Limit | tt | Worst locked corner | Met |
-|---|---|---|---|---|
-| Saturated output power | at least 11 dBm | 12.45 dBm | 9.21 dBm (ss_hot) | tt only |
-| Collector efficiency, 11.5 dB back-off | at least 10 % | 16.6 % | 10.0 % (ss_hot) | yes |
-| Peak Vce of any cell, code steps included | at most 1.6 V | 1.70 V | 1.99 V (ff_cold) | no |
-| Peak Vce over the test-mode states | at most 1.6 V | 1.67 V | 1.94 V (ff_cold) | no |
-| LO feedthrough, zero code | at most -35 dBc | -45.2 dBc | -43.2 dBc (ss_hot) | yes |
-| LO feedthrough, five mismatch samples at tt | at most -35 dBc | -43.1 dBc (worst sample) | | yes |
-| Power from both supplies, full code | at most 180 mW at tt | 142.5 mW | | yes |
-| Detector reading, full minus zero code | at least 50 mV | 40 mV (way 2) | -13 mV (way 2, ss_hot) | no |
-| Smallest rise between the pa bench's codes | at least 1 dB | 1.79 dB | 1.64 dB (ff_cold) | yes |
-| Smallest rise over the 17-row code sweep | at least 0.2 dB | 0.53 dB | (tt only) | yes |
-| Test buffer phase margin, 1 pF and 20 pF | at least 45 deg | 78 deg (20 pF) | 75 deg (20 pF, ff_cold) | yes |
-| Output swing after an LO burst stops | at most 1 mV | 0.03 mV | 0.40 mV (ff_cold) | yes |
-| Collector efficiency at full code (stretch) | 25 % | 14.5 % | 7.5 % (ss_hot) | no |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
+|---|---|---|---|---|---|---|
+| Saturated output power (pout_sat) | at least 11 dBm | 13.50 | 11.27 | 12.24 | 14.96 | yes |
+| Collector efficiency, 11.5 dB back-off (eff_backoff) | at least 10 % | 18.9 | 13.4 | 16.1 | 23.3 | yes |
+| Peak Vce of any cell, code steps included (vce_peak) | at most 1.6 V | 1.61 | 1.40 | 1.45 | 1.80 | no, listed |
+| Peak Vce over the test-mode states (vce_peak_testmode) | at most 1.6 V | 1.57 | 1.40 | 1.43 | 1.77 | no, listed |
+| LO feedthrough, zero code (lo_feedthrough) | at most -35 dBc | -41.5 | -40.8 | -40.7 | -42.0 | yes |
+| Power from both supplies, full code (power_full) | at most 180 mW (tt) | 161.8 |  |  |  | yes |
+| Detector reading, full minus zero code (detector_delta) | at least 50 mV | 107 | 43 | 77 | 144 | no, listed |
+| Smallest rise between the pa codes (doherty_order) | at least 1 dB | 1.85 | 1.95 | 1.88 | 1.65 | yes |
+| Smallest rise over the 17-row sweep (doherty_sweep) | at least 0.2 dB | 0.45 |  |  |  | yes |
+| Output swing after an LO burst stops (array_stability) | at most 1 mV | 0.020 | 0.002 | 0.006 | 0.256 | yes |
+| Collector efficiency at full code (stretch) (eff_sat_stretch) | 25 % | 18.6 | 12.6 | 15.4 | 23.4 | stretch |
+| LO feedthrough, zero code (stretch) (lo_feedthrough_stretch) | -40 dBc | -41.5 | -40.8 | -40.7 | -42.0 | stretch |
+| Tail-current overshoot on a code step (code_step_overshoot) | at most 5 % | 1.1 | 1.7 | 0.6 | 3.1 | yes |
+| Current peak after the step to zero (code_step_turnoff) | at most 105 % | 127 | 116 | 121 | 142 | no, listed |
+| VTAIL loop ringing after a kick (bias_loop_stability_vtail) | at most 20 % | 7.9 | 7.3 | 8.7 | 9.8 | yes |
+| VBASE loop ringing after a kick (bias_loop_stability_vbase) | at most 20 % | 31.0 | 21.8 | 24.3 | 44.2 | no, listed |
+| Bias start-up after VDD ramps (bias_startup) | at most 300 ns | 209 | 230 | 187 | 188 | yes |
+| Detector settling (detector_settling) | at most 1 ns | 0.73 | 0.84 | 0.83 | 0.63 | yes |
+| Termination Vds, off, full power (term_vds) | at most 1.6 V | 1.16 | 1.04 | 1.04 | 1.34 | yes |
+| Termination drain to substrate, off (term_vdb) | at most 1.6 V | 2.68 | 2.45 | 2.45 | 3.02 | no, listed |
+| Termination off-state loss (term_off_loss) | at most 0.3 dB | 0.027 | 0.029 | 0.032 | 0.023 | yes |
+| Peak Vce, test exit and reset with RFOUT open (test_exit_vce) | at most 1.6 V | 1.58 | 1.42 | 1.47 | 1.73 | no, listed |
+| Smallest VCC step of a way raised to code 8 (way_current_step) | at least 1 mA | 0.64 | -0.57 | -0.16 | 1.43 | no, listed |
+| Tail current against LO amplitude (tail_current_lo) | at most 5 % | 3.3 | 2.1 | 2.1 | 4.3 | yes |
+| Test buffer phase margin, 1 pF and 20 pF (buffer_phase_margin) | at least 45 deg | 75 to 93 over corners and loads |  |  |  | yes |
+| LO feedthrough, five mismatch samples at tt (lo_feedthrough_mismatch) | at most -35 dBc | -39.3 (worst sample) |  |  |  | yes |
 
-The detector readings come from 1.3 ns test steps, which end before the readings settle (way 2's
-settled change at tt is about 75 mV); at the slow corners the full-code swing is also too small.
-Each way's VCC current step in test mode, which catches a dead way, reads 2.7 mA or more at every
-corner against a 1 mA row.
+signoff/array_main.toml passed whole (DRC, LVS, extraction, its planted layout fault), and the
+code-step overshoot of way 1's extracted array alone reads 0.70 %, 0.35 %, 1.21 % and 1.63 % at tt,
+ss_hot, ss_cold and ff_cold (at most 5 %).
 
-Rows that are not met, and the parts not built yet (the drawn array, the error model and EVM, the
-sequencer's bench and flow, three planted faults), stand in signoff/pending. The whole-amplifier
-benches run with selft = 0; the cell_tail bench shows that self-heating moves a cell's tail current
-by under 0.1 %.
+The crossings of signoff/crossed.toml, from the same CI run (slow and cold with both supplies low
+is the locked ss_cold):
 
-![collector efficiency against back-off, tt](doc/img/sweep_tt.png)
+| Row | Limit | ff_hot_low | tt_capwcs_hbtbcs | tt_capbcs_hbtwcs | ss_hot_capbcs | ff_cold_capwcs | tt_vcc_high_vdd_low | tt_vcc_low_vdd_high |
+|---|---|---|---|---|---|---|---|---|
+| pout_sat | at least 11 dBm | 13.78 | 14.03 | 12.39 | 11.15 | 14.56 | 13.73 | 13.22 |
+| eff_backoff | at least 10 % | 21.0 | 21.1 | 15.3 | 13.1 | 21.9 | 18.5 | 19.0 |
+| vce_peak | at most 1.6 V | 1.58 | 1.64 | 1.57 | 1.40 | 1.77 | 1.70 | 1.51 |
+| lo_feedthrough | at most -35 dBc | -43.2 | -35.2 | -49.9 | -45.9 | -35.7 | -41.7 | -41.5 |
+| code_step_overshoot | at most 5 % | 1.1 | 4.7 | 0.5 | 2.7 | 2.5 | 1.3 | 1.1 |
+| tail_current_lo | at most 5 % | 4.1 | 3.6 | 2.9 | 2.1 | 4.3 | 3.7 | 2.8 |
+
+Peak Vce misses at three crossings, for the reasons that it misses at tt and ff_cold. LO
+feedthrough comes within 0.3 dB of its limit where the cap and HBT corners cross, because the
+neutralising MIMs follow the cap corner and C_bc the HBT corner. Every block bench (test buffer,
+detector, termination, bias loops, sequencer co-simulation, TOUT settling) holds at every
+crossing.
+
+Each way's share of its fundamental current, tuning, trough forward bias and steady Vce are printed
+by the pa bench at every corner. At ff_cold ways 3 and 4 deliver 112 % and 126 % of 2/pi of their
+tails, way 1 sees a higher load and swings 1.37 V differential, and its steady Vce is 1.54 V, which
+with the code steps gives the 1.80 V above. doc/datasheet.md still holds the records of the first,
+schematic-only landing and has not been regenerated for this design.
+
+## Bench run times
+
+Wall time of each ngspice run in the sign-off stage of that CI run, one thread a run and eight
+runs at once, with simulated time for the whole-amplifier benches. The sign-off stages took 337 s
+(array_main, spec), 454 s (crossed, spec) and 1684 s (godohertyarray, spec); the whole CI run took
+about 58 minutes. testmode, test_exit and sweep are over the plan's 10 minutes a run.
+
+| Bench | Simulated | Runs | Time a run (s) |
+|---|---|---|---|
+| pa | 6.5 ns | 4 corners, 5 mismatch samples, 7 crossings | 313 to 419 |
+| sweep | 12.6 ns | tt | 748 |
+| testmode | 12.3 ns | 4 corners | 614 to 864 |
+| test_exit | 8.3 ns | 4 corners | 468 to 629 |
+| idle | 4.0 ns | 4 corners | 188 to 234 |
+| code_step | 3.4 ns | 4 corners, 7 crossings; 4 corners on array_main | 53 to 70; 282 to 330 |
+| bias_loops | 0.92 us | 4 corners, 7 crossings | 43 to 82 |
+| cell_tail | 10.8 ns in 5 runs | 4 corners, 7 crossings | 27 to 38 |
+| seq_cosim | | 4 corners | 35 to 36 |
+| detector | | 4 corners, 7 crossings | 11 to 22 |
+| rfout_term | | 4 corners, 7 crossings | 13 to 21 |
+| tout_settle | | 4 corners | 14 to 15 |
+| buffer_loop | .ac | 4 corners and 7 crossings, 2 loads | under 2 |
+
+## Layout
+
+![array_main, the drawn main-way array](doc/img/array_main.png)
+
+`make layout` draws way 1's array (array_main) with tools/layout_array_main.py: the kit's
+npn13G2 cell from sg13g2_pr.gds, MOS and MIM devices from the kit's KLayout PCells, placed with
+gdstk. The cells sit in one row, dummy, u6 u4 u2 u0 b2 b0 b1 u1 u3 u5, dummy, so the binary cells
+are in the middle and the unary cells alternate sides. Each cell is a mirrored pair with its two
+neutralisation capacitors crossed between the halves, the collector buses run on TopMetal1 and the
+base buses on Metal3, and the tail switches, the tail sources, VTAIL and VSS run underneath. The
+block is 365 um by 43 um (15,650 um2) with 1.3 pF of extracted wiring. signoff/array_main.toml
+holds it to KLayout DRC, LVS against circuit/array_main.sp and Magic extraction, and to its own
+row, the code-step overshoot of way 1's tail current on the extraction. Its planted fault lands
+every cell's bp neutralisation capacitor on its own side's collector bus, which LVS catches.
+
+The whole-amplifier benches simulate the extraction with each MOS's fingers merged back into one
+multi-finger device and selft = 0 on the npn lines (tools/merge_fingers.py, run by make), because
+Magic's finger-by-finger netlist made every run two to three times slower. Every extracted
+capacitor is kept.
 
 ## Use
 
-Set-up and the main job, from a clone (installs a Python venv under build/ on first use):
+Set-up and the main job, from a clone (a Python venv is made under build/ on first use):
 
     make typ
 
@@ -64,46 +140,43 @@ The tests, as CI runs them:
 
     make check
 
-`make typ` runs the whole amplifier at typical through the Doherty code table and prints output
-power and collector efficiency per code. `make corners` runs the pa bench at the four locked corners
-and at the crossed cap and HBT corners, `make mismatch` at five fixed mismatch seeds, and
-`make blocks` the block benches at every corner; each records its figures in results/, misses
-included. `make testmode` runs the sequencer through its whole test sequence with the drivers and
-then the testmode bench.
+`make typ` runs the whole amplifier at tt through the Doherty code table and prints output power
+and collector efficiency per code. Every target runs its benches through `signoff sim` and copies
+the rows' values into results/:
+
+| Target | Runs |
+|---|---|
+| make typ | sweep bench at tt |
+| make corners | pa bench at the four locked corners |
+| make mismatch | pa bench at tt with five fixed mismatch samples |
+| make blocks | every block bench at the four locked corners |
+| make crossed | the block benches and pa at the seven crossings of signoff/crossed.toml |
+| make testmode | seq_cosim and testmode at tt |
+| make layout | draws array_main, then signs it off (signoff/array_main.toml) |
+| make tables | the gm/ID and fT tables of npn13G2 and sg13_lv MOS in build/tables |
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). CI
 builds everything from source, runs the tests, runs `signoff run` whole on each configuration in
 signoff/ and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE and
-the Icarus shim of d_cosim, Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT, and Python 3.11.
+the Icarus shim of d_cosim, Icarus Verilog, KLayout, the IHP SG13G2 kit under PDK_ROOT, and
+Python 3.11 with gdstk from PyPI.
+
+| Configuration | Kind | Holds |
+|---|---|---|
+| signoff/godohertyarray.toml | models | every locked row and the project's rows, way 1 from its extraction |
+| signoff/array_main.toml | analog | the drawn array: DRC, LVS, extraction and its code-step row |
+| signoff/crossed.toml | models | the crossings beyond the locked corners, with rows of their own |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one subcircuit a file; leaf cells are listed in signoff/godohertyarray.toml |
+| circuit/ | one subcircuit a file; leaf cells are listed in the sign-off configurations |
 | logic/ | the test sequencer (SystemVerilog) and its generated test rows |
 | benches/ | ngspice decks, their post scripts, the shared fixture and the generated code stimulus |
-| tools/ | device tables, code table, bench runner |
-| tests/ | the project's tests and planted faults |
-| doc/ | design review, design failures, datasheet |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-
-## Bench run times
-
-Wall time of each ngspice run in the sign-off stage of a clean-clone CI run on the 8-core machine,
-one thread a run and eight runs at once. The testmode bench is over the plan's 8-minute budget.
-
-| Bench | Runs | Time a run (s) |
-|---|---|---|
-| pa | 4 corners, 5 mismatch samples | 211 to 261 |
-| sweep | tt | 413 |
-| testmode | 4 corners | 518 to 632 |
-| idle | 4 corners | 116 to 151 |
-| cell_tail | 4 corners | 20 to 29 |
-| seq_cosim | 4 corners | 22 to 24 |
-| tout_settle | 4 corners | 8 to 11 |
-| buffer_loop | 4 corners, 2 loads | under 1 |
-
-The sign-off spec stage took 865 s and the two planted faults 535 s; the whole CI run took about
-24 minutes.
+| tools/ | device tables, code table, stimulus and layout generators, the finger merge |
+| tests/ | the project's tests, their inputs (cases/) and the planted faults |
+| doc/ | design review, design failures, attempts on unmet rows, datasheet |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| results/ | records written by the make targets |
