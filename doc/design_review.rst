@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan, and again later for three more cases. The table keeps each fault with its failing case, its
 severity, the fix, and the test or run that now covers it. Every test or run named here exists in
-the project and was run on the schematic; the corner it was run at is in the datasheet's records.
+the project and runs in CI, except the make targets named as such.
 
 Review of the plan
 ------------------

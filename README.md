@@ -25,9 +25,10 @@ drawn, and every whole-amplifier bench simulates its extraction.
 
 The figures come from the sign-off run of a clean-clone CI run (`bash .ci/run` on commit 3ea864e,
 8 cores). The commits after it changed only documents, the pending list and two rows' reasons in
-signoff/crossed.toml. Every whole-amplifier figure simulates way 1's array from its extracted
-layout (Magic capacitance) and every other block from its schematic, which is all that is drawn;
-the block benches are schematic. Rows that are not met stand in signoff/pending with their reasons,
+signoff/crossed.toml. Every whole-amplifier figure simulates way 1's array, the one drawn block,
+from its extracted layout (Magic capacitance) and every other block from its schematic, and the
+block benches are schematic (sign-off's reports call all of these schematic rows, because the
+configuration is of kind models). Rows that are not met stand in signoff/pending with their reasons,
 and their attempts are in doc/attempts.rst.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
