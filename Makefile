@@ -8,7 +8,7 @@ CONFIG := signoff/godohertyarray.toml
 JOBS ?= 4
 SIM := signoff sim -j $(JOBS) $(CONFIG)
 BLOCK_BENCHES := cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops detector rfout_term combiner bias_step
-CROSSED_BENCHES :=
+CROSSED_BENCHES := pa cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops detector rfout_term
 
 .PHONY: all venv tables logic codes typ corners mismatch blocks crossed testmode datasheet check signoff layout clean
 
@@ -70,8 +70,8 @@ signoff: all
 	signoff run $(CONFIG)
 
 # the drawn main-way array and the extraction that the whole-amplifier benches simulate. Magic
-# gives each MOS finger as a device of its own, 780 in all, which made a pa run three times
-# slower, so the fingers are merged back into the schematic's multi-finger devices with every
+# gives each MOS finger as a device of its own, 780 in all, which made a pa run two to three
+# times slower, so the fingers are merged back into the schematic's multi-finger devices with every
 # parasitic capacitor kept, and the npn lines get the schematic's selft = 0
 $(GDS): tools/layout_array_main.py | $(PY)
 	$(PY) tools/layout_array_main.py --no-picture
