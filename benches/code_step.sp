@@ -74,13 +74,14 @@ xa1 cp cn b1p b1n g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 vtail 0 array_main
 
 * way 1's primary with its tuning, the centre tap probed for the collector current. with its
 * secondary open the primary resonates at 29.5 GHz with the array; the differential resistor stands
-* for the load that the combiner presents at full code (0.94 V of primary swing in the pa bench at tt)
-xt1 cp cn tap sp 0 transformer lp=445p ls=430p k=0.61
-xct1 cp cn cap_cmim w=2.78u l=2.78u
+* for the load that the combiner presents at full code (1.06 V of primary swing for 90 % of
+* 2/pi of 27.6 mA in the pa bench at tt)
+xt1 cp cn tap sp 0 transformer lp=280p ls=370p k=0.521
+xct1 cp cn cap_cmim w=1.58u l=1.58u
 vtap vcc tap 0
 rprimary cp cn {rdiff}
 rsecondary sp 0 1meg
-.param rdiff=60
+.param rdiff=67
 
 .control
 save v(vtail) i(vtap)

@@ -274,12 +274,18 @@ with RFOUT open.
        from its extraction (CI run of this landing)
      - 1.57 tt, 1.40 ss_hot, 1.43 ss_cold, 1.77 ff_cold
      - 107 tt, 43 ss_hot, 77 ss_cold, 144 ff_cold
+   * - 4
+     - Start rows of ways 2 to 4 held 2.03 ns and code-8 rows 1.22 ns in the bench, so VTAIL has
+       settled from the step down before the readings (see the design failures), and 40 ps bridge
+       ramps (testmode runs at each corner, way 1 extracted; the ss_cold run had 50 ps ramps)
+     - 1.57 tt, 1.39 ss_hot, 1.43 ss_cold, 1.77 ff_cold
+     - 113 tt, 52 ss_hot, 86 ss_cold, 148 ff_cold
 
-The test-mode Vce misses only at ff_cold, from the same code steps and steady swing as vce_peak.
-At ss_hot way 2's detector changes by 43 mV: way 2's primary swings only 0.65 V differential at
-full code there (0.95 V at tt), because its tails run about 7 % short of their tt current and its
-load falls as the other ways come in. Both rows stay pending. test_exit reads 1.56 V at tt and
-1.88 V at ff_cold (attempt 2), again from the code steps into the full test row.
+The detector change is met at every corner from attempt 4, with 1.8 mV of margin at ss_hot, where
+way 2's primary swings only 0.65 V differential at full code (0.95 V at tt) because its tails run
+about 7 % short of their tt current. The test-mode Vce misses only at ff_cold, from the same code
+steps and steady swing as vce_peak, and stays pending. test_exit reads 1.56 V at tt and 1.88 V at
+ff_cold (attempt 2), again from the code steps into the full test row.
 
 Termination drain to substrate (term_vdb, at most 1.6 V)
 --------------------------------------------------------

@@ -200,6 +200,30 @@ ff_cold), which a slower gate cannot remove. And a slow gate does not slope the 
 the switch turns the current over within about 0.1 V of gate swing, so way 1 still runs alone for
 the 50 ps skew budget.
 
+VCC current step read before the bias settled
+---------------------------------------------
+With the slewing drivers and the VTAIL cancellation, way 4's VCC current step in test mode read
+0.64 mA at tt and -0.57 mA at ss_hot, where its code-8 cell alone draws 1.83 mA (a mission-mode run
+at ss_hot from a settled row). Two things in the testmode bench hid it. Each peaking way's start row
+follows the step down from a full row, which kicks VTAIL by about 10 mV, and VTAIL's loop then
+overshoots and settles over about 2 ns, so the VCC current at the end of a 1.49 ns start row still
+stood 1.3 mA above its settled value. And a cell's current settles about 0.9 ns after the TCLK edge
+that loads its row (0.1 ns through the sequencer, 0.25 ns through the driver's input stage and
+0.5 ns of gate ramp), later than the window of the 0.68 ns code-8 rows. The bench now holds the
+start rows of ways 2 to 4 for 2.03 ns and the code-8 rows for 1.22 ns, and way 4 reads 1.58 mA at
+ss_hot. A tester holds each row for 16 TCLK cycles of microseconds, so the compressed rows were a
+bench artifact, but the 2 ns settling of VTAIL after a full-scale step is the circuit's own.
+
+Coinciding bridge ramps
+-----------------------
+The pa bench with the neutralisation fault planted stopped at ss_hot with a time step too small in
+way 1's LO follower, 0.2 ns after the step to zero, and the testmode bench stopped the same way at
+tt in a binary cell of way 2 once its rows were lengthened. The sequencer's output bridges ramped
+in 50 ps, equal to the 50 ps skew budget, so a peaking way's falling ramp ended exactly where way
+1's began. The bridges posted the two breakpoints 1.3 fs apart, and ngspice failed to converge on
+the restart step between them. The ramps are now 40 ps. Raising the Newton iteration limit,
+a 0.25 ps step bound and `.options minbreak` did not help (this ngspice ignores minbreak).
+
 VBASE shunt loop rings
 ----------------------
 The bias_loops bench kicks VBASE with 0.5 pC and reads the swing below rest. It rings 22 % to 44 %

@@ -34,16 +34,19 @@ SCHEDULES = {
 # have a length of their own. every tclk and marker corner sits on the grid of quarter lo periods
 # offset by an eighth, midway between lo edges, and each clock edge takes one quarter period.
 # the first two edges synchronise TEST, the third turns the termination on and four more pass the
-# entry wait, so the eighth loads step 1. steps that a detector is read in get 11 quarters a cycle
-# (1.49 ns), so the ten-period window starts 1.15 ns after the loading edge. the code-8 steps get 5
-# (0.68 ns: 0.5 ns for the collector current and 0.15 ns for the row to reach the cells), and the
-# others 2 (0.27 ns), still twice the tanks' 0.13 ns time constant
+# entry wait, so the eighth loads step 1. way 1's start and full steps, where the detectors are also
+# read, get 11 quarters a cycle (1.49 ns), so the ten-period window starts 1.15 ns after the loading
+# edge. the start steps of ways 2 to 4 follow the step down from a full row, and VTAIL's loop takes
+# about 2 ns to settle from that step (1.3 mA of VCC current still to go at 1.4 ns at ss_hot), so
+# they get 15 (2.03 ns). the code-8 steps get 9 (1.22 ns: 0.15 ns for the row to reach the drivers
+# and 0.75 ns for the cell's current to settle), and the others 2 (0.27 ns), still twice the
+# tanks' 0.13 ns time constant. a tester holds each row for microseconds, so only the bench needs this
 QUARTER_NS = LO_PERIOD_NS / 4
 TEST_FIRST_QUARTER = 47
 TEST_ENTRY_EDGES = 7
 TEST_ENTRY_CYCLE = 6
 TEST_HOLD_CYCLES = 16
-TEST_CYCLES = (11, 5, 2, 11, 11, 5, 2, 2, 11, 5, 2, 2, 11, 5, 2, 2)
+TEST_CYCLES = (11, 9, 2, 11, 15, 9, 2, 2, 15, 9, 2, 2, 15, 9, 2, 2)
 TEST_LENGTHS = tuple(TEST_HOLD_CYCLES * cycle * QUARTER_NS for cycle in TEST_CYCLES)
 
 # the run stops at the end of step 14: way 4's unary and full rows add no figure, because every

@@ -110,6 +110,9 @@ aoutputs
 + %vd(enable4_5 vss) %vd(enable4_6 vss) %vd(enable4_7 vss) %vd(enable4_8 vss) %vd(enable4_9 vss)
 + %vd(sel1 vss) %vd(sel2 vss) %vd(sel3 vss) %vd(sel4 vss) %vd(term vss) ]
 + output_bridge
-.model output_bridge dac_bridge out_low=0 out_high={vdd12} t_rise=50p t_fall=50p
+* 40 ps ramps, off the 50 ps skew: with both at 50 ps a peaking way's ramp ended where way 1's
+* began, the bridges posted the two breakpoints a few fs apart, and ngspice stopped on the restart
+* step between them with a time step too small
+.model output_bridge dac_bridge out_low=0 out_high={vdd12} t_rise=40p t_fall=40p
 
 .ends sequencer_cosim
