@@ -99,7 +99,7 @@ threshold, which takes 50 ps to 80 ps even with a 0.5 ns ramp, so the 50 ps skew
 way 1 run alone for about one LO period. At ff_cold the steady Vce is already 1.50 V (see the
 output-power attempts), so no code-step mechanism alone brings that corner under 1.6 V. The row
 stays pending with 1.613 V at tt and 1.800 V at ff_cold from attempt 10 (pa bench, way 1
-extracted).
+extracted). With 40 ps bridge ramps (CI run of be00357) it reads 1.608 V and 1.791 V.
 
 Turn-off current peak (code_step_turnoff, at most 105 %)
 --------------------------------------------------------
@@ -277,7 +277,7 @@ with RFOUT open.
    * - 4
      - Start rows of ways 2 to 4 held 2.03 ns and code-8 rows 1.22 ns in the bench, so VTAIL has
        settled from the step down before the readings (see the design failures), and 40 ps bridge
-       ramps (testmode runs at each corner, way 1 extracted; the ss_cold run had 50 ps ramps)
+       ramps (CI run of be00357, way 1 extracted)
      - 1.57 tt, 1.39 ss_hot, 1.43 ss_cold, 1.77 ff_cold
      - 113 tt, 52 ss_hot, 86 ss_cold, 148 ff_cold
 

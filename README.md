@@ -23,57 +23,59 @@ drawn, and every whole-amplifier bench simulates its extraction.
 
 ## Results
 
-The figures come from the sign-off run of a clean-clone CI run (`bash .ci/run` on commit 3ea864e,
-8 cores). The commits after it changed only documents, the pending list and two rows' reasons in
-signoff/crossed.toml. Every whole-amplifier figure simulates way 1's array, the one drawn block,
-from its extracted layout (Magic capacitance) and every other block from its schematic, and the
-block benches are schematic (sign-off's reports call all of these schematic rows, because the
+The figures come from the sign-off run of a clean-clone CI run (`bash .ci/run` on commit be00357,
+8 cores). The commit after it changed only documents. Every whole-amplifier figure simulates way
+1's array, the one drawn block, from its extracted layout (Magic capacitance) and every other block
+from its schematic, and the block benches are schematic (sign-off's reports call all of these schematic rows, because the
 configuration is of kind models). Rows that are not met stand in signoff/pending with their reasons,
 and their attempts are in doc/attempts.rst.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|
-| Saturated output power (pout_sat) | at least 11 dBm | 13.50 | 11.27 | 12.24 | 14.96 | yes |
+| Saturated output power (pout_sat) | at least 11 dBm | 13.50 | 11.29 | 12.23 | 14.96 | yes |
 | Collector efficiency, 11.5 dB back-off (eff_backoff) | at least 10 % | 18.9 | 13.4 | 16.1 | 23.3 | yes |
-| Peak Vce of any cell, code steps included (vce_peak) | at most 1.6 V | 1.61 | 1.40 | 1.45 | 1.80 | no, listed |
-| Peak Vce over the test-mode states (vce_peak_testmode) | at most 1.6 V | 1.57 | 1.40 | 1.43 | 1.77 | no, listed |
+| Peak Vce of any cell, code steps included (vce_peak) | at most 1.6 V | 1.61 | 1.40 | 1.45 | 1.79 | no, listed |
+| Peak Vce over the test-mode states (vce_peak_testmode) | at most 1.6 V | 1.57 | 1.39 | 1.43 | 1.77 | no, listed |
 | LO feedthrough, zero code (lo_feedthrough) | at most -35 dBc | -41.5 | -40.8 | -40.7 | -42.0 | yes |
-| Power from both supplies, full code (power_full) | at most 180 mW (tt) | 161.8 |  |  |  | yes |
-| Detector reading, full minus zero code (detector_delta) | at least 50 mV | 107 | 43 | 77 | 144 | no, listed |
-| Smallest rise between the pa codes (doherty_order) | at least 1 dB | 1.85 | 1.95 | 1.88 | 1.65 | yes |
+| Power from both supplies, full code (power_full) | at most 180 mW (tt) | 161.2 |  |  |  | yes |
+| Detector reading, full minus zero code (detector_delta) | at least 50 mV | 113 | 52 | 86 | 148 | yes |
+| Smallest rise between the pa codes (doherty_order) | at least 1 dB | 1.84 | 1.95 | 1.86 | 1.65 | yes |
 | Smallest rise over the 17-row sweep (doherty_sweep) | at least 0.2 dB | 0.45 |  |  |  | yes |
 | Output swing after an LO burst stops (array_stability) | at most 1 mV | 0.020 | 0.002 | 0.006 | 0.256 | yes |
 | Collector efficiency at full code (stretch) (eff_sat_stretch) | 25 % | 18.6 | 12.6 | 15.4 | 23.4 | stretch |
 | LO feedthrough, zero code (stretch) (lo_feedthrough_stretch) | -40 dBc | -41.5 | -40.8 | -40.7 | -42.0 | stretch |
-| Tail-current overshoot on a code step (code_step_overshoot) | at most 5 % | 1.1 | 1.7 | 0.6 | 3.1 | yes |
+| Tail-current overshoot on a code step (code_step_overshoot) | at most 5 % | 0.9 | 1.4 | 0.6 | 3.8 | yes |
 | Current peak after the step to zero (code_step_turnoff) | at most 105 % | 127 | 116 | 121 | 142 | no, listed |
 | VTAIL loop ringing after a kick (bias_loop_stability_vtail) | at most 20 % | 7.9 | 7.3 | 8.7 | 9.8 | yes |
-| VBASE loop ringing after a kick (bias_loop_stability_vbase) | at most 20 % | 31.0 | 21.8 | 24.3 | 44.2 | no, listed |
+| VBASE loop ringing after a kick (bias_loop_stability_vbase) | at most 20 % | 31.1 | 21.8 | 24.3 | 44.2 | no, listed |
 | Bias start-up after VDD ramps (bias_startup) | at most 300 ns | 209 | 230 | 187 | 188 | yes |
 | Detector settling (detector_settling) | at most 1 ns | 0.73 | 0.84 | 0.83 | 0.63 | yes |
-| Termination Vds, off, full power (term_vds) | at most 1.6 V | 1.16 | 1.04 | 1.04 | 1.34 | yes |
+| Termination Vds, off, full power (term_vds) | at most 1.6 V | 1.16 | 1.04 | 1.04 | 1.35 | yes |
 | Termination drain to substrate, off (term_vdb) | at most 1.6 V | 2.68 | 2.45 | 2.45 | 3.02 | no, listed |
 | Termination off-state loss (term_off_loss) | at most 0.3 dB | 0.027 | 0.029 | 0.032 | 0.023 | yes |
-| Peak Vce, test exit and reset with RFOUT open (test_exit_vce) | at most 1.6 V | 1.58 | 1.42 | 1.47 | 1.73 | no, listed |
-| Smallest VCC step of a way raised to code 8 (way_current_step) | at least 1 mA | 0.64 | -0.57 | -0.16 | 1.43 | no, listed |
+| Peak Vce, test exit and reset with RFOUT open (test_exit_vce) | at most 1.6 V | 1.58 | 1.44 | 1.48 | 1.73 | no, listed |
+| Smallest VCC step of a way raised to code 8 (way_current_step) | at least 1 mA | 1.92 | 1.59 | 1.82 | 2.09 | yes |
 | Tail current against LO amplitude (tail_current_lo) | at most 5 % | 3.3 | 2.1 | 2.1 | 4.3 | yes |
 | Test buffer phase margin, 1 pF and 20 pF (buffer_phase_margin) | at least 45 deg | 75 to 93 over corners and loads |  |  |  | yes |
 | LO feedthrough, five mismatch samples at tt (lo_feedthrough_mismatch) | at most -35 dBc | -39.3 (worst sample) |  |  |  | yes |
 
 signoff/array_main.toml passed whole (DRC, LVS, extraction, its planted layout fault), and the
-code-step overshoot of way 1's extracted array alone reads 0.70 %, 0.35 %, 1.21 % and 1.63 % at tt,
-ss_hot, ss_cold and ff_cold (at most 5 %).
+code-step overshoot of way 1's extracted array alone reads 0.73 %, 0.33 %, 1.17 % and 1.43 % at tt,
+ss_hot, ss_cold and ff_cold (at most 5 %). The planted circuit faults of
+signoff/godohertyarray.toml are caught in the same run: with way 4's tail sources dead its VCC step
+reads -0.40 mA to -0.02 mA over the corners (way_current_step), and with the neutralisation
+capacitors of every peaking-way cell on their own side LO feedthrough reads -31.9 dBc at ff_cold.
 
 The crossings of signoff/crossed.toml, from the same CI run (slow and cold with both supplies low
 is the locked ss_cold):
 
 | Row | Limit | ff_hot_low | tt_capwcs_hbtbcs | tt_capbcs_hbtwcs | ss_hot_capbcs | ff_cold_capwcs | tt_vcc_high_vdd_low | tt_vcc_low_vdd_high |
 |---|---|---|---|---|---|---|---|---|
-| pout_sat | at least 11 dBm | 13.78 | 14.03 | 12.39 | 11.15 | 14.56 | 13.73 | 13.22 |
-| eff_backoff | at least 10 % | 21.0 | 21.1 | 15.3 | 13.1 | 21.9 | 18.5 | 19.0 |
-| vce_peak | at most 1.6 V | 1.58 | 1.64 | 1.57 | 1.40 | 1.77 | 1.70 | 1.51 |
+| pout_sat | at least 11 dBm | 13.78 | 14.03 | 12.39 | 11.17 | 14.56 | 13.72 | 13.22 |
+| eff_backoff | at least 10 % | 21.0 | 21.1 | 15.3 | 13.2 | 21.9 | 18.5 | 19.0 |
+| vce_peak | at most 1.6 V | 1.59 | 1.64 | 1.56 | 1.40 | 1.76 | 1.70 | 1.52 |
 | lo_feedthrough | at most -35 dBc | -43.2 | -35.2 | -49.9 | -45.9 | -35.7 | -41.7 | -41.5 |
-| code_step_overshoot | at most 5 % | 1.1 | 4.7 | 0.5 | 2.7 | 2.5 | 1.3 | 1.1 |
+| code_step_overshoot | at most 5 % | 1.1 | 4.9 | 0.5 | 2.5 | 2.3 | 0.8 | 1.7 |
 | tail_current_lo | at most 5 % | 4.1 | 3.6 | 2.9 | 2.1 | 4.3 | 3.7 | 2.8 |
 
 Peak Vce misses at three crossings, for the reasons that it misses at tt and ff_cold. LO
@@ -85,30 +87,33 @@ crossing.
 Each way's share of its fundamental current, tuning, trough forward bias and steady Vce are printed
 by the pa bench at every corner. At ff_cold ways 3 and 4 deliver 112 % and 126 % of 2/pi of their
 tails, way 1 sees a higher load and swings 1.37 V differential, and its steady Vce is 1.54 V, which
-with the code steps gives the 1.80 V above. doc/datasheet.md still holds the records of the first,
+with the code steps gives the 1.79 V above. doc/datasheet.md still holds the records of the first,
 schematic-only landing and has not been regenerated for this design.
 
 ## Bench run times
 
 Wall time of each ngspice run in the sign-off stage of that CI run, one thread a run and eight
-runs at once, with simulated time for the whole-amplifier benches. The sign-off stages took 337 s
-(array_main, spec), 454 s (crossed, spec) and 1684 s (godohertyarray, spec); the whole CI run took
-about 58 minutes. testmode, test_exit and sweep are over the plan's 10 minutes a run.
+runs at once, with simulated time for the whole-amplifier benches. The sign-off stages took 324 s
+(array_main, spec), 512 s (crossed, spec), 1770 s (godohertyarray, spec) and 1371 s
+(godohertyarray, faults, which runs testmode with way 4 dead and pa with the neutralisation slip at
+every corner); the whole CI run took 70 minutes. testmode, test_exit and sweep are over the plan's
+10 minutes a run; testmode's start and code-8 rows were lengthened so that VTAIL settles before
+they are read (doc/failures.rst).
 
 | Bench | Simulated | Runs | Time a run (s) |
 |---|---|---|---|
-| pa | 6.5 ns | 4 corners, 5 mismatch samples, 7 crossings | 313 to 419 |
-| sweep | 12.6 ns | tt | 748 |
-| testmode | 12.3 ns | 4 corners | 614 to 864 |
-| test_exit | 8.3 ns | 4 corners | 468 to 629 |
-| idle | 4.0 ns | 4 corners | 188 to 234 |
-| code_step | 3.4 ns | 4 corners, 7 crossings; 4 corners on array_main | 53 to 70; 282 to 330 |
-| bias_loops | 0.92 us | 4 corners, 7 crossings | 43 to 82 |
+| pa | 6.5 ns | 4 corners, 5 mismatch samples, 7 crossings | 310 to 436 |
+| sweep | 12.6 ns | tt | 702 |
+| testmode | 16.1 ns | 4 corners | 780 to 1102 |
+| test_exit | 8.3 ns | 4 corners | 455 to 643 |
+| idle | 4.0 ns | 4 corners | 148 to 216 |
+| code_step | 3.4 ns | 4 corners, 7 crossings; 4 corners on array_main | 52 to 70; 272 to 316 |
+| bias_loops | 0.92 us | 4 corners, 7 crossings | 49 to 60 |
 | cell_tail | 10.8 ns in 5 runs | 4 corners, 7 crossings | 27 to 38 |
-| seq_cosim | | 4 corners | 35 to 36 |
-| detector | | 4 corners, 7 crossings | 11 to 22 |
-| rfout_term | | 4 corners, 7 crossings | 13 to 21 |
-| tout_settle | | 4 corners | 14 to 15 |
+| seq_cosim | | 4 corners, 7 crossings | 18 to 28 |
+| detector | | 4 corners, 7 crossings | 11 to 17 |
+| rfout_term | | 4 corners, 7 crossings | 16 to 19 |
+| tout_settle | | 4 corners, 7 crossings | 7 to 10 |
 | buffer_loop | .ac | 4 corners and 7 crossings, 2 loads | under 2 |
 
 ## Layout
