@@ -10,12 +10,13 @@ SIM := signoff sim -j $(JOBS) $(CONFIG)
 BLOCK_BENCHES := cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops detector rfout_term combiner bias_step
 CROSSED_BENCHES := pa cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops detector rfout_term
 
-.PHONY: all venv tables logic codes typ corners mismatch blocks crossed testmode datasheet check signoff layout clean
+.PHONY: all venv tables logic codes typ corners mismatch blocks crossed testmode model evm schematic datasheet record check signoff layout clean
 
 GDS := build/gds/array_main.gds
 EXTRACTED := build/extracted/array_main_sim.spice
+PREDISTORTION := build/model/predistortion.csv
 
-all: tables logic codes $(EXTRACTED)
+all: tables logic codes $(EXTRACTED) $(PREDISTORTION)
 
 $(PY):
 	$(PYTHON) -m venv $(VENV)
@@ -63,6 +64,24 @@ testmode: all
 	$(SIM) seq_cosim testmode --corner tt --samples 0 --out build/signoff/testmode | tee results/testmode.txt
 	cp build/signoff/testmode/spec/values.csv results/testmode.csv
 
+# the error model at every corner, and the EVM at ss_hot over three mismatch samples
+model: all
+	$(SIM) model --corner $(CORNERS) --samples 0 --out build/signoff/model | tee build/signoff/model.txt
+
+evm: all
+	$(SIM) evm --corner ss_hot --samples 3 --out build/signoff/evm | tee build/signoff/evm.txt
+
+# the whole-amplifier rows with way 1 from its schematic, recorded for the datasheet's second column
+schematic: all
+	$(SIM) pa idle model --corner $(CORNERS) --samples 0 --schematic --out build/schematic/godohertyarray | tee build/schematic.txt
+	$(PY) tools/record.py build/schematic --into results/schematic --config godohertyarray
+
+# the typical-corner predistortion table, from the model's walk at tt on the extracted array;
+# sign-off compares it with the committed model/predistortion.csv
+$(PREDISTORTION): $(EXTRACTED) build/logic/sequencer.vvp circuit/*.sp benches/lib/*.inc model/*.py tools/code_table.py | $(PY)
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model_tt
+	$(PY) model/predistortion.py --walk build/signoff/model_tt/spec/model/tt --out $@
+
 check: all
 	$(PY) -m pytest -q tests
 
@@ -86,6 +105,11 @@ layout: $(PY)
 
 datasheet: $(PY)
 	$(PY) tools/datasheet.py
+
+# copies a finished sign-off run's figures into results/signoff/ for the datasheet
+RUN ?= build/signoff
+record: $(PY)
+	$(PY) tools/record.py $(RUN)
 
 clean:
 	rm -rf build

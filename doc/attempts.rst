@@ -311,3 +311,47 @@ Termination drain to substrate (term_vdb, at most 1.6 V)
 The kit lists the same 1.6 V drain-to-bulk limit for sg13_hv_nmos, so no device with a grounded
 bulk meets it at this swing. The next step is a stack in an isolated p-well, whose bulk can follow
 the channel. The row stays pending at 3.1 V (ff_cold).
+
+Enable skew of the routed sequencer (seq_enable_skew, at most 50 ps)
+--------------------------------------------------------------------
+
+seq_flow bench (tools/seq_flow.sh), the stock flow with CORNERS = slow fast and a 5 % derate. The
+figure is the largest spread of output arrival over ENABLE1 to ENABLE4 and SEL, both edges pooled,
+for each class of paths (from TCLK, from CODE, from TRSTN), worst of the two corners. Every attempt
+is on the same RTL and changes only the flow's settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Change
+     - Skew at the slow corner, clock / code / reset (ps)
+   * - 1
+     - stock settings
+     - 811 / 244 / 1124
+   * - 2
+     - port buffers of sg13g2_buf_8 (kept)
+     - 629 / 76 / 680
+   * - 3
+     - as 2, placement density 0.8, utilisation 45 %, no timing-driven placement
+     - 1090 / 77 / 945
+   * - 4
+     - as 2, the two smallest buffers kept out of repair
+     - 1065 / 76 / 918
+   * - 5
+     - as 2, setup repair margin of 1.5 ns and 2.2 ns to pull the late paths in
+     - about 1000 / 85 / 1000
+   * - 6
+     - as 2, 80 ps maximum transition on the outputs
+     - no change (the resizer left the port buffers as they were)
+
+The spread comes from the logic's structure, not from the flow. Every test-row, reset and mode path
+passes one select gate (TERM and the ROWS phase) that fans out to the 44 output multiplexers through
+buffer chains one to three levels deep, because the library allows a fanout of eight, and TRSTN
+reaches the outputs through an unbalanced buffer tree of its own. The CODE paths drive loads from
+2.7 fF to 49 fF (the code drivers' first stages), which spreads their delays. Meeting 50 ps needs a change
+to the RTL (a registered select and output stage for every bit, clocked by the balanced TCLK tree,
+with TRSTN acting through it) and code drivers with equal input stages. Neither is attempted here.
+The row stays pending at 680 ps (slow corner), and the whole-amplifier benches, which assume the
+50 ps budget, are optimistic for test-mode row changes and for reset until it is met.

@@ -257,3 +257,30 @@ netlist took two to three times as long as on the schematic, which would have ta
 limit. The netlist that the benches simulate keeps every extracted capacitor and merges each MOS's
 fingers back into one multi-finger device (tools/merge_fingers.py), and gives the npn13G2 lines
 the schematic's selft = 0. A pa run at tt gave 13.45 dBm on it and 13.46 dBm finger by finger.
+
+Model walk read before the cells settled
+----------------------------------------
+The first code walk of the model held each row for 18 LO periods and read the last 10. A code
+reaches the cells about 0.35 ns after its edge, through the sequencer and the slope-limited code
+drivers, and they take until about 0.55 ns to settle, so every cell that a row turned on was read
+halfway up its ramp (way 4's last two unary cells at 0.86 mA against 1.94 mA at tt). Full code
+read 13.08 dBm against the pa bench's 13.50 dBm, and the held-out rows missed the fit by up to
+0.76 dB. Each row is now held for 26 periods, so the 10-period window starts after the cells have
+settled, and the held-out rows agree within 0.26 dB at tt.
+
+Model fit by straight lines
+---------------------------
+The first model joined the table rows by straight lines in drive. Way 1 compresses as its swing
+nears its headroom below m = 0.33, and the held-out row at m = 0.25 read 0.69 dB above the line at
+ss_hot (0.42 dB at ss_cold). Amplitude and phase are now each a monotone piecewise cubic through
+the table rows, and the held-out rows agree within 0.34 dB at every corner (model walks of this
+change, refitted).
+
+A planted fault that the EVM did not see
+----------------------------------------
+The first circuit fault planted for the model let ways 3 and 4 take the LO pins uncrossed. The
+slow corner's full-code output fell from 11.1 dBm to 8.7 dBm and flattened above m = 0.75, yet the
+EVM read -32.0 dB to -32.1 dB over the three samples against -32.3 dB to -35.1 dB without it (both
+with the first, straight-line fit). With 10.7 dB of PAPR the envelope stays below three quarters of
+its peak for all but a few samples, so a fault in the last two ways barely touches the record.
+The planted fault now crosses way 2's pins, which acts from m = 0.33 up.

@@ -1,21 +1,49 @@
 #!/usr/bin/env python3
-"""Collects the recorded runs in results/ into doc/datasheet.md and its plots in doc/img/."""
+"""Writes doc/datasheet.md and its plots in doc/img/ from the records in results/signoff/ (make record)."""
 
 import argparse
 import csv
+import itertools
+import math
+import re
 import sys
+import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-ROWS = [
-    ("pout_full_dbm", "Saturated output power", "dBm", "at least 11"),
-    ("eff_backoff_pct", "Collector efficiency, 11.5 dB back-off", "%", "at least 10"),
-    ("eff_full_pct", "Collector efficiency, full code", "%", "25 (stretch)"),
-    ("vce_peak_v", "Peak Vce of any cell, code steps included", "V", "at most 1.6"),
-    ("lo_feedthrough_dbc", "LO feedthrough, zero code", "dBc", "at most -35"),
-    ("power_full_mw", "Power from both supplies, full code", "mW", "at most 180 (tt)"),
-    ("min_step_db", "Smallest rise between the bench's codes", "dB", "at least 1"),
-    ("vbase_shift_mv", "VBASE shift, zero to full code", "mV", "within 5"),
+SWEEP_ROWS = 17
+MAX_IMAGE_BYTES = 60_000
+MAIN = "godohertyarray"
+
+# what each bench simulates in the sign-off run: the whole-amplifier benches hold way 1's extracted
+# array, the model and evm benches report the error model, and the block benches contain no drawn block
+EXTRACTED_BENCHES = {"pa", "sweep", "idle", "testmode", "test_exit"}
+MODEL_BENCHES = {"model", "evm"}
+
+PINS = [
+    ("LOIP, LOIN", "input", "RF, VDD",
+     "In-phase LO pair at 29.5 GHz for ways 1 and 3, way 3 taking the pins crossed. Each pin is terminated "
+     "to VDD on chip and sees 50 ohm."),
+    ("LOQP, LOQN", "input", "RF, VDD",
+     "Quadrature LO pair, 90 deg from the in-phase pair, for ways 2 and 4, way 4 taking the pins crossed."),
+    ("CODE1[9:0] to CODE4[9:0]", "input", "digital, VDD",
+     "Amplitude code of way 1 (main) to way 4. Bits 2:0 enable the binary cells of weight 1, 2 and 4, and bits "
+     "9:3 the unary cells of weight 8, filled from bit 3 up. In mission mode the code reaches the cells without a clock."),
+    ("TEST", "input", "digital, VDD, asynchronous",
+     "Test mode request, seen through two TCLK flops. High terminates RFOUT and steps the ways through the "
+     "16 test rows, low returns to mission mode."),
+    ("TCLK", "input", "digital, VDD", "Test clock, used in test mode and on the exit from it."),
+    ("TRSTN", "input", "digital, VDD, asynchronous",
+     "Sequencer reset, active low. Low holds every cell enable low and the termination off."),
+    ("IREF", "input", "analog, VDD", "Reference current of the bias mirror, sunk by the pin."),
+    ("TOUT", "output", "analog, VDD",
+     "Buffered reading of the selected way's detector in test mode, for a tester's DC measurement. "
+     "Drives up to 20 pF."),
+    ("RFOUT", "output", "RF", "Amplifier output into 50 ohm, terminated on chip while test mode or its exit runs."),
+    ("VCC", "supply", "VCC", "Collector supply of the four cell arrays, through the combiner's centre taps."),
+    ("VDD", "supply", "VDD", "Supply of the LO buffers, bias mirror, detectors, test path, code drivers and sequencer."),
+    ("VSS", "ground", "", "Ground."),
 ]
 
 
@@ -23,72 +51,585 @@ class DatasheetError(RuntimeError):
     pass
 
 
-def read_record(path):
-    path = ROOT / path
-    if not path.is_file():
-        raise DatasheetError(f"{path.relative_to(ROOT)} is missing; run the make target that records it")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise DatasheetError(f"{path.relative_to(ROOT)} holds no runs")
-    return rows
+# records
+
+@dataclass
+class Record:
+    name: str
+    folder: Path
+    run: dict
+    values: dict
+    figures: dict
+    statuses: dict
+    models: dict = field(default_factory=dict)
+    evms: dict = field(default_factory=dict)
+
+    def label(self):
+        commit = self.run.get("commit", "unknown")[:10]
+        return f"{self.run.get('run', 'unknown run')}, commit {commit}, {self.run.get('tree', 'tree unknown')} tree"
 
 
-def number(text):
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def number_or_text(text):
     try:
         return float(text)
-    except (TypeError, ValueError):
+    except ValueError:
+        return text
+
+
+def read_rows(path, columns):
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in columns if column not in (reader.fieldnames or [])]
+        if missing:
+            raise DatasheetError(f"{shown(path)} has no column {', '.join(missing)}")
+        return list(reader)
+
+
+def read_statuses(path):
+    """Sign-off's own verdict of each row, {about: [status, ...]} in the order of the table."""
+    statuses = {}
+    if not path.is_file():
+        return statuses
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise DatasheetError(f"{shown(path)}: unreadable line '{line}'")
+        statuses.setdefault(cells[0], []).append(cells[7])
+    return statuses
+
+
+def read_record(base, name, required=True):
+    folder = base / name
+    if not folder.is_dir():
+        if required:
+            raise DatasheetError(f"{shown(folder)} is missing; make record copies it from a finished run")
         return None
+    for file in ("values.csv", "figures.csv", "run.txt"):
+        if not (folder / file).is_file():
+            raise DatasheetError(f"{shown(folder / file)} is missing; make record writes it")
+
+    run = {}
+    for line in (folder / "run.txt").read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        run[key.strip()] = value.strip()
+    values = {(row["row"], row["where"]): (number_or_text(row["value"]), row["unit"])
+              for row in read_rows(folder / "values.csv", ["row", "where", "value", "unit"])}
+    figures = {}
+    for row in read_rows(folder / "figures.csv", ["bench", "where", "name", "value"]):
+        figures.setdefault((row["bench"], row["where"]), {})[row["name"]] = number_or_text(row["value"])
+    record = Record(name, folder, run, values, figures, read_statuses(folder / "table.md"))
+    for path in sorted(folder.glob("model_*.csv")):
+        record.models[path.stem.removeprefix("model_")] = read_rows(path, ["m", "held_out", "amplitude_v", "phase_deg"])
+    for path in sorted(folder.glob("evm_*.csv")):
+        record.evms[path.stem.removeprefix("evm_")] = read_rows(path, ["i", "q", "reference_i", "reference_q"])
+    return record
 
 
-def corner_table(rows, source):
-    names = [row["run"] for row in rows]
-    lines = ["| Figure | Unit | Limit | " + " | ".join(names) + " |", "|---" * (3 + len(names)) + "|"]
-    for key, label, unit, limit in ROWS:
-        values = []
+def read_pending(path):
+    pending = {}
+    for line in path.read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.strip().partition(" ")
+            pending[key] = reason.strip()
+    return pending
+
+
+# configurations
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    about: str
+    unit: str
+    limit: str
+    wheres: list
+    samples: int
+    stretch: bool
+
+
+def load_config(path):
+    """(corners, rows) of a configuration, with the files it includes first."""
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners, specs = [], []
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        more_corners, more_specs = load_config(ROOT / include)
+        corners += more_corners
+        specs += more_specs
+    corners += data.get("corner", [])
+    specs += data.get("spec", [])
+    return corners, specs
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    text = f"{low} to {high}" if low is not None and high is not None else (
+        f"at least {low}" if low is not None else f"at most {high}")
+    return f"{text} (stretch)" if spec.get("stretch") else text
+
+
+def rows_of(path):
+    corners, specs = load_config(path)
+    names = [corner["name"] for corner in corners]
+    rows = []
+    for spec in specs:
+        samples = spec.get("samples", 0)
+        places = spec.get("corners") or (["tt"] if samples else names)
+        at = spec.get("at", {})
+        settings = [" ".join(f"{key}={value}" for key, value in zip(at, combination))
+                    for combination in itertools.product(*at.values())] if at else [""]
+        wheres = [" ".join(filter(None, [corner, setting])) for corner in places for setting in settings]
+        if samples:
+            wheres = [f"{where} sample {index}" for where in wheres for index in range(1, samples + 1)]
+        rows.append(Row(spec["name"], spec["figure"].split(".")[0], spec.get("about", ""), spec.get("unit", ""),
+                        limit_text(spec), wheres, samples, spec.get("stretch", False)))
+    return corners, rows
+
+
+def source(bench):
+    if bench in MODEL_BENCHES:
+        return "model"
+    return "extracted layout" if bench in EXTRACTED_BENCHES else "schematic"
+
+
+# text
+
+def number(value):
+    if isinstance(value, str):
+        return value
+    if math.isnan(value):
+        return "nan"
+    if value == int(value) and abs(value) < 1e5:
+        return str(int(value))
+    return f"{value:#.4g}"
+
+
+def cell(record, row, where):
+    if record is None:
+        return "not run"
+    found = record.values.get((row.name, where))
+    return "not recorded" if found is None else number(found[0])
+
+
+def table(header, lines):
+    return "\n".join(["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+                     + ["| " + " | ".join(str(item) for item in line) + " |" for line in lines]) + "\n"
+
+
+def corner_of(where):
+    return where.split(" ")[0]
+
+
+def label(row, where):
+    setting = where.partition(" ")[2]
+    return f"{row.name} ({setting})" if setting else row.name
+
+
+def wheres_at(row, record, corner):
+    """The places of a row at one corner: those the configuration asks for, then any others recorded."""
+    expected = [where for where in row.wheres if corner_of(where) == corner]
+    recorded = [where for (name, where) in record.values if name == row.name and corner_of(where) == corner
+                and where not in expected and " sample " not in where] if record else []
+    return expected + sorted(recorded)
+
+
+def verdicts(rows, record):
+    """Sign-off's verdict of each row from the record's table.md, matched by its description in order."""
+    seen, result = {}, {}
+    for row in rows:
+        index = seen.get(row.about, 0)
+        seen[row.about] = index + 1
+        found = record.statuses.get(row.about, [])
+        status = found[index] if index < len(found) else ""
+        if not status:
+            result[row.name] = "not recorded"
+        elif status.startswith("met"):
+            result[row.name] = "met"
+        elif status.startswith("missed"):
+            result[row.name] = "not met"
+        else:
+            result[row.name] = status.replace(" (stretch)", "")
+    return result
+
+
+def status_section(config, rows, record, pending):
+    states = verdicts(rows, record)
+    lines = []
+    for row in rows:
+        state = states[row.name]
+        if state == "met":
+            continue
+        if row.stretch:
+            reason = "stretch target, which gates nothing"
+        else:
+            reason = pending.get(f"{config}:spec:{row.name}", "not listed in signoff/pending")
+        lines.append([f"`{row.name}`", state, reason])
+    if not lines:
+        return "Every row is met.\n"
+    return table(["Row", "Sign-off", "Reason (signoff/pending)"], lines)
+
+
+def main_tables(rows, corners, signoff, schematic, pending):
+    states = verdicts(rows, signoff)
+    parts = [
+        f"Extracted: {signoff.label()}.",
+        "",
+        "Schematic: " + (f"{schematic.label()}." if schematic else
+                         "not run (results/schematic/godohertyarray is made by `make schematic`)."),
+        "",
+        "The sign-off run simulates way 1's drawn array from its extraction, so the whole-amplifier rows "
+        "(pa, sweep, idle, testmode and test_exit) in the extracted column are figures of the extracted layout. "
+        "Block benches contain no drawn block, so both columns hold the same figure, marked schematic. Rows of "
+        "the model and evm benches are figures of the error model, which the model bench builds from the run's "
+        "own netlists.",
+        "",
+        table(["Row", "Description", "Limit", "Unit", "Source", "Sign-off"],
+              [[f"`{row.name}`", row.about, row.limit, row.unit, source(row.bench), states[row.name]] for row in rows]),
+        "Rows not met:",
+        "",
+        status_section(MAIN, rows, signoff, pending),
+    ]
+    for corner in corners:
+        lines = []
         for row in rows:
-            value = number(row.get(key))
-            values.append("failed run" if row.get("error") else ("no value" if value is None else f"{value:.2f}"))
-        lines.append(f"| {label} | {unit} | {limit} | " + " | ".join(values) + " |")
-    return f"Source: {source}.\n\n" + "\n".join(lines) + "\n"
+            if row.samples:
+                continue
+            for where in wheres_at(row, signoff, corner["name"]):
+                extracted = cell(signoff, row, where)
+                if row.bench in EXTRACTED_BENCHES or row.bench in MODEL_BENCHES:
+                    drawn = cell(schematic, row, where)
+                else:
+                    drawn = extracted
+                lines.append([label(row, where), row.limit, row.unit, extracted, drawn, source(row.bench)])
+        parts += [f"### {corner['name']}", "", conditions(corner) + ".", "",
+                  table(["Row", "Limit", "Unit", "Extracted", "Schematic", "Source"], lines)]
+    return "\n".join(parts)
 
 
-def sweep_curve(row):
-    points = []
-    for index in range(17):
-        pout, eff = number(row.get(f"pout_dbm_{index:02d}")), number(row.get(f"eff_pct_{index:02d}"))
-        if pout is None or eff is None:
-            raise DatasheetError(f"the sweep record has no row {index}")
-        points.append((index / 16, pout, eff))
-    return points
+def conditions(corner):
+    parts = [f"process {corner.get('process', 'tt')}", f"VCC {corner['vdd']} V"]
+    if "vdd12" in corner.get("params", {}):
+        parts.append(f"VDD {corner['params']['vdd12']} V")
+    parts.append(f"{corner['temp']} C")
+    parts += [f"{key} {corner[key]}" for key in ("res", "cap", "hbt") if key in corner]
+    text = ", ".join(parts)
+    return text[0].upper() + text[1:]
 
 
-def plot_sweep(points, path):
+def mismatch_table(rows, signoff, schematic):
+    lines = []
+    for row in rows:
+        if not row.samples:
+            continue
+        recorded = [where for (name, where) in signoff.values if name == row.name and where not in row.wheres]
+        for where in row.wheres + sorted(recorded):
+            extracted = cell(signoff, row, where)
+            drawn = cell(schematic, row, where) if row.bench in EXTRACTED_BENCHES | MODEL_BENCHES else extracted
+            lines.append([f"`{row.name}`", where, row.limit, row.unit, extracted, drawn, source(row.bench)])
+    if not lines:
+        return "No row has mismatch samples.\n"
+    return table(["Row", "Where", "Limit", "Unit", "Extracted", "Schematic", "Source"], lines)
+
+
+def wide_table(rows, corners, record, sources):
+    names = [corner["name"] for corner in corners]
+    lines = []
+    for row in rows:
+        settings = list(dict.fromkeys(where.partition(" ")[2] for where in row.wheres))
+        for setting in settings:
+            cells = []
+            for corner in names:
+                where = " ".join(filter(None, [corner, setting]))
+                cells.append(cell(record, row, where) if where in row.wheres else "")
+            name = f"`{row.name}`" + (f" ({setting})" if setting else "")
+            lines.append([name, row.limit, row.unit, *cells, sources(row)])
+    return table(["Row", "Limit", "Unit", *names, "Source"], lines)
+
+
+def design_paragraph(readme):
+    text = readme.read_text()
+    match = re.search(r"^# [^\n]*\n\n(.+?)\n\n", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise DatasheetError(f"{shown(readme)} has no paragraph under its title")
+    return " ".join(match[1].split())
+
+
+def top_ports(netlist):
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    match = re.search(r"^\.subckt\s+godohertyarray\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise DatasheetError(f"{shown(netlist)} has no subcircuit godohertyarray")
+    return [word.lower() for word in match[1].split() if "=" not in word and word.lower() != "params:"]
+
+
+def pin_names(text):
+    """Port names of a pin table entry: 'A, B' or a run of buses such as 'CODE1[9:0] to CODE4[9:0]'."""
+    buses = re.fullmatch(r"([A-Z]+)(\d)\[(\d+):(\d+)\] to \1(\d)\[\3:\4\]", text)
+    if not buses:
+        return [part.lower() for part in text.split(", ")]
+    name, first, high, low, last = buses.groups()
+    return [f"{name.lower()}{index}_{bit}" for index in range(int(first), int(last) + 1)
+            for bit in range(int(low), int(high) + 1)]
+
+
+def pin_table(netlist):
+    ports = top_ports(netlist)
+    listed = [name for pins, *_ in PINS for name in pin_names(pins)]
+    if sorted(listed) != sorted(ports):
+        raise DatasheetError(f"the pin table and the ports of godohertyarray differ: "
+                             f"{sorted(set(ports) ^ set(listed))}")
+    return table(["Pin", "Direction", "Domain", "Function"], PINS)
+
+
+def operating_conditions(corners):
+    supply = [corner["vdd"] for corner in corners]
+    logic = [corner["params"]["vdd12"] for corner in corners]
+    temperature = [corner["temp"] for corner in corners]
+    typical = next(corner for corner in corners if corner["name"] == "tt")
+    lines = [
+        ["VCC (corner vdd)", min(supply), typical["vdd"], max(supply), "V", "collectors of the cell arrays"],
+        ["VDD (corner vdd12)", min(logic), typical["params"]["vdd12"], max(logic), "V",
+         "LO buffers, bias, detectors, test path and logic"],
+        ["Temperature", min(temperature), typical["temp"], max(temperature), "C", ""],
+        ["LO amplitude, each pin", "", 0.45, "", "V", "from 50 ohm, 0 dBm available differential, 29.5 GHz"],
+        ["IREF", "", 100, "", "uA", "into the pin"],
+        ["TCLK", "", 200, "", "MHz", ""],
+        ["TRSTN", "", "high", "", "", "in mission mode"],
+        ["TCLK after TEST falls", 6, "", "", "cycles", "for the exit to complete"],
+    ]
+    return table(["Parameter", "Min", "Typ", "Max", "Unit", "Note"], lines)
+
+
+# plots
+
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "axes.titlesize": 8})
+    return plt
 
-    full = points[-1][1]
-    backoff = [pout - full for _, pout, _ in points[1:]]
-    efficiency = [eff for _, _, eff in points[1:]]
-    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=110)
-    axis.plot(backoff, efficiency, "o-", color="tab:blue")
-    axis.axvline(-11.5, color="grey", linestyle="--", linewidth=0.8)
-    axis.axhline(10, color="tab:red", linestyle=":", linewidth=0.8)
-    axis.set_xlabel("output power below full code (dB)")
-    axis.set_ylabel("collector efficiency (%)")
-    axis.set_title("Doherty code sweep, tt, schematic")
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
+
+def save(figure, path):
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
+    figure.savefig(path, dpi=100, metadata={"Software": None}, pil_kwargs={"optimize": True})
+    pyplot().close(figure)
+    size = path.stat().st_size
+    if size > MAX_IMAGE_BYTES:
+        raise DatasheetError(f"{shown(path)} is {size} bytes, more than {MAX_IMAGE_BYTES}")
 
 
-def sweep_table(points):
-    lines = ["| Amplitude m | Output power (dBm) | Collector efficiency (%) |", "|---|---|---|"]
-    lines += [f"| {m:.4f} | {pout:.2f} | {eff:.2f} |" for m, pout, eff in points]
-    return "\n".join(lines) + "\n"
+def short(record):
+    return f"commit {record.run.get('commit', 'unknown')[:7]}"
+
+
+def sweep_points(record):
+    """{row: (m, codes, pout_dbm, eff_pct)} of the sweep at tt; rows not printed are left out."""
+    figures = record.figures.get(("sweep", "tt"), {})
+    points = {}
+    for index in range(SWEEP_ROWS):
+        pout, efficiency = figures.get(f"pout_dbm_{index:02d}"), figures.get(f"eff_pct_{index:02d}")
+        codes = [figures.get(f"code{way}_{index:02d}") for way in range(1, 5)]
+        if isinstance(pout, float) and isinstance(efficiency, float):
+            points[index] = (index / 16, codes, pout, efficiency)
+    return points
+
+
+def sweep_section(record, images):
+    points = sweep_points(record)
+    if not points:
+        (images / "sweep_tt.png").unlink(missing_ok=True)
+        return "The sweep at tt is not recorded.\n"
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), sharex=True)
+    m = [point[0] for point in points.values()]
+    top.plot(m, [point[2] for point in points.values()], "o-", markersize=3)
+    bottom.plot(m, [point[3] for point in points.values()], "o-", markersize=3, color="tab:green")
+    top.set_ylabel("output power (dBm)")
+    bottom.set_ylabel("collector efficiency (%)")
+    bottom.set_xlabel("amplitude m (sweep row / 16)")
+    top.set_title(f"Doherty code sweep at tt, extracted layout, {short(record)}")
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    save(figure, images / "sweep_tt.png")
+
+    lines = []
+    for index in range(SWEEP_ROWS):
+        if index in points:
+            m, codes, pout, efficiency = points[index]
+            lines.append([index, f"{m:.4f}", *(number(code) if code is not None else "not recorded" for code in codes),
+                          number(pout), number(efficiency)])
+        else:
+            lines.append([index, f"{index / 16:.4f}", *["not recorded"] * 6])
+    return "\n".join([
+        "![output power and collector efficiency against code](img/sweep_tt.png)",
+        "",
+        f"Sweep bench at tt, extracted layout. Run: {record.label()}.",
+        "",
+        table(["Sweep row", "m", "Way 1 code", "Way 2 code", "Way 3 code", "Way 4 code", "Output power (dBm)", "Collector efficiency (%)"],
+              lines),
+    ])
+
+
+def model_section(record, corners, images):
+    names = [corner["name"] for corner in corners]
+    present = [name for name in names if name in record.models]
+    missing = [name for name in names if name not in record.models]
+    note = f" The model's tables are not recorded at {', '.join(missing)}." if missing else ""
+    if not present:
+        (images / "model_am_am_pm.png").unlink(missing_ok=True)
+        return "The model's tables are not recorded at any corner.\n"
+    plt = pyplot()
+    figure, (amplitude, phase) = plt.subplots(1, 2, figsize=(7, 3.2))
+    for index, name in enumerate(present):
+        rows = record.models[name]
+        color = f"C{index}"
+        m = [float(row["m"]) for row in rows]
+        amplitude.plot(m, [float(row["amplitude_v"]) for row in rows], "-", color=color, linewidth=1, label=name)
+        phase.plot(m, [float(row["phase_deg"]) for row in rows], "-", color=color, linewidth=1, label=name)
+        held = [row for row in rows if row["held_out"] == "1"]
+        for axis, column in ((amplitude, "amplitude_v"), (phase, "phase_deg")):
+            axis.plot([float(row["m"]) for row in held], [float(row[column]) for row in held], "o", color=color,
+                      markerfacecolor="none", markersize=4)
+    amplitude.set_ylabel("output amplitude (V)")
+    phase.set_ylabel("output phase (deg)")
+    for axis, title in ((amplitude, "AM-AM"), (phase, "AM-PM")):
+        axis.set_xlabel("amplitude m")
+        axis.set_title(f"{title}, model, {short(record)}")
+        axis.grid(True, linewidth=0.3)
+    amplitude.legend(fontsize=7)
+    figure.tight_layout()
+    save(figure, images / "model_am_am_pm.png")
+    return "\n".join([
+        "![AM-AM and AM-PM against m](img/model_am_am_pm.png)",
+        "",
+        f"Model tables at {', '.join(present)}, open circles at the codes held out of the fit.{note} "
+        f"Run: {record.label()}.",
+        "",
+    ])
+
+
+def evm_section(record, images):
+    if not record.evms:
+        for stale in images.glob("evm_*.png"):
+            stale.unlink()
+        return "The EVM constellation is not recorded.\n"
+    plt = pyplot()
+    parts = []
+    written = set()
+    for where, rows in record.evms.items():
+        figure, axis = plt.subplots(figsize=(3.8, 4.2))
+        axis.plot([float(row["i"]) for row in rows], [float(row["q"]) for row in rows], ".", markersize=1.5,
+                  color="tab:blue", label="received")
+        axis.plot([float(row["reference_i"]) for row in rows], [float(row["reference_q"]) for row in rows], "+",
+                  markersize=4, color="tab:red", label="reference")
+        axis.set_aspect("equal")
+        axis.set_xlabel("I")
+        axis.set_ylabel("Q")
+        axis.set_title(f"EVM constellation, {where}\nmodel, {short(record)}")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=2, frameon=False)
+        figure.tight_layout()
+        file = f"evm_{where.replace(' ', '_')}.png"
+        save(figure, images / file)
+        written.add(file)
+        evm = record.figures.get(("evm", where), {}).get("evm_db")
+        reading = f"EVM {number(evm)} dB" if evm is not None else "EVM figure not recorded"
+        parts += [f"![EVM constellation at {where}](img/{file})", "",
+                  f"{where}, {len(rows)} points, {reading}, model. Run: {record.label()}.", ""]
+    for stale in images.glob("evm_*.png"):
+        if stale.name not in written:
+            stale.unlink()
+    return "\n".join(parts)
+
+
+# document
+
+def datasheet(root, images):
+    records = root / "results" / "signoff"
+    signoff = read_record(records, MAIN)
+    crossed = read_record(records, "crossed")
+    drawn = read_record(records, "array_main")
+    schematic = read_record(root / "results" / "schematic", MAIN, required=False)
+    pending = read_pending(root / "signoff" / "pending")
+
+    corners, rows = rows_of(root / "signoff" / "godohertyarray.toml")
+    crossed_corners, crossed_rows = rows_of(root / "signoff" / "crossed.toml")
+    array_corners, array_rows = rows_of(root / "signoff" / "array_main.toml")
+
+    text = [
+        "<!-- Generated by tools/datasheet.py from results/signoff/ and results/schematic/ (make record, make "
+        "datasheet). Do not edit. -->",
+        "",
+        "# godohertyarray",
+        "",
+        design_paragraph(root / "README.md"),
+        "",
+        "## Pins",
+        "",
+        "Pins of the top subcircuit `godohertyarray` (circuit/godohertyarray.sp). CODEk[n] is the port codek_n.",
+        "",
+        pin_table(root / "circuit" / "godohertyarray.sp"),
+        "## Operating conditions",
+        "",
+        "The supply and temperature ranges are those of the locked corners.",
+        "",
+        operating_conditions(corners),
+        "TEST is seen through a two-flop synchroniser, and on the exit the sequencer holds every cell enable low "
+        "with RFOUT terminated for 4 further TCLK cycles. TCLK must therefore run for at least 6 cycles after TEST "
+        "falls, and a TCLK that stops earlier leaves the amplifier terminated and idle.",
+        "",
+        "## Rows at the locked corners",
+        "",
+        main_tables(rows, corners, signoff, schematic, pending),
+        "## Crossed corners",
+        "",
+        f"Rows of signoff/crossed.toml. Run: {crossed.label()}.",
+        "",
+        wide_table(crossed_rows, crossed_corners, crossed, lambda row: source(row.bench)),
+        "Rows not met:",
+        "",
+        status_section("crossed", crossed_rows, crossed, pending),
+        "## Mismatch",
+        "",
+        f"Rows with fixed-seed mismatch samples. Extracted: {signoff.label()}.",
+        "",
+        mismatch_table(rows, signoff, schematic),
+        "## Drawn array",
+        "",
+        f"The row of signoff/array_main.toml, on way 1's extracted array alone. Run: {drawn.label()}.",
+        "",
+        wide_table(array_rows, array_corners, drawn, lambda row: "extracted layout"),
+        "Rows not met:",
+        "",
+        status_section("array_main", array_rows, drawn, pending),
+        "## Plots",
+        "",
+        "### Output power and efficiency against code",
+        "",
+        sweep_section(signoff, images),
+        "### AM-AM and AM-PM",
+        "",
+        model_section(signoff, corners, images),
+        "### EVM",
+        "",
+        evm_section(signoff, images),
+        "### Layout",
+        "",
+        "![array_main, the drawn main-way array](img/array_main.png)",
+        "",
+        "Way 1's array (array_main) as drawn by `make layout`.",
+        "",
+    ]
+    return "\n".join(text)
 
 
 def main():
@@ -96,35 +637,12 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     arguments = parser.parse_args()
     try:
-        corners = read_record("results/corners.csv")
-        sweep = read_record("results/typ.csv")
-        points = sweep_curve(sweep[0])
-        mismatch = read_record("results/mismatch.csv")
+        text = datasheet(ROOT, ROOT / "doc" / "img")
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
-    plot_sweep(points, ROOT / "doc" / "img" / "sweep_tt.png")
-    text = "\n".join([
-        "# godohertyarray datasheet",
-        "",
-        "Generated by tools/datasheet.py from the records in results/; do not edit. Every figure comes from",
-        "schematic simulation in ngspice (no drawn layout yet), with selft = 0 in the whole-amplifier benches.",
-        "",
-        "## Corners",
-        "",
-        corner_table(corners, "results/corners.csv, written by `make corners` (pa bench at the locked corners and the crossed cap and HBT corners)"),
-        "## Mismatch",
-        "",
-        corner_table(mismatch, "results/mismatch.csv, written by `make mismatch` (pa bench at tt, mismatch seeds 1 to 5)"),
-        "## Doherty code sweep",
-        "",
-        "Source: results/typ.csv, written by `make typ` (sweep bench at tt).",
-        "",
-        "![collector efficiency against back-off](img/sweep_tt.png)",
-        "",
-        sweep_table(points),
-    ])
-    Path(arguments.out).write_text(text)
-    print(f"wrote {Path(arguments.out).relative_to(ROOT)}")
+    out = Path(arguments.out)
+    out.write_text(text)
+    print(f"datasheet: wrote {out.resolve().relative_to(ROOT) if out.resolve().is_relative_to(ROOT) else out}")
 
 
 if __name__ == "__main__":

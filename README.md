@@ -147,8 +147,8 @@ The tests, as CI runs them:
     make check
 
 `make typ` runs the whole amplifier at tt through the Doherty code table and prints output power
-and collector efficiency per code. Every target runs its benches through `signoff sim` and copies
-the rows' values into results/:
+and collector efficiency per code. Every target runs its benches through `signoff sim`, and typ,
+corners, mismatch, blocks, crossed and testmode copy the rows' values into results/:
 
 | Target | Runs |
 |---|---|
@@ -158,6 +158,11 @@ the rows' values into results/:
 | make blocks | every block bench at the four locked corners |
 | make crossed | the block benches and pa at the seven crossings of signoff/crossed.toml |
 | make testmode | seq_cosim and testmode at tt |
+| make model | the error model's walk and fit at the four locked corners (model_agreement) |
+| make evm | the EVM at ss_hot over three mismatch samples |
+| make schematic | pa, idle and model at the four corners with way 1 from its schematic, recorded in results/schematic/ |
+| make record | copies a finished sign-off run's figures into results/signoff/ (RUN=folder) |
+| make datasheet | writes doc/datasheet.md and its plots from results/ |
 | make layout | draws array_main, then signs it off (signoff/array_main.toml) |
 | make tables | the gm/ID and fT tables of npn13G2 and sg13_lv MOS in build/tables |
 
@@ -179,10 +184,11 @@ Python 3.11 with gdstk from PyPI.
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a file; leaf cells are listed in the sign-off configurations |
-| logic/ | the test sequencer (SystemVerilog) and its generated test rows |
+| logic/ | the test sequencer (SystemVerilog), its generated test rows, testbench (tb/) and flow set-up (flow/) |
+| model/ | the error model, the OFDM signal and EVM measurement, and the generated predistortion table |
 | benches/ | ngspice decks, their post scripts, the shared fixture and the generated code stimulus |
-| tools/ | device tables, code table, stimulus and layout generators, the finger merge |
+| tools/ | device tables, code table, stimulus and layout generators, the finger merge, the sequencer's bench and flow scripts, record and datasheet |
 | tests/ | the project's tests, their inputs (cases/) and the planted faults |
 | doc/ | design review, design failures, attempts on unmet rows, datasheet |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| results/ | records written by the make targets |
+| results/ | records of sign-off runs for the datasheet (make record, make schematic) |
