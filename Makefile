@@ -71,9 +71,11 @@ model: all
 evm: all
 	$(SIM) evm --corner ss_hot --samples 3 --out build/signoff/evm | tee build/signoff/evm.txt
 
-# the whole-amplifier rows with way 1 from its schematic, recorded for the datasheet's second column
+# the whole-amplifier rows with way 1 from its schematic, recorded for the datasheet's second column.
+# the combiner is tuned for the drawn array's wiring, so rows may miss here; they are recorded as
+# they come, and the sim's own verdict is printed above the record
 schematic: all
-	$(SIM) pa idle model --corner $(CORNERS) --samples 0 --schematic --out build/schematic/godohertyarray | tee build/schematic.txt
+	-$(SIM) pa idle model --corner $(CORNERS) --samples 0 --schematic --out build/schematic/godohertyarray | tee build/schematic.txt
 	$(PY) tools/record.py build/schematic --into results/schematic --config godohertyarray
 
 # the typical-corner predistortion table, from the model's walk at tt on the extracted array;

@@ -43,9 +43,10 @@ def test_figure_parser_rejects_malformed_line():
 
 
 def test_row_missing_at_a_corner_shows_not_recorded():
-    row = datasheet.Row("pout_sat", "pa", "Saturated output power", "dBm", "at least 11", ["tt", "ss_hot"], 0, False)
+    row = datasheet.Row("pout_sat", "pa", "Saturated output power", "dBm", "at least 11", ["tt", "ss_hot"], 0, False,
+                        "pout_full_dbm")
     signoff = datasheet.Record("godohertyarray", Path("."), {"run": "build/signoff/godohertyarray"},
-                               {("pout_sat", "tt"): (13.5, "dBm")}, {}, {})
+                               {("pout_sat", "tt"): (13.5, "dBm")}, {("pa", "tt"): {"pout_full_dbm": 13.5}}, {})
     corners = [{"name": "tt", "vdd": 1.0, "temp": 27}, {"name": "ss_hot", "vdd": 0.95, "temp": 85}]
     text = datasheet.main_tables([row], corners, signoff, None, {})
     lines = [line for line in text.splitlines() if line.startswith("| pout_sat |")]

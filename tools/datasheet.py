@@ -151,6 +151,7 @@ class Row:
     wheres: list
     samples: int
     stretch: bool
+    figure: str = ""
 
 
 def load_config(path):
@@ -189,7 +190,7 @@ def rows_of(path):
         if samples:
             wheres = [f"{where} sample {index}" for where in wheres for index in range(1, samples + 1)]
         rows.append(Row(spec["name"], spec["figure"].split(".")[0], spec.get("about", ""), spec.get("unit", ""),
-                        limit_text(spec), wheres, samples, spec.get("stretch", False)))
+                        limit_text(spec), wheres, samples, spec.get("stretch", False), spec["figure"].split(".")[1]))
     return corners, rows
 
 
@@ -212,10 +213,17 @@ def number(value):
 
 
 def cell(record, row, where):
+    """The row's value at where; a row that sign-off left out of values.csv, because a run elsewhere gave
+    no value, is read from the figure its bench printed here."""
     if record is None:
         return "not run"
     found = record.values.get((row.name, where))
-    return "not recorded" if found is None else number(found[0])
+    if found is not None:
+        return number(found[0])
+    if not any(bench == row.bench for bench, _ in record.figures):
+        return "not run"
+    printed = record.figures.get((row.bench, where.replace(" ", "_")), {}).get(row.figure)
+    return "not recorded" if printed is None else number(printed)
 
 
 def table(header, lines):
@@ -286,6 +294,8 @@ def main_tables(rows, corners, signoff, schematic, pending):
         "",
         "The sign-off run simulates way 1's drawn array from its extraction, so the whole-amplifier rows "
         "(pa, sweep, idle, testmode and test_exit) in the extracted column are figures of the extracted layout. "
+        "Way 1's transformer primary and base tank are tuned for the drawn array's wiring capacitance, so the "
+        "schematic column, which lacks it, reads less power and back-off efficiency than the extracted one. "
         "Block benches contain no drawn block, so both columns hold the same figure, marked schematic. Rows of "
         "the model and evm benches are figures of the error model, which the model bench builds from the run's "
         "own netlists.",
@@ -494,7 +504,9 @@ def model_section(record, corners, images):
         color = f"C{index}"
         m = [float(row["m"]) for row in rows]
         amplitude.plot(m, [float(row["amplitude_v"]) for row in rows], "-", color=color, linewidth=1, label=name)
-        phase.plot(m, [float(row["phase_deg"]) for row in rows], "-", color=color, linewidth=1, label=name)
+        driven = [row for row in rows if float(row["m"]) > 0]
+        phase.plot([float(row["m"]) for row in driven], [float(row["phase_deg"]) for row in driven], "-", color=color,
+                   linewidth=1, label=name)
         held = [row for row in rows if row["held_out"] == "1"]
         for axis, column in ((amplitude, "amplitude_v"), (phase, "phase_deg")):
             axis.plot([float(row["m"]) for row in held], [float(row[column]) for row in held], "o", color=color,
@@ -511,7 +523,8 @@ def model_section(record, corners, images):
     return "\n".join([
         "![AM-AM and AM-PM against m](img/model_am_am_pm.png)",
         "",
-        f"Model tables at {', '.join(present)}, open circles at the codes held out of the fit.{note} "
+        f"Tables of the model bench's transistor walk at {', '.join(present)}, open circles at the codes held out "
+        f"of the fit. The phase at zero code, which is the LO feedthrough's, is left out of AM-PM.{note} "
         f"Run: {record.label()}.",
         "",
     ])

@@ -23,12 +23,16 @@ drawn, and every whole-amplifier bench simulates its extraction.
 
 ## Results
 
-The figures come from the sign-off run of a clean-clone CI run (`bash .ci/run` on commit be00357,
-8 cores). The commit after it changed only documents. Every whole-amplifier figure simulates way
-1's array, the one drawn block, from its extracted layout (Magic capacitance) and every other block
-from its schematic, and the block benches are schematic (sign-off's reports call all of these schematic rows, because the
-configuration is of kind models). Rows that are not met stand in signoff/pending with their reasons,
-and their attempts are in doc/attempts.rst.
+The figures come from the spec stage of `signoff run` on commit eaf3fdd (signoff/godohertyarray.toml
+with `--only spec`, 7 cores), which results/signoff/ records and doc/datasheet.md sets out. The rows
+that existed before it read the same as in the clean-clone CI run of be00357. Every
+whole-amplifier figure simulates way 1's array, the one drawn block, from its extracted layout
+(Magic capacitance) and every other block from its schematic, and the block benches are schematic
+(sign-off's reports call all of these schematic rows, because the configuration is of kind models).
+model_agreement and evm are figures of the error model, built from transistor walks of that run,
+and the sequencer's rows come from its RTL in Icarus and its routed netlist in OpenSTA. Rows that
+are not met stand in signoff/pending with their reasons, and their attempts are in
+doc/attempts.rst.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|
@@ -58,16 +62,34 @@ and their attempts are in doc/attempts.rst.
 | Tail current against LO amplitude (tail_current_lo) | at most 5 % | 3.3 | 2.1 | 2.1 | 4.3 | yes |
 | Test buffer phase margin, 1 pF and 20 pF (buffer_phase_margin) | at least 45 deg | 75 to 93 over corners and loads |  |  |  | yes |
 | LO feedthrough, five mismatch samples at tt (lo_feedthrough_mismatch) | at most -35 dBc | -39.3 (worst sample) |  |  |  | yes |
+| Model against transistors at the held-out codes (model_agreement) | at most 0.5 dB | 0.10 | 0.34 | 0.15 | 0.12 | yes |
+| EVM, 64-QAM OFDM, 10.7 dB PAPR, 300 MHz, model (evm) | at most -25 dB (ss_hot, 3 samples) |  | -31.9 (worst sample) |  |  | yes |
+| Sequencer testbench, failed checks (seq_failures) | 0 | 0 |  |  |  | yes |
+| Sequencer outputs unknown after reset (seq_reset_unknowns) | 0 | 0 |  |  |  | yes |
+| Routed sequencer, setup slack at slow and fast (seq_setup_slack) | at least 0 ns | 0.507 |  |  |  | yes |
+| Routed sequencer, hold slack at slow and fast (seq_hold_slack) | at least 0 ns | 0.125 |  |  |  | yes |
+| Routed sequencer, routing DRC and antenna violations (seq_route_violations) | 0 | 0 |  |  |  | yes |
+| Routed skew of the enable and select outputs (seq_enable_skew) | at most 50 ps | 680 (slow corner) |  |  |  | no, listed |
 
-signoff/array_main.toml passed whole (DRC, LVS, extraction, its planted layout fault), and the
-code-step overshoot of way 1's extracted array alone reads 0.73 %, 0.33 %, 1.17 % and 1.43 % at tt,
-ss_hot, ss_cold and ff_cold (at most 5 %). The planted circuit faults of
-signoff/godohertyarray.toml are caught in the same run: with way 4's tail sources dead its VCC step
-reads -0.40 mA to -0.02 mA over the corners (way_current_step), and with the neutralisation
-capacitors of every peaking-way cell on their own side LO feedthrough reads -31.9 dBc at ff_cold.
+With way 1 from its schematic instead (`make schematic`, recorded in results/schematic/), the pa
+bench reads 11.81, 9.98, 10.15 and 13.78 dBm at tt, ss_hot, ss_cold and ff_cold, and 8.2 % of
+back-off efficiency at tt. Way 1's transformer primary and base tank were retuned for the drawn
+array's wiring capacitance (doc/failures.rst), so only the extracted array meets the power rows,
+and the extraction is what sign-off simulates.
 
-The crossings of signoff/crossed.toml, from the same CI run (slow and cold with both supplies low
-is the locked ss_cold):
+In the clean-clone CI run of be00357, signoff/array_main.toml passed whole (DRC, LVS, extraction,
+its planted layout fault), and the code-step overshoot of way 1's extracted array alone reads
+0.73 %, 0.33 %, 1.17 % and 1.43 % at tt, ss_hot, ss_cold and ff_cold (at most 5 %). The two planted
+circuit faults of signoff/godohertyarray.toml were caught in that run: with way 4's tail sources dead its VCC step reads -0.40 mA to -0.02 mA
+over the corners (way_current_step), and with the neutralisation capacitors of every peaking-way
+cell on their own side LO feedthrough reads -31.9 dBc at ff_cold. The two faults added since were
+run by hand on a patched copy with `signoff sim`: with way 2 taking its LO pins crossed, the EVM
+reads -12.3 dB and -12.9 dB over two mismatch samples at ss_hot, and with the test rows' hold one
+cycle short the sequencer's testbench counts 83 failures. CI runs all five through sign-off's fault
+check.
+
+The crossings of signoff/crossed.toml, from the CI run of be00357 (slow and cold with both supplies
+low is the locked ss_cold):
 
 | Row | Limit | ff_hot_low | tt_capwcs_hbtbcs | tt_capbcs_hbtwcs | ss_hot_capbcs | ff_cold_capwcs | tt_vcc_high_vdd_low | tt_vcc_low_vdd_high |
 |---|---|---|---|---|---|---|---|---|
@@ -87,18 +109,51 @@ crossing.
 Each way's share of its fundamental current, tuning, trough forward bias and steady Vce are printed
 by the pa bench at every corner. At ff_cold ways 3 and 4 deliver 112 % and 126 % of 2/pi of their
 tails, way 1 sees a higher load and swings 1.37 V differential, and its steady Vce is 1.54 V, which
-with the code steps gives the 1.79 V above. doc/datasheet.md still holds the records of the first,
-schematic-only landing and has not been regenerated for this design.
+with the code steps gives the 1.79 V above.
+
+## Error model and EVM
+
+The EVM of a 64-QAM OFDM record can't be simulated on transistors in a CI run, so it comes from the
+error model under model/ (its manual is model/README.md). The `model` bench walks the whole
+amplifier up the Doherty code table through nine table rows and four held-out rows at the corner,
+reads every cell's tail current at full code, and runs .noise on way 1's LO path. The model
+interpolates amplitude and phase against each row's drive, in which each cell's own current counts,
+and the held-out rows, which the fit never sees, give model_agreement. The `evm` bench walks the
+slow corner for each of three mismatch samples and lets its model play the amplifier. Codes and
+phase pre-rotation come from the typical corner's table, model/predistortion.csv, which `make`
+generates from a model walk at tt on the extracted array and sign-off compares with the committed
+file. The phase modulator is ideal and the LO path's noise is added as phase noise, an estimate
+because ngspice has no periodic noise analysis.
+
+## Test sequencer
+
+logic/sequencer.sv passes CODE to the cell enables in mission mode and, with TEST high, terminates
+RFOUT and steps each way through four rows of the code table, holding each for 16 TCLK cycles with
+that way's detector selected. `seq_bench` (tools/seq_bench.sh) runs an Icarus testbench that
+compares the RTL with an independent reference model every cycle and at every input change, over
+CODE pass-through, the whole sequence, TEST falling in the middle of a row, TEST falling with TCLK
+stopped and TRSTN during a full row, and counts any moment at which the termination is off while an
+enable that CODE does not hold is high. A separate reset test counts outputs left unknown after
+reset. `seq_flow` (tools/seq_flow.sh, design files in logic/flow/) runs the kit's stock
+OpenROAD flow to a routed GDS with TCLK at 200 MHz, CORNERS = slow fast and a 5 % derate, times
+each corner alone in OpenSTA, and reports the routed skew of the enable and select outputs. That
+skew is 680 ps at the slow corner against the 50 ps that the whole-amplifier benches assume, because
+one select gate and TRSTN reach the 44 outputs through unbalanced buffer trees. The row stays
+pending, and until the RTL's output stage is registered the test-mode and reset figures of those
+benches hold only for the 50 ps they assume.
 
 ## Bench run times
 
-Wall time of each ngspice run in the sign-off stage of that CI run, one thread a run and eight
+Wall time of each ngspice run in the sign-off stage of the CI run of be00357, one thread a run and eight
 runs at once, with simulated time for the whole-amplifier benches. The sign-off stages took 324 s
 (array_main, spec), 512 s (crossed, spec), 1770 s (godohertyarray, spec) and 1371 s
 (godohertyarray, faults, which runs testmode with way 4 dead and pa with the neutralisation slip at
 every corner); the whole CI run took 70 minutes. testmode, test_exit and sweep are over the plan's
 10 minutes a run; testmode's start and code-8 rows were lengthened so that VTAIL settles before
 they are read (doc/failures.rst).
+
+The model, evm, seq_flow and seq_bench times come from the spec stage of the recorded run of
+eaf3fdd (2962 s on 7 cores, with a schematic run sharing the machine for its last 18 minutes).
 
 | Bench | Simulated | Runs | Time a run (s) |
 |---|---|---|---|
@@ -115,6 +170,10 @@ they are read (doc/failures.rst).
 | rfout_term | | 4 corners, 7 crossings | 16 to 19 |
 | tout_settle | | 4 corners, 7 crossings | 7 to 10 |
 | buffer_loop | .ac | 4 corners and 7 crossings, 2 loads | under 2 |
+| model | 11.8 ns and a .noise | 4 corners, and tt once more in the build for model/predistortion.csv | 680 to 951 |
+| evm | as model, and the EVM in Python | ss_hot, 3 mismatch samples | 649 to 678 |
+| seq_flow | | once | 271 |
+| seq_bench | | once | under 5 |
 
 ## Layout
 

@@ -42,11 +42,11 @@ TEST is seen through a two-flop synchroniser, and on the exit the sequencer hold
 
 ## Rows at the locked corners
 
-Extracted: /work/ci4/main/build/signoff/godohertyarray, commit 728e084487, clean tree.
+Extracted: build/record, commit eaf3fddf5c, clean tree.
 
-Schematic: not run (results/schematic/godohertyarray is made by `make schematic`).
+Schematic: build/schematic/godohertyarray, commit eaf3fddf5c, modified (20 paths changed or untracked) tree.
 
-The sign-off run simulates way 1's drawn array from its extraction, so the whole-amplifier rows (pa, sweep, idle, testmode and test_exit) in the extracted column are figures of the extracted layout. Block benches contain no drawn block, so both columns hold the same figure, marked schematic. Rows of the model and evm benches are figures of the error model, which the model bench builds from the run's own netlists.
+The sign-off run simulates way 1's drawn array from its extraction, so the whole-amplifier rows (pa, sweep, idle, testmode and test_exit) in the extracted column are figures of the extracted layout. Way 1's transformer primary and base tank are tuned for the drawn array's wiring capacitance, so the schematic column, which lacks it, reads less power and back-off efficiency than the extracted one. Block benches contain no drawn block, so both columns hold the same figure, marked schematic. Rows of the model and evm benches are figures of the error model, which the model bench builds from the run's own netlists.
 
 | Row | Description | Limit | Unit | Source | Sign-off |
 |---|---|---|---|---|---|
@@ -58,19 +58,20 @@ The sign-off run simulates way 1's drawn array from its extraction, so the whole
 | `lo_feedthrough_mismatch` | LO feedthrough at zero code over fixed-seed mismatch samples | at most -35 | dBc | extracted layout | met |
 | `power_full` | Power from both supplies at full code | at most 180 | mW | extracted layout | met |
 | `detector_delta` | Smallest detector reading of the four ways, full minus zero code, before trim | at least 50 | mV | extracted layout | met |
-| `evm` | EVM of 64-QAM OFDM, 10.7 dB PAPR, 300 MHz, from the model | at most -25 | dB | model | not measured |
-| `model_agreement` | Largest output-power difference between model and transistors at codes held out of the fit | at most 0.5 | dB | model | not measured |
+| `evm` | EVM of 64-QAM OFDM, 10.7 dB PAPR, 300 MHz, from the model | at most -25 | dB | model | met |
+| `model_agreement` | Largest output-power difference between model and transistors at codes held out of the fit | at most 0.5 | dB | model | met |
 | `doherty_order` | Smallest rise in output power between successive Doherty codes of the corner bench | at least 1 | dB | extracted layout | met |
 | `doherty_sweep` | Smallest rise in output power over the Doherty code sweep | at least 0.2 | dB | extracted layout | met |
 | `buffer_phase_margin` | Phase margin of the test buffer driving the test pin | at least 45 | deg | schematic | met |
 | `array_stability` | Output swing at full code after an LO burst stops | at most 1 | mV | extracted layout | met |
-| `seq_failures` | Self-checking sequencer bench, failed checks | at most 0 |  | schematic | not measured |
-| `seq_reset_unknowns` | Outputs unknown after reset | at most 0 |  | schematic | not measured |
-| `seq_setup_slack` | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | ns | schematic | not measured |
-| `seq_hold_slack` | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | ns | schematic | not measured |
-| `seq_route_violations` | Routing, DRC and antenna violations of the routed sequencer | at most 0 |  | schematic | not measured |
+| `seq_failures` | Self-checking sequencer bench, failed checks | at most 0 |  | schematic | met |
+| `seq_reset_unknowns` | Outputs unknown after reset | at most 0 |  | schematic | met |
+| `seq_setup_slack` | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | ns | schematic | met |
+| `seq_hold_slack` | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | ns | schematic | met |
+| `seq_route_violations` | Routing, DRC and antenna violations of the routed sequencer | at most 0 |  | schematic | met |
 | `eff_sat_stretch` | Collector efficiency at full code | at least 25 (stretch) | % | extracted layout | not met |
 | `lo_feedthrough_stretch` | LO feedthrough at zero code | at most -40 (stretch) | dBc | extracted layout | met |
+| `seq_enable_skew` | Routed skew between any two of ENABLE1..4 and SEL, worst of the TCLK, CODE and TRSTN paths, slow and fast corners | at most 50 | ps | schematic | not met |
 | `tail_current_lo` | Spread of one cell's tail current for LO amplitudes of 70 mV to 130 mV a side | at most 5 | % | schematic | met |
 | `code_step_overshoot` | Way 1's largest one-period collector current after a step from zero to full code, above its settled value | at most 5 | % | schematic | met |
 | `code_step_turnoff` | Way 1's largest one-period collector current after a step from full code to zero, against its settled full-code value | at most 105 | % | schematic | not met |
@@ -98,14 +99,8 @@ Rows not met:
 |---|---|---|
 | `vce_peak` | not met | 1.61 V at tt and 1.79 V at ff_cold against 1.6 V (pa bench, way 1 extracted): way 1 still runs alone for the 50 ps enable skew, because the tail switch turns the current over within about 0.1 V of gate swing, and ff_cold's steady Vce is already 1.54 V from load modulation by the peaking ways; attempts 1 to 9 in doc/attempts.rst |
 | `vce_peak_testmode` | not met | 1.77 V at ff_cold (1.57 V at tt) from the code steps into the test rows and the steady swing at ff_cold, the causes of vce_peak; three attempts in doc/attempts.rst |
-| `evm` | not measured | the Python error model and its EVM measurement are not built |
-| `model_agreement` | not measured | the Python error model is not built |
-| `seq_failures` | not measured | the sequencer's self-checking Icarus bench is not built |
-| `seq_reset_unknowns` | not measured | the sequencer's reset test is not built |
-| `seq_setup_slack` | not measured | the sequencer's OpenROAD flow script is not built |
-| `seq_hold_slack` | not measured | the sequencer's OpenROAD flow script is not built |
-| `seq_route_violations` | not measured | the sequencer's OpenROAD flow script is not built |
 | `eff_sat_stretch` | not met | stretch target, which gates nothing |
+| `seq_enable_skew` | not met | 680 ps at the slow corner (reset paths; 629 ps from TCLK, 76 ps from CODE) against the 50 ps that the whole-amplifier benches assume: one select gate fans out to the 44 output multiplexers through buffer chains of one to three levels, and TRSTN through an unbalanced tree; the fix is a registered output stage in the RTL and equal code-driver inputs; six flow settings in doc/attempts.rst |
 | `code_step_turnoff` | not met | 116 % to 142 % (ff_cold worst) against 105 %: the tail switch's channel charge leaves through the emitters when it turns off; the fix is inside dpa_cell (a narrower switch or a dummy switch on the emitter node); five attempts in doc/attempts.rst |
 | `bias_loop_stability_vbase` | not met | the VBASE shunt loop rings 22 % to 44 % after a 0.5 pC kick (ff_cold worst) against 20 %; more decoupling and a series resistor did not damp it, so its compensation must change; five attempts in doc/attempts.rst |
 | `term_vdb` | not met | the top termination device's drain reaches 2.4 V to 3.0 V above the substrate against the kit's VDB_MAX of 1.6 V; the kit lists the same limit for sg13_hv_nmos, so it needs a device in an isolated p-well; three attempts in doc/attempts.rst |
@@ -117,34 +112,35 @@ Process tt, VCC 1.0 V, VDD 1.2 V, 27 C.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 13.50 | not run | extracted layout |
-| eff_backoff | at least 10 | % | 18.93 | not run | extracted layout |
-| vce_peak | at most 1.6 | V | 1.608 | not run | extracted layout |
+| pout_sat | at least 11 | dBm | 13.50 | 11.81 | extracted layout |
+| eff_backoff | at least 10 | % | 18.93 | 8.249 | extracted layout |
+| vce_peak | at most 1.6 | V | 1.608 | 1.675 | extracted layout |
 | vce_peak_testmode | at most 1.6 | V | 1.571 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -41.51 | not run | extracted layout |
-| power_full | at most 180 | mW | 161.2 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -41.51 | -46.59 | extracted layout |
+| power_full | at most 180 | mW | 161.2 | 163.0 | extracted layout |
 | detector_delta | at least 50 | mV | 113.0 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | not recorded | not run | model |
-| doherty_order | at least 1 | dB | 1.844 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.1046 | 0.2569 | model |
+| doherty_order | at least 1 | dB | 1.844 | 1.596 | extracted layout |
 | doherty_sweep | at least 0.2 | dB | 0.4509 | not run | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 92.11 | 92.11 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 77.57 | 77.57 | schematic |
-| array_stability | at most 1 | mV | 0.01965 | not run | extracted layout |
-| seq_failures | at most 0 |  | not recorded | not recorded | schematic |
-| seq_reset_unknowns | at most 0 |  | not recorded | not recorded | schematic |
-| seq_setup_slack | at least 0 | ns | not recorded | not recorded | schematic |
-| seq_hold_slack | at least 0 | ns | not recorded | not recorded | schematic |
-| seq_route_violations | at most 0 |  | not recorded | not recorded | schematic |
-| eff_sat_stretch | at least 25 (stretch) | % | 18.60 | not run | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -41.51 | not run | extracted layout |
+| array_stability | at most 1 | mV | 0.01965 | 0.01520 | extracted layout |
+| seq_failures | at most 0 |  | 0 | 0 | schematic |
+| seq_reset_unknowns | at most 0 |  | 0 | 0 | schematic |
+| seq_setup_slack | at least 0 | ns | 0.5070 | 0.5070 | schematic |
+| seq_hold_slack | at least 0 | ns | 0.1245 | 0.1245 | schematic |
+| seq_route_violations | at most 0 |  | 0 | 0 | schematic |
+| eff_sat_stretch | at least 25 (stretch) | % | 18.60 | 12.46 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -41.51 | -46.59 | extracted layout |
+| seq_enable_skew | at most 50 | ps | 679.9 | 679.9 | schematic |
 | tail_current_lo | at most 5 | % | 3.290 | 3.290 | schematic |
 | code_step_overshoot | at most 5 | % | 0.9259 | 0.9259 | schematic |
 | code_step_turnoff | at most 105 | % | 126.8 | 126.8 | schematic |
 | bias_loop_stability_vtail | at most 20 | % | 7.855 | 7.855 | schematic |
 | bias_loop_stability_vbase | at most 20 | % | 31.05 | 31.05 | schematic |
 | bias_startup | at most 300 | ns | 208.5 | 208.5 | schematic |
-| vbase_shift_low | at least -5 | mV | -1.694 | not run | extracted layout |
-| vbase_shift_high | at most 5 | mV | -1.694 | not run | extracted layout |
+| vbase_shift_low | at least -5 | mV | -1.694 | -1.604 | extracted layout |
+| vbase_shift_high | at most 5 | mV | -1.694 | -1.604 | extracted layout |
 | tout_settling | at most 1 | mV | 0.008800 | 0.008800 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
 | way_current_step | at least 1 | mA | 1.922 | not run | extracted layout |
@@ -164,27 +160,27 @@ Process ss, VCC 0.95 V, VDD 1.14 V, 85 C, res wcs, cap wcs, hbt wcs.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 11.29 | not run | extracted layout |
-| eff_backoff | at least 10 | % | 13.44 | not run | extracted layout |
-| vce_peak | at most 1.6 | V | 1.402 | not run | extracted layout |
+| pout_sat | at least 11 | dBm | 11.29 | 9.979 | extracted layout |
+| eff_backoff | at least 10 | % | 13.44 | 7.454 | extracted layout |
+| vce_peak | at most 1.6 | V | 1.402 | 1.431 | extracted layout |
 | vce_peak_testmode | at most 1.6 | V | 1.394 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -40.82 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -40.82 | -46.03 | extracted layout |
 | detector_delta | at least 50 | mV | 51.76 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | not recorded | not run | model |
-| doherty_order | at least 1 | dB | 1.946 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.3426 | 0.4789 | model |
+| doherty_order | at least 1 | dB | 1.946 | 1.978 | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 92.25 | 92.25 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 79.81 | 79.81 | schematic |
-| array_stability | at most 1 | mV | 0.002380 | not run | extracted layout |
-| eff_sat_stretch | at least 25 (stretch) | % | 12.63 | not run | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -40.82 | not run | extracted layout |
+| array_stability | at most 1 | mV | 0.002380 | 0.003368 | extracted layout |
+| eff_sat_stretch | at least 25 (stretch) | % | 12.63 | 9.278 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -40.82 | -46.03 | extracted layout |
 | tail_current_lo | at most 5 | % | 2.112 | 2.112 | schematic |
 | code_step_overshoot | at most 5 | % | 1.403 | 1.403 | schematic |
 | code_step_turnoff | at most 105 | % | 116.2 | 116.2 | schematic |
 | bias_loop_stability_vtail | at most 20 | % | 7.319 | 7.319 | schematic |
 | bias_loop_stability_vbase | at most 20 | % | 21.79 | 21.79 | schematic |
 | bias_startup | at most 300 | ns | 229.9 | 229.9 | schematic |
-| vbase_shift_low | at least -5 | mV | -4.815 | not run | extracted layout |
-| vbase_shift_high | at most 5 | mV | -4.815 | not run | extracted layout |
+| vbase_shift_low | at least -5 | mV | -4.815 | -4.861 | extracted layout |
+| vbase_shift_high | at most 5 | mV | -4.815 | -4.861 | extracted layout |
 | tout_settling | at most 1 | mV | 0.03680 | 0.03680 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
 | way_current_step | at least 1 | mA | 1.591 | not run | extracted layout |
@@ -204,27 +200,27 @@ Process ss, VCC 0.95 V, VDD 1.14 V, -20 C, res wcs, cap wcs, hbt wcs.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 12.23 | not run | extracted layout |
-| eff_backoff | at least 10 | % | 16.08 | not run | extracted layout |
-| vce_peak | at most 1.6 | V | 1.451 | not run | extracted layout |
+| pout_sat | at least 11 | dBm | 12.23 | 10.15 | extracted layout |
+| eff_backoff | at least 10 | % | 16.08 | 7.530 | extracted layout |
+| vce_peak | at most 1.6 | V | 1.451 | 1.501 | extracted layout |
 | vce_peak_testmode | at most 1.6 | V | 1.432 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -40.74 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -40.74 | -45.33 | extracted layout |
 | detector_delta | at least 50 | mV | 86.40 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | not recorded | not run | model |
-| doherty_order | at least 1 | dB | 1.860 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.1523 | 0.3433 | model |
+| doherty_order | at least 1 | dB | 1.860 | 1.551 | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 93.06 | 93.06 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 78.83 | 78.83 | schematic |
-| array_stability | at most 1 | mV | 0.005772 | not run | extracted layout |
-| eff_sat_stretch | at least 25 (stretch) | % | 15.36 | not run | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -40.74 | not run | extracted layout |
+| array_stability | at most 1 | mV | 0.005772 | 0.007674 | extracted layout |
+| eff_sat_stretch | at least 25 (stretch) | % | 15.36 | 9.446 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -40.74 | -45.33 | extracted layout |
 | tail_current_lo | at most 5 | % | 2.138 | 2.138 | schematic |
 | code_step_overshoot | at most 5 | % | 0.5882 | 0.5882 | schematic |
 | code_step_turnoff | at most 105 | % | 121.1 | 121.1 | schematic |
 | bias_loop_stability_vtail | at most 20 | % | 8.653 | 8.653 | schematic |
 | bias_loop_stability_vbase | at most 20 | % | 24.28 | 24.28 | schematic |
 | bias_startup | at most 300 | ns | 186.8 | 186.8 | schematic |
-| vbase_shift_low | at least -5 | mV | -2.628 | not run | extracted layout |
-| vbase_shift_high | at most 5 | mV | -2.628 | not run | extracted layout |
+| vbase_shift_low | at least -5 | mV | -2.628 | -2.646 | extracted layout |
+| vbase_shift_high | at most 5 | mV | -2.628 | -2.646 | extracted layout |
 | tout_settling | at most 1 | mV | 0.001000 | 0.001000 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
 | way_current_step | at least 1 | mA | 1.817 | not run | extracted layout |
@@ -244,27 +240,27 @@ Process ff, VCC 1.05 V, VDD 1.26 V, -20 C, res bcs, cap bcs, hbt bcs.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 14.96 | not run | extracted layout |
-| eff_backoff | at least 10 | % | 23.34 | not run | extracted layout |
-| vce_peak | at most 1.6 | V | 1.791 | not run | extracted layout |
+| pout_sat | at least 11 | dBm | 14.96 | 13.78 | extracted layout |
+| eff_backoff | at least 10 | % | 23.34 | not recorded | extracted layout |
+| vce_peak | at most 1.6 | V | 1.791 | 1.858 | extracted layout |
 | vce_peak_testmode | at most 1.6 | V | 1.768 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -42.04 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -42.04 | -47.15 | extracted layout |
 | detector_delta | at least 50 | mV | 148.4 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | not recorded | not run | model |
-| doherty_order | at least 1 | dB | 1.650 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.1169 | 0.3816 | model |
+| doherty_order | at least 1 | dB | 1.650 | 1.786 | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 91.78 | 91.78 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 74.81 | 74.81 | schematic |
-| array_stability | at most 1 | mV | 0.2564 | not run | extracted layout |
-| eff_sat_stretch | at least 25 (stretch) | % | 23.44 | not run | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -42.04 | not run | extracted layout |
+| array_stability | at most 1 | mV | 0.2564 | 0.05251 | extracted layout |
+| eff_sat_stretch | at least 25 (stretch) | % | 23.44 | 17.43 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -42.04 | -47.15 | extracted layout |
 | tail_current_lo | at most 5 | % | 4.268 | 4.268 | schematic |
 | code_step_overshoot | at most 5 | % | 3.787 | 3.787 | schematic |
 | code_step_turnoff | at most 105 | % | 142.0 | 142.0 | schematic |
 | bias_loop_stability_vtail | at most 20 | % | 9.774 | 9.774 | schematic |
 | bias_loop_stability_vbase | at most 20 | % | 44.22 | 44.22 | schematic |
 | bias_startup | at most 300 | ns | 188.3 | 188.3 | schematic |
-| vbase_shift_low | at least -5 | mV | 0.2326 | not run | extracted layout |
-| vbase_shift_high | at most 5 | mV | 0.2326 | not run | extracted layout |
+| vbase_shift_low | at least -5 | mV | 0.2326 | 0.3144 | extracted layout |
+| vbase_shift_high | at most 5 | mV | 0.2326 | 0.3144 | extracted layout |
 | tout_settling | at most 1 | mV | 0.002600 | 0.002600 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
 | way_current_step | at least 1 | mA | 2.092 | not run | extracted layout |
@@ -310,18 +306,18 @@ Rows not met:
 
 ## Mismatch
 
-Rows with fixed-seed mismatch samples. Extracted: /work/ci4/main/build/signoff/godohertyarray, commit 728e084487, clean tree.
+Rows with fixed-seed mismatch samples. Extracted: build/record, commit eaf3fddf5c, clean tree.
 
 | Row | Where | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|---|
-| `lo_feedthrough_mismatch` | tt sample 1 | at most -35 | dBc | -40.70 | not run | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 2 | at most -35 | dBc | -41.04 | not run | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 3 | at most -35 | dBc | -42.22 | not run | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 4 | at most -35 | dBc | -39.27 | not run | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 5 | at most -35 | dBc | -41.67 | not run | extracted layout |
-| `evm` | ss_hot sample 1 | at most -25 | dB | not recorded | not run | model |
-| `evm` | ss_hot sample 2 | at most -25 | dB | not recorded | not run | model |
-| `evm` | ss_hot sample 3 | at most -25 | dB | not recorded | not run | model |
+| `lo_feedthrough_mismatch` | tt sample 1 | at most -35 | dBc | -40.70 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 2 | at most -35 | dBc | -41.04 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 3 | at most -35 | dBc | -42.22 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 4 | at most -35 | dBc | -39.27 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 5 | at most -35 | dBc | -41.67 | not recorded | extracted layout |
+| `evm` | ss_hot sample 1 | at most -25 | dB | -34.54 | not run | model |
+| `evm` | ss_hot sample 2 | at most -25 | dB | -32.25 | not run | model |
+| `evm` | ss_hot sample 3 | at most -25 | dB | -31.91 | not run | model |
 
 ## Drawn array
 
@@ -341,7 +337,7 @@ Every row is met.
 
 ![output power and collector efficiency against code](img/sweep_tt.png)
 
-Sweep bench at tt, extracted layout. Run: /work/ci4/main/build/signoff/godohertyarray, commit 728e084487, clean tree.
+Sweep bench at tt, extracted layout. Run: build/record, commit eaf3fddf5c, clean tree.
 
 | Sweep row | m | Way 1 code | Way 2 code | Way 3 code | Way 4 code | Output power (dBm) | Collector efficiency (%) |
 |---|---|---|---|---|---|---|---|
@@ -365,11 +361,23 @@ Sweep bench at tt, extracted layout. Run: /work/ci4/main/build/signoff/godoherty
 
 ### AM-AM and AM-PM
 
-The model's tables are not recorded at any corner.
+![AM-AM and AM-PM against m](img/model_am_am_pm.png)
+
+Tables of the model bench's transistor walk at tt, ss_hot, ss_cold, ff_cold, open circles at the codes held out of the fit. The phase at zero code, which is the LO feedthrough's, is left out of AM-PM. Run: build/record, commit eaf3fddf5c, clean tree.
 
 ### EVM
 
-The EVM constellation is not recorded.
+![EVM constellation at ss_hot_sample_1](img/evm_ss_hot_sample_1.png)
+
+ss_hot_sample_1, 960 points, EVM -34.54 dB, model. Run: build/record, commit eaf3fddf5c, clean tree.
+
+![EVM constellation at ss_hot_sample_2](img/evm_ss_hot_sample_2.png)
+
+ss_hot_sample_2, 960 points, EVM -32.25 dB, model. Run: build/record, commit eaf3fddf5c, clean tree.
+
+![EVM constellation at ss_hot_sample_3](img/evm_ss_hot_sample_3.png)
+
+ss_hot_sample_3, 960 points, EVM -31.91 dB, model. Run: build/record, commit eaf3fddf5c, clean tree.
 
 ### Layout
 

@@ -8,19 +8,20 @@
 | LO feedthrough at zero code over fixed-seed mismatch samples | at most -35 | -39.265 | dBc | tt sample 4 | -42.222 | -39.265 | met on the schematic |
 | Power from both supplies at full code | at most 180 | 161.18 | mW | tt | 161.18 | 161.18 | met on the schematic |
 | Smallest detector reading of the four ways, full minus zero code, before trim | at least 50 | 51.765 | mV | ss_hot | 51.765 | 148.38 | met on the schematic |
-| EVM of 64-QAM OFDM, 10.7 dB PAPR, 300 MHz, from the model | at most -25 |  | dB |  |  |  | not measured |
-| Largest output-power difference between model and transistors at codes held out of the fit | at most 0.5 |  | dB |  |  |  | not measured |
+| EVM of 64-QAM OFDM, 10.7 dB PAPR, 300 MHz, from the model | at most -25 | -31.914 | dB | ss_hot sample 3 | -34.54 | -31.914 | met on the schematic |
+| Largest output-power difference between model and transistors at codes held out of the fit | at most 0.5 | 0.34256 | dB | ss_hot | 0.10462 | 0.34256 | met on the schematic |
 | Smallest rise in output power between successive Doherty codes of the corner bench | at least 1 | 1.6501 | dB | ff_cold | 1.6501 | 1.9463 | met on the schematic |
 | Smallest rise in output power over the Doherty code sweep | at least 0.2 | 0.45086 | dB | tt | 0.45086 | 0.45086 | met on the schematic |
 | Phase margin of the test buffer driving the test pin | at least 45 | 74.813 | deg | ff_cold cload=20p | 74.813 | 93.062 | met on the schematic |
 | Output swing at full code after an LO burst stops | at most 1 | 0.25645 | mV | ff_cold | 0.0023797 | 0.25645 | met on the schematic |
-| Self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 0.507 | ns | tt | 0.507 | 0.507 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1245 | ns | tt | 0.1245 | 0.1245 | met |
+| Routing, DRC and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Collector efficiency at full code | at least 25 | 12.632 | % | ss_hot | 12.632 | 23.445 | missed on the schematic (stretch) |
 | LO feedthrough at zero code | at most -40 | -40.737 | dBc | ss_cold | -42.038 | -40.737 | met on the schematic (stretch) |
+| Routed skew between any two of ENABLE1..4 and SEL, worst of the TCLK, CODE and TRSTN paths, slow and fast corners | at most 50 | 679.9 | ps | tt | 679.9 | 679.9 | missed |
 | Spread of one cell's tail current for LO amplitudes of 70 mV to 130 mV a side | at most 5 | 4.2684 | % | ff_cold | 2.1116 | 4.2684 | met on the schematic |
 | Way 1's largest one-period collector current after a step from zero to full code, above its settled value | at most 5 | 3.7873 | % | ff_cold | 0.58818 | 3.7873 | met on the schematic |
 | Way 1's largest one-period collector current after a step from full code to zero, against its settled full-code value | at most 105 | 141.99 | % | ff_cold | 116.18 | 141.99 | missed on the schematic |
