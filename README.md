@@ -86,7 +86,8 @@ cell on their own side LO feedthrough reads -31.9 dBc at ff_cold. The two faults
 run by hand on a patched copy with `signoff sim`: with way 2 taking its LO pins crossed, the EVM
 reads -12.3 dB and -12.9 dB over two mismatch samples at ss_hot, and with the test rows' hold one
 cycle short the sequencer's testbench counts 83 failures. CI runs all five through sign-off's fault
-check.
+check. In the CI run of cae4792 the way-2 fault's walk at ss_hot sample 3 stopped with 'timestep
+too small', so sign-off counted no catch for it, and it stands in signoff/pending as a miss.
 
 The crossings of signoff/crossed.toml, from the CI run of be00357 (slow and cold with both supplies
 low is the locked ss_cold):
