@@ -7,10 +7,10 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold
 CONFIG := signoff/godohertyarray.toml
 JOBS ?= 4
 SIM := signoff sim -j $(JOBS) $(CONFIG)
-BLOCK_BENCHES := cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops detector rfout_term combiner bias_step
+BLOCK_BENCHES := cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops detector rfout_term combiner bias_step driver_lag
 CROSSED_BENCHES := pa cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops detector rfout_term
 
-.PHONY: all venv tables logic codes typ corners mismatch blocks crossed testmode model evm schematic datasheet record check signoff layout clean
+.PHONY: all venv tables logic codes typ corners mismatch blocks crossed testmode steps model evm schematic datasheet record check signoff layout clean
 
 GDS := build/gds/array_main.gds
 EXTRACTED := build/extracted/array_main_sim.spice
@@ -63,6 +63,13 @@ crossed: all
 testmode: all
 	$(SIM) seq_cosim testmode --corner tt --samples 0 --out build/signoff/testmode | tee results/testmode.txt
 	cp build/signoff/testmode/spec/values.csv results/testmode.csv
+
+# every code step of the table both ways, way 1's carries and a code stream, at tt and ff_cold.
+# about 10 to 20 minutes a run; recorded with its failures, and no row reads it
+STEP_BENCHES := steps_up steps_down steps_carry steps_stream
+steps: logic codes $(EXTRACTED)
+	-signoff sim -j 8 $(CONFIG) $(STEP_BENCHES) --corner tt,ff_cold --samples 0 --out build/signoff/steps | tee results/steps.txt
+	cp build/signoff/steps/spec/values.csv results/steps.csv
 
 # the error model at every corner, and the EVM at ss_hot over three mismatch samples
 model: all

@@ -17,7 +17,7 @@ rbn lon bn 10
 * one unary cell of way 1 into its share of the way's full-code load, 331 ohm differential
 vgate gate 0 {vdd12}
 vsense sv 0 0
-xcell cp cn bp bn gate vtail sv dpa_cell nx=2 wtail=512u selft={heat}
+xcell cp cn bp bn gate 0 vtail sv dpa_cell nx=2 wtail=512u selft={heat}
 rlp vcc cp 165
 rln vcc cn 165
 

@@ -24,39 +24,39 @@ cbus3n b3n 0 143f
 
 * enables at the sequencer's output slew, all ten bits together
 vcode code 0 pwl(0 0 {step_on} 0 {step_on+slew} {vdd12} {step_off} {vdd12} {step_off+slew} 0)
-xd0 code g0 vdd 0 code_driver scale=1.25
+xd0 code g0 gb0 vdd 0 code_driver scale=1.25
 xk0 g0 vtail vdd 0 tail_cancel scale=1.25
-xd1 code g1 vdd 0 code_driver scale=2.25
+xd1 code g1 gb1 vdd 0 code_driver scale=2.25
 xk1 g1 vtail vdd 0 tail_cancel scale=2.25
-xd2 code g2 vdd 0 code_driver scale=4.25
+xd2 code g2 gb2 vdd 0 code_driver scale=4.25
 xk2 g2 vtail vdd 0 tail_cancel scale=4.25
-xd3 code g3 vdd 0 code_driver scale=8.25
+xd3 code g3 gb3 vdd 0 code_driver scale=8.25
 xk3 g3 vtail vdd 0 tail_cancel scale=8.25
-xd4 code g4 vdd 0 code_driver scale=8.25
+xd4 code g4 gb4 vdd 0 code_driver scale=8.25
 xk4 g4 vtail vdd 0 tail_cancel scale=8.25
-xd5 code g5 vdd 0 code_driver scale=8.25
+xd5 code g5 gb5 vdd 0 code_driver scale=8.25
 xk5 g5 vtail vdd 0 tail_cancel scale=8.25
-xd6 code g6 vdd 0 code_driver scale=8.25
+xd6 code g6 gb6 vdd 0 code_driver scale=8.25
 xk6 g6 vtail vdd 0 tail_cancel scale=8.25
-xd7 code g7 vdd 0 code_driver scale=8.25
+xd7 code g7 gb7 vdd 0 code_driver scale=8.25
 xk7 g7 vtail vdd 0 tail_cancel scale=8.25
-xd8 code g8 vdd 0 code_driver scale=8.25
+xd8 code g8 gb8 vdd 0 code_driver scale=8.25
 xk8 g8 vtail vdd 0 tail_cancel scale=8.25
-xd9 code g9 vdd 0 code_driver scale=8.25
+xd9 code g9 gb9 vdd 0 code_driver scale=8.25
 xk9 g9 vtail vdd 0 tail_cancel scale=8.25
 
 * ways 2 to 4 as one array of their summed width on the same VTAIL, stepping with way 1, their
 * bases at VBASE and collectors on VCC; they put the other ways' share of the kick on VTAIL
-xr0 code r0 vdd 0 code_driver scale=4.26
-xr1 code r1 vdd 0 code_driver scale=7.77
-xr2 code r2 vdd 0 code_driver scale=14.79
-xr3 code r3 vdd 0 code_driver scale=28.83
-xr4 code r4 vdd 0 code_driver scale=28.83
-xr5 code r5 vdd 0 code_driver scale=28.83
-xr6 code r6 vdd 0 code_driver scale=28.83
-xr7 code r7 vdd 0 code_driver scale=28.83
-xr8 code r8 vdd 0 code_driver scale=28.83
-xr9 code r9 vdd 0 code_driver scale=28.83
+xr0 code r0 rb0 vdd 0 code_driver scale=4.26
+xr1 code r1 rb1 vdd 0 code_driver scale=7.77
+xr2 code r2 rb2 vdd 0 code_driver scale=14.79
+xr3 code r3 rb3 vdd 0 code_driver scale=28.83
+xr4 code r4 rb4 vdd 0 code_driver scale=28.83
+xr5 code r5 rb5 vdd 0 code_driver scale=28.83
+xr6 code r6 rb6 vdd 0 code_driver scale=28.83
+xr7 code r7 rb7 vdd 0 code_driver scale=28.83
+xr8 code r8 rb8 vdd 0 code_driver scale=28.83
+xr9 code r9 rb9 vdd 0 code_driver scale=28.83
 xkr0 r0 vtail vdd 0 tail_cancel scale=4.26
 xkr1 r1 vtail vdd 0 tail_cancel scale=7.77
 xkr2 r2 vtail vdd 0 tail_cancel scale=14.79
@@ -67,10 +67,11 @@ xkr6 r6 vtail vdd 0 tail_cancel scale=28.83
 xkr7 r7 vtail vdd 0 tail_cancel scale=28.83
 xkr8 r8 vtail vdd 0 tail_cancel scale=28.83
 xkr9 r9 vtail vdd 0 tail_cancel scale=28.83
-xrest vcc vcc vbase vbase r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vtail 0 array_peak scale=3.51 nxb2=4 nxu=6
+xrest vcc vcc vbase vbase r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 vtail 0 array_peak
++ scale=3.51 nxb2=4 nxu=6
 
 * way 1's array
-xa1 cp cn b1p b1n g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 vtail 0 array_main
+xa1 cp cn b1p b1n g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 vtail 0 array_main
 
 * way 1's primary with its tuning, the centre tap probed for the collector current. with its
 * secondary open the primary resonates at 29.5 GHz with the array; the differential resistor stands

@@ -6,7 +6,7 @@ godohertyarray idle bench: full code, an lo burst that stops with the pins 20 mV
 
 * the burst ends on an i zero crossing at 2 ns; the 20 mV left between the pins starts the
 * differential mode, which a symmetric netlist would otherwise never excite
-.param alo=0.45 code_skew=0 lo_stop=2n lo_rest=0.02
+.param alo=0.45 code_skew=0 skew_flip=1 lo_stop=2n lo_rest=0.02
 
 * normal mode
 vtest test 0 0

@@ -1,12 +1,12 @@
-godohertyarray pa bench: zero, three back-off codes and full code, then back to zero
+godohertyarray pa bench: zero, three back-off codes and full code, back to zero, then full and zero again with the skew reversed
 .include $ROOT/benches/lib/fixture.inc
 .include $ROOT/benches/lib/lo.inc
 .include $ROOT/benches/codes/pa.sp
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
 
-* code_skew is the budget for bit-to-bit skew of the routed sequencer; 0.3 ns lets way 1 run
-* alone long enough to reach 2.1 V of Vce
-.param alo=0.45 code_skew=50p
+* code_skew is the routed skew between the ways' enables, applied in one order up to state 5 and
+* in the other from the middle of the zero state 5, for the full and zero states 6 and 7
+.param alo=0.45 code_skew=20p skew_flip={state5_mid}
 
 * normal mode
 vtest test 0 0
@@ -26,7 +26,7 @@ end
 foreach way 2 3 4
   save v(xdut.xcore.xa{$way}.xu0.mid)
 end
-tran 0.5p 6.48n 0 0.5p
+tran 0.5p $&run_stop 0 0.5p
 .include $ROOT/benches/lib/vce.inc
 
 let rf = v(rfout)
@@ -54,6 +54,6 @@ foreach way 1 2 3 4
 end
 set wr_singlescale
 set wr_vecnames
-wrdata pa.dat state rf pcc pdd vbase base1 base2 base3 base4 primary1 primary2 primary3 primary4 icp1 icn1 icp2 icn2 icp3 icn3 icp4 icn4 trough1 trough2 trough3 trough4 vce1 vce2 vce3 vce4 mid1 mid2 mid3 mid4
+wrdata pa.dat state rf pcc pdd vbase base1 base2 base3 base4 primary1 primary2 primary3 primary4 icp1 icn1 icp2 icn2 icp3 icn3 icp4 icn4 trough1 trough2 trough3 trough4 vce1 vce2 vce3 vce4 mid1 mid2 mid3 mid4 vce_any
 .endc
 .end

@@ -4,9 +4,8 @@ godohertyarray sweep bench: the Doherty code table at 17 amplitudes
 .include $ROOT/benches/codes/sweep.sp
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
 
-* code_skew is the budget for bit-to-bit skew of the routed sequencer; 0.3 ns lets way 1 run
-* alone long enough to reach 2.1 V of Vce
-.param alo=0.45 code_skew=50p
+* code_skew is the routed skew between the ways' enables, in one order throughout
+.param alo=0.45 code_skew=20p skew_flip=1
 
 * normal mode
 vtest test 0 0
@@ -18,7 +17,7 @@ ctout tout 0 1p
 
 .control
 save v(rfout) v(state) v(vcc) v(vdd) i(vvcc) i(vvdd)
-tran 0.5p 12.58n 0 0.5p
+tran 0.5p $&run_stop 0 0.5p
 
 let rf = v(rfout)
 let pcc = -v(vcc)*i(vvcc)

@@ -7,7 +7,7 @@ godohertyarray test exit bench: TEST falls with CODE at full during a full test 
 .include $ROOT/benches/lib/lo.inc
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
 
-.param alo=0.45 code_skew=50p
+.param alo=0.45 code_skew=20p
 
 * supplies
 vvcc vcc 0 {vdd}
@@ -20,6 +20,11 @@ riref vdd iref 200k
 * stimulus corners sit an eighth of an lo period off the i edges, midway between lo edges, because
 * a corner on an lo edge stops the run with a time step too small. times are in lo periods
 .param period={1/29.5g}
+
+* code_skew is the routed skew between the ways' enables, in one order through the first full row
+* and the exit, and in the other from 132.625 periods (4.50 ns), during the second entry, for the
+* second full row and the reset
+.param skew_flip={132.625*period}
 
 * tclk at the lo frequency in bursts, because the rtl has no timing. edge k rises through the
 * threshold at (12.25 + k) periods: edge 2 turns the termination on, edge 7 loads step 1 and edge
@@ -49,7 +54,7 @@ rtrstn trstnsource trstn 50
 xdut loip loin loqp loqn
 + code code code code code code code code code code code code code code code code code code code code
 + code code code code code code code code code code code code code code code code code code code code
-+ test tclk trstn iref tout rfout vcc vdd 0 godohertyarray code_skew={code_skew}
++ test tclk trstn iref tout rfout vcc vdd 0 godohertyarray code_skew={code_skew} skew_flip={skew_flip}
 
 * loads: rfout open, the tester's 20 pF at TOUT
 ctout tout 0 20p

@@ -4,7 +4,9 @@ godohertyarray testmode bench: the sequencer's test rows on the whole amplifier,
 .include $ROOT/benches/codes/testmode.sp
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
 
-.param alo=0.45 code_skew=50p
+* code_skew is the routed skew between the ways' enables, in one order up to the middle of step 6
+* (way 2 at code 8) and in the other after it, at a stimulus grid point midway between lo edges
+.param alo=0.45 code_skew=20p skew_flip=7.90254n
 
 * test mode
 * TEST rises after TRSTN and before the first TCLK edge at 0.4 ns. the third edge turns the rfout

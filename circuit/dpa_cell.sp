@@ -1,6 +1,6 @@
 * dpa_cell: one switched differential pair of a way's array
 
-.subckt dpa_cell cp cn bp bn gate vtail vss nx=2 wtail=128u cnscale=1 selft=0
+.subckt dpa_cell cp cn bp bn gate gateb vtail vss nx=2 wtail=128u cnscale=1 selft=0 dummy=0.9
 * switching pair, 1.6 to 2.0 mA per emitter at full tail (peak fT 319 GHz at 2.0 mA, 27 C)
 xq1 cp bp tail vss npn13G2 Nx={nx} selft={selft}
 xq2 cn bn tail vss npn13G2 Nx={nx} selft={selft}
@@ -12,6 +12,15 @@ xq2 cn bn tail vss npn13G2 Nx={nx} selft={selft}
 xs tail gate mid vss sg13_lv_nmos w={wsw} l=0.13u ng={ngs}
 + ad={wsw*0.19u} pd={wsw+0.38u*ngs}
 + as={wsw/ngs*(0.68u+(ngs-2)*0.19u)} ps={2*(wsw/ngs*(1+ngs/2)+0.68u+(ngs-2)*0.19u)}
+
+* dummy switch, drain and source on the emitter node, gate on the switch gate's complement
+* it takes back at the emitters the channel charge that the switch gives out as it turns off.
+* 0.9 of the switch, from a code_step sweep of 0.3 to 1.2 at tt and ff_cold
+.param wdum={wsw*dummy}
+.param ngd={2*max(1, floor(wdum/16u+0.5))}
+xd tail gateb tail vss sg13_lv_nmos w={wdum} l=0.13u ng={ngd}
++ ad={wdum*0.19u} pd={wdum+0.38u*ngd}
++ as={wdum/ngd*(0.68u+(ngd-2)*0.19u)} ps={2*(wdum/ngd*(1+ngd/2)+0.68u+(ngd-2)*0.19u)}
 
 * tail current source, gate held at VTAIL, about 8 um fingers as in the bias replica
 * 6.5 uA/um at Vgs 0.47 V and Vds 0.15 V (gm/ID 13 at L 0.13u)

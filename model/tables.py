@@ -22,10 +22,11 @@ TABLE_M = (0.0, 0.165, 0.33, 0.415, 0.5, 0.625, 0.75, 0.875, 1.0)
 HELD_OUT_M = (0.25, 0.46, 0.6875, 0.9375)
 WALK_M = tuple(sorted(TABLE_M + HELD_OUT_M))
 
-# a code reaches the cells about 0.35 ns after its edge, through the sequencer and the slope-limited
-# drivers, and they settle by 0.55 ns; so each code gets 26 periods (0.88 ns) and the last 10 are read
-STATE_PERIODS = 26
-READ_PERIODS = 10
+# a code reaches the cells 0.4 to 0.55 ns after its edge, through the sequencer and the slope-limited
+# drivers with their lags, and they settle by about 0.7 ns; so each code gets 28 periods (0.95 ns)
+# and the last 7 are read
+STATE_PERIODS = 28
+READ_PERIODS = 7
 
 CELLS = ("b0", "b1", "b2", "u0", "u1", "u2", "u3", "u4", "u5", "u6")
 WEIGHTS = (1, 2, 4, 8, 8, 8, 8, 8, 8, 8)
@@ -151,7 +152,7 @@ def deck_text(env, probes):
 .include {ROOT / 'benches' / 'lib' / 'lo.inc'}
 {codes_text()}
 .model seq_model d_cosim simulation="ivlng" sim_args=["{ROOT / 'build' / 'logic' / 'sequencer.vvp'}"] delay=100p
-.param alo=0.45 code_skew=50p
+.param alo=0.45 code_skew=20p skew_flip=1
 vtest test 0 0
 vtclk tclk 0 0
 rload rfout 0 50

@@ -10,9 +10,15 @@ F0 = measure.F0
 PERIOD = 1 / F0
 
 
-def record(levels, state_ns=1.0, step_ps=0.37, phase=0.3):
-    """A pa.dat-like record: per state, an RF amplitude and a collector power, uneven time steps."""
-    columns = {name: [] for name in ("time", "state", "rf", "pcc", "pdd", "vbase", *pa.WAY_COLUMNS)}
+def record(levels, state_ns=1.0, step_ps=0.37, phase=0.3, vce=None):
+    """A pa.dat-like record: per state, an RF amplitude and a collector power, uneven time steps.
+
+    The pa states come first, then full and zero again, which copy states 4 and 5. vce gives each
+    state's peak of vce_any.
+    """
+    levels = list(levels) + list(levels[4:6])
+    vce = vce or [1.2 + 0.01 * index for index in range(len(levels))]
+    columns = {name: [] for name in ("time", "state", "rf", "pcc", "pdd", "vbase", "vce_any", *pa.WAY_COLUMNS)}
     time, index = 0.0, 0
     end = state_ns * 1e-9 * len(levels)
     while time < end:
@@ -24,6 +30,7 @@ def record(levels, state_ns=1.0, step_ps=0.37, phase=0.3):
         columns["pcc"].append(collector)
         columns["pdd"].append(0.02)
         columns["vbase"].append(0.95 + 0.001 * index)
+        columns["vce_any"].append(vce[index] - 0.1 * (1 + math.cos(2 * math.pi * F0 * time)))
         for way in pa.WAYS:
             add_way(columns, way, time)
         time += step_ps * 1e-12 * (1.3 if len(columns["time"]) % 2 else 0.7)
@@ -75,6 +82,27 @@ def test_pa_figures_from_known_states():
     assert result["power_full_mw"] == pytest.approx(120, rel=1e-6)
     assert result["min_step_db"] == pytest.approx(2.0, abs=0.02)
     assert result["vbase_shift_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("peaks", [(1.5, 1.3), (1.3, 1.5)])
+def test_vce_peak_of_each_skew_order(peaks):
+    vce = [1.1] * 8
+    vce[4], vce[6] = peaks
+    columns = record([(0.005, 0.002), (0.2, 0.04), (0.3, 0.05), (0.4, 0.06), (1.0, 0.1), (0.0, 0.002)], vce=vce)
+    result = pa.figures(columns)
+    assert result["vce_peak_order_a_v"] == pytest.approx(peaks[0], abs=1e-3)
+    assert result["vce_peak_order_b_v"] == pytest.approx(peaks[1], abs=1e-3)
+    assert result["vce_state4_v"] == pytest.approx(peaks[0], abs=1e-3)
+    assert result["vce_state2_v"] == pytest.approx(1.1, abs=1e-3)
+
+
+def test_repeated_steps_missing_fail():
+    columns = record([(0.005, 0.002), (0.2, 0.04), (0.3, 0.05), (0.4, 0.06), (1.0, 0.1), (0.0, 0.002)])
+    keep = [index for index, state in enumerate(columns["state"]) if state < 6.5]
+    for name in columns:
+        columns[name] = [columns[name][index] for index in keep]
+    with pytest.raises(measure.MeasureError):
+        pa.figures(columns)
 
 
 def test_way_figures_from_known_currents():
@@ -154,3 +182,32 @@ def test_truncated_record_fails():
     short = {name: values[:40] for name, values in record([(0.1, 0.01)]).items()}
     with pytest.raises(measure.MeasureError):
         measure.fundamental(short["time"], short["rf"], *measure.window(short["time"][-1], 17))
+
+
+def vcc_record(levels, state_ns=0.8, step_ps=0.5):
+    columns = {"time": [], "state": [], "icc": []}
+    time, end = 0.0, state_ns * 1e-9 * len(levels)
+    while time < end:
+        index = min(int(time / (state_ns * 1e-9)), len(levels) - 1)
+        columns["time"].append(time)
+        columns["state"].append(float(index))
+        columns["icc"].append(levels[index] + 0.004 * math.sin(2 * 2 * math.pi * F0 * time))
+        time += step_ps * 1e-12
+    return columns
+
+
+@pytest.mark.parametrize("levels", [(0.010, 0.0133, 0.0163, 0.0163, 0.0181), (0.010, 0.0128, 0.0128, 0.0150, 0.0168)])
+def test_vcc_steps_pick_the_dead_way(levels):
+    import vcc_step
+    result = vcc_step.figures(vcc_record(levels))
+    steps = [1e3 * (after - before) for before, after in zip(levels, levels[1:])]
+    for way, step in enumerate(steps, start=1):
+        assert result[f"vcc_step_way{way}_ma"] == pytest.approx(step, abs=0.01)
+    assert result["vcc_step_min_ma"] == pytest.approx(min(steps), abs=0.01)
+    assert result["vcc_step_min_ma"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_vcc_steps_missing_state_fails():
+    import vcc_step
+    with pytest.raises(measure.MeasureError):
+        vcc_step.figures(vcc_record((0.010, 0.0133, 0.0163)))

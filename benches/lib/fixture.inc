@@ -30,4 +30,4 @@ xdut loip loin loqp loqn
 + code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7 code2_8 code2_9
 + code3_0 code3_1 code3_2 code3_3 code3_4 code3_5 code3_6 code3_7 code3_8 code3_9
 + code4_0 code4_1 code4_2 code4_3 code4_4 code4_5 code4_6 code4_7 code4_8 code4_9
-+ test tclk trstn iref tout rfout vcc vdd 0 godohertyarray code_skew={code_skew}
++ test tclk trstn iref tout rfout vcc vdd 0 godohertyarray code_skew={code_skew} skew_flip={skew_flip}

@@ -15,15 +15,16 @@ foreach way 2 3 4
   end
 end
 
-let vce_peak_v = 0
+* vce_any is the largest vce of any cell at each time point; the larger of a and b is
+* (a + b + |a - b|) / 2
+let vce_any = v(xdut.xcore.c1p) - tail1_b0
 foreach way 1 2 3 4
   foreach cell b0 b1 b2 u0 u1 u2 u3 u4 u5 u6
     foreach side p n
-      let vce = vecmax(v(xdut.xcore.c{$way}{$side}) - tail{$way}_{$cell})
-      if vce > vce_peak_v
-        let vce_peak_v = vce
-      end
+      let vce = v(xdut.xcore.c{$way}{$side}) - tail{$way}_{$cell}
+      let vce_any = (vce_any + vce + abs(vce_any - vce))/2
     end
   end
 end
+let vce_peak_v = vecmax(vce_any)
 echo "vce_peak_v = $&vce_peak_v"

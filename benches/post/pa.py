@@ -1,4 +1,4 @@
-"""Figures of the pa bench from pa.dat: zero, three back-off codes, full, then back to zero."""
+"""Figures of the pa bench from pa.dat: zero, three back-off codes, full, back to zero, and full and zero again."""
 
 import sys
 from pathlib import Path
@@ -11,6 +11,8 @@ BACKOFF_DB = 11.5
 ZERO, FULL = 0, 4
 BACKOFF = (1, 2, 3)
 MEASURED = (ZERO, *BACKOFF, FULL)
+# states 6 and 7 step zero to full and back with the code skew in the other order
+ORDERS = {"a": (0, 1, 2, 3, 4, 5), "b": (6, 7)}
 WAYS = (1, 2, 3, 4)
 WAY_COLUMNS = [f"{name}{way}" for way in WAYS
                for name in ("base", "primary", "icp", "icn", "trough", "vce", "mid")]
@@ -68,6 +70,14 @@ def figures(columns):
     backoff = measure.interpolate_at([(pout[index] - pout[FULL], efficiency[index]) for index in BACKOFF], -BACKOFF_DB)
     if backoff is not None:
         result["eff_backoff_pct"] = backoff
+    for order, indices in ORDERS.items():
+        missing = [index for index in indices if index not in spans]
+        if missing:
+            raise measure.MeasureError(f"states {missing} are not in the record")
+        peaks = {index: measure.extreme(time, columns["vce_any"], *spans[index], max) for index in indices}
+        for index, peak in peaks.items():
+            result[f"vce_state{index}_v"] = peak
+        result[f"vce_peak_order_{order}_v"] = max(peaks.values())
     full_window = measure.window(spans[FULL][1], PERIODS)
     for way in WAYS:
         result.update(way_figures(columns, way, *full_window))
@@ -75,7 +85,7 @@ def figures(columns):
 
 
 def main():
-    measure.report("pa.dat", ["state", "rf", "pcc", "pdd", "vbase", *WAY_COLUMNS], figures, "pa")
+    measure.report("pa.dat", ["state", "rf", "pcc", "pdd", "vbase", "vce_any", *WAY_COLUMNS], figures, "pa")
 
 
 if __name__ == "__main__":

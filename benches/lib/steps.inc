@@ -1,0 +1,22 @@
+* a code step record of make steps: the whole amplifier in normal mode into 50 ohm, with the
+* routed code skew in one order for the first half of the states and the other after, its codes
+* file giving the states, run_half and run_stop
+.include $ROOT/benches/lib/fixture.inc
+.include $ROOT/benches/lib/lo.inc
+.model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
+
+.param alo=0.45 code_skew=20p skew_flip={run_half}
+
+vtest test 0 0
+vtclk tclk 0 0
+rload rfout 0 50
+ctout tout 0 1p
+
+.control
+.include $ROOT/benches/lib/save.inc
+tran 0.5p $&run_stop 0 0.5p
+.include $ROOT/benches/lib/vce.inc
+set wr_singlescale
+set wr_vecnames
+wrdata steps.dat state vce_any
+.endc
