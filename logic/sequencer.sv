@@ -6,7 +6,6 @@
 //   test_row()[10k-1:10k-10]   way k (way 1 in bits 9:0)
 //   SEL[k-1]                   detector of way k, one-hot
 //   way, step                  0 to 3 for way 1 to 4 and start, step, unary, full rows
-//   TERM                       rfout termination on, and the enables taken from the test rows
 
 module sequencer (
     input  logic [9:0] CODE1,
@@ -28,39 +27,161 @@ module sequencer (
 
     localparam int HOLD_CYCLES = 16;
     localparam int SETTLE_CYCLES = 4;
+    localparam int EXIT_CYCLES = 4;
+    localparam int CLEAR_STAGES = 48;
+    localparam real CLEAR_DELAY = 10.0;
 
     typedef enum logic [1:0] {MISSION, ENTRY, ROWS, EXIT} phase_t;
 
+    logic        trstn_late;
+    logic        clear_n;
+    logic        flag_set;
+    logic        test_flag;
     logic [1:0]  test_sync;
+    logic        test_seen;
     phase_t      phase;
+    phase_t      phase_next;
     logic [1:0]  way;
+    logic [1:0]  way_next;
     logic [1:0]  step;
+    logic [1:0]  step_next;
     logic [3:0]  count;
+    logic [3:0]  count_next;
     logic        done;
+    logic        done_next;
     logic        term;
     logic [39:0] row_enable;
+    logic [39:0] row_next;
     logic [3:0]  row_select;
+    logic [3:0]  select_next;
 
-    // TEST is asynchronous to TCLK, so the state machine sees it through two flops.
-    // The state is held clear until then, which also lets TRSTN release at any time.
-    always_ff @(posedge TCLK or negedge TRSTN) begin
-        if (!TRSTN) begin
-            test_sync <= '0;
+    // power-up clear
+    // TRSTN clears the registers asynchronously only after it has been low for longer than the
+    // delay chain, which is longer than a TCLK period. With TCLK running, the synchronous clear at
+    // the next edge has then already acted, so the enables still change only at TCLK edges.
+    // The chain sets the slowest TCLK for which that holds (clear_delay figures of the flow).
+`ifdef SYNTHESIS
+    logic [CLEAR_STAGES:0] clear_chain;
+
+    assign clear_chain[0] = TRSTN;
+    for (genvar stage = 0; stage < CLEAR_STAGES; stage++) begin : clear_delay
+        sg13g2_dlygate4sd3_1 cell (.A(clear_chain[stage]), .X(clear_chain[stage + 1]));
+    end
+    assign trstn_late = clear_chain[CLEAR_STAGES];
+`else
+    assign #(CLEAR_DELAY) trstn_late = TRSTN;
+`endif
+    assign clear_n = TRSTN | trstn_late;
+
+    // code flag
+    // set without a clock, so CODE is held off at power-up and with TCLK stopped
+    assign flag_set = TEST | !TRSTN;
+
+    always_ff @(posedge TCLK or posedge flag_set) begin
+        if (flag_set) begin
+            test_flag <= 1'b1;
         end else begin
-            test_sync <= {test_sync[0], TEST};
+            test_flag <= phase_next != MISSION;
         end
     end
 
+    // TEST synchroniser
+    always_ff @(posedge TCLK or negedge clear_n) begin
+        if (!clear_n) begin
+            test_sync <= '0;
+        end else begin
+            test_sync <= TRSTN ? {test_sync[0], TEST} : 2'b00;
+        end
+    end
+
+    assign test_seen = test_sync[1];
+
     // test mode phases
-    // entry turns the termination on with every enable low and waits before the first row. exit
-    // holds the enables low with the termination on until TEST has been low for SETTLE_CYCLES,
-    // so a stopped TCLK leaves the amplifier terminated and idle rather than on CODE.
-    // reset clears the termination with the enables; the termination's own bias needs about
-    // 20 ns to turn it off, far longer than the code drivers take to bring the cells down.
-    always_ff @(posedge TCLK or negedge TRSTN) begin
+    // the flag, set before the synchroniser sees TEST, starts an exit, so a TEST pulse too short to
+    // be synchronised still ends with the exit's cycles. entry from there turns the termination on
+    // before the first row, and the exit holds every enable low with the termination on until
+    // TEST has been low for EXIT_CYCLES edges. TRSTN at an edge holds the sequencer at the start
+    // of the exit.
+    always_comb begin
+        phase_next  = phase;
+        way_next    = way;
+        step_next   = step;
+        count_next  = count;
+        done_next   = done;
+        row_next    = '0;
+        select_next = '0;
+
+        case (phase)
+            MISSION: begin
+                if (test_seen) begin
+                    phase_next = ENTRY;
+                    count_next = '0;
+                end else if (test_flag) begin
+                    phase_next = EXIT;
+                    count_next = '0;
+                end
+            end
+
+            ENTRY: begin
+                if (!test_seen) begin
+                    phase_next = EXIT;
+                    count_next = '0;
+                end else if (count == 4'(SETTLE_CYCLES - 1)) begin
+                    phase_next = ROWS;
+                    way_next   = '0;
+                    step_next  = '0;
+                    count_next = '0;
+                    done_next  = 1'b0;
+                end else begin
+                    count_next = count + 4'd1;
+                end
+            end
+
+            ROWS: begin
+                if (!test_seen) begin
+                    phase_next = EXIT;
+                    count_next = '0;
+                end else if (!done) begin
+                    row_next    = test_row(way, step);
+                    select_next = 4'b0001 << way;
+                    count_next  = count + 4'd1;
+                    if (count == 4'(HOLD_CYCLES - 1)) begin
+                        step_next = step + 2'd1;
+                        if (step == 2'd3) begin
+                            way_next = way + 2'd1;
+                            if (way == 2'd3) begin
+                                done_next = 1'b1;
+                            end
+                        end
+                    end
+                end
+            end
+
+            EXIT: begin
+                if (test_seen) begin
+                    phase_next = ENTRY;
+                    count_next = '0;
+                end else if (count == 4'(EXIT_CYCLES - 1)) begin
+                    phase_next = MISSION;
+                    count_next = '0;
+                end else begin
+                    count_next = count + 4'd1;
+                end
+            end
+        endcase
+
         if (!TRSTN) begin
-            phase      <= MISSION;
-            term       <= 1'b0;
+            phase_next  = EXIT;
+            count_next  = '0;
+            row_next    = '0;
+            select_next = '0;
+        end
+    end
+
+    always_ff @(posedge TCLK or negedge clear_n) begin
+        if (!clear_n) begin
+            phase      <= EXIT;
+            term       <= 1'b1;
             way        <= '0;
             step       <= '0;
             count      <= '0;
@@ -68,89 +189,22 @@ module sequencer (
             row_enable <= '0;
             row_select <= '0;
         end else begin
-            case (phase)
-                MISSION: begin
-                    if (test_sync[1]) begin
-                        phase <= ENTRY;
-                        term  <= 1'b1;
-                        count <= '0;
-                    end
-                end
-
-                ENTRY: begin
-                    if (!test_sync[1]) begin
-                        phase <= EXIT;
-                        count <= '0;
-                    end else if (count == 4'(SETTLE_CYCLES - 1)) begin
-                        phase <= ROWS;
-                        way   <= '0;
-                        step  <= '0;
-                        count <= '0;
-                        done  <= 1'b0;
-                    end else begin
-                        count <= count + 4'd1;
-                    end
-                end
-
-                ROWS: begin
-                    if (!test_sync[1]) begin
-                        phase      <= EXIT;
-                        count      <= '0;
-                        row_enable <= '0;
-                        row_select <= '0;
-                    end else if (done) begin
-                        row_enable <= '0;
-                        row_select <= '0;
-                    end else begin
-                        row_enable <= test_row(way, step);
-                        row_select <= 4'b0001 << way;
-                        count      <= count + 4'd1;
-                        if (count == 4'(HOLD_CYCLES - 1)) begin
-                            step <= step + 2'd1;
-                            if (step == 2'd3) begin
-                                way <= way + 2'd1;
-                                if (way == 2'd3) begin
-                                    done <= 1'b1;
-                                end
-                            end
-                        end
-                    end
-                end
-
-                EXIT: begin
-                    if (test_sync[1]) begin
-                        phase <= ENTRY;
-                        count <= '0;
-                    end else if (count == 4'(SETTLE_CYCLES - 1)) begin
-                        phase <= MISSION;
-                        term  <= 1'b0;
-                        count <= '0;
-                    end else begin
-                        count <= count + 4'd1;
-                    end
-                end
-
-                default: begin
-                    phase <= MISSION;
-                    term  <= 1'b0;
-                end
-            endcase
+            phase      <= phase_next;
+            term       <= phase_next != MISSION;
+            way        <= way_next;
+            step       <= step_next;
+            count      <= count_next;
+            done       <= done_next;
+            row_enable <= row_next;
+            row_select <= select_next;
         end
     end
 
-    // code mux, row outputs held low outside the rows
-    always_comb begin
-        TERM = term;
-        if (!TRSTN) begin
-            {ENABLE4, ENABLE3, ENABLE2, ENABLE1} = '0;
-            SEL = '0;
-        end else if (term) begin
-            {ENABLE4, ENABLE3, ENABLE2, ENABLE1} = phase == ROWS ? row_enable : '0;
-            SEL = phase == ROWS ? row_select : '0;
-        end else begin
-            {ENABLE4, ENABLE3, ENABLE2, ENABLE1} = {CODE4, CODE3, CODE2, CODE1};
-            SEL = '0;
-        end
-    end
+    // outputs
+    // one gate per enable: CODE passes with the flag clear, and the registered rows are zero
+    // outside test mode
+    assign {ENABLE4, ENABLE3, ENABLE2, ENABLE1} = row_enable | ({CODE4, CODE3, CODE2, CODE1} & {40{!test_flag}});
+    assign SEL  = row_select;
+    assign TERM = term;
 
 endmodule

@@ -42,11 +42,14 @@ iverilog -g2012 -I logic -s sequencer_reset_tb -o "$run_dir/sequencer_reset_tb.v
     logic/tb/sequencer_reset_tb.sv logic/sequencer.sv \
     > "$run_dir/compile_reset.log" 2>&1 || { cat "$run_dir/compile_reset.log" >&2; die "reset test compile failed"; }
 
-# run
+# run, the reset test with TCLK running from the reset and with TCLK stopped
 vvp -n "$run_dir/sequencer_tb.vvp" "+rows=$run_dir/rows.hex" "+vcd=$run_dir/sequencer_tb.vcd" \
     > "$run_dir/sequencer_tb.log" 2>&1 || { tail -n 20 "$run_dir/sequencer_tb.log" >&2; die "testbench run failed"; }
-vvp -n "$run_dir/sequencer_reset_tb.vvp" "+vcd=$run_dir/sequencer_reset_tb.vcd" \
-    > "$run_dir/sequencer_reset_tb.log" 2>&1 || { tail -n 20 "$run_dir/sequencer_reset_tb.log" >&2; die "reset test run failed"; }
+for variant in running stopped; do
+    vvp -n "$run_dir/sequencer_reset_tb.vvp" "+vcd=$run_dir/sequencer_reset_$variant.vcd" \
+        $([[ $variant == stopped ]] && echo +stopped) > "$run_dir/sequencer_reset_$variant.log" 2>&1 \
+        || { tail -n 20 "$run_dir/sequencer_reset_$variant.log" >&2; die "reset test run failed ($variant)"; }
+done
 
 # summaries
 summary() {
@@ -57,19 +60,24 @@ summary() {
     echo "${BASH_REMATCH[1]}"
 }
 
-grep -E '^FAIL ' "$run_dir/sequencer_tb.log" "$run_dir/sequencer_reset_tb.log" >&2 || true
+grep -E '^FAIL ' "$run_dir/sequencer_tb.log" "$run_dir"/sequencer_reset_*.log >&2 || true
 
-names=(pass_through_failures sequence_failures mid_row_failures clock_stop_failures reset_row_failures compared_samples)
-values=()
+names=(power_up pass_through sequence test_rise_full stop_after_rise entry_fall exit_rise glitch_stopped
+       code_in_test mid_row clock_stop reset_row reset_test_high reset_stopped)
 for name in "${names[@]}"; do
-    values+=("$(summary "$name" "$run_dir/sequencer_tb.log")")
+    echo "${name}_failures = $(summary "${name}_failures" "$run_dir/sequencer_tb.log")"
 done
-reset_checks=$(summary reset_checks "$run_dir/sequencer_reset_tb.log")
+echo "compared_samples = $(summary compared_samples "$run_dir/sequencer_tb.log")"
 failures=$(summary failures "$run_dir/sequencer_tb.log")
-unknown_outputs=$(summary unknown_outputs "$run_dir/sequencer_reset_tb.log")
 
-for index in "${!names[@]}"; do
-    echo "${names[index]} = ${values[index]}"
+reset_checks=0
+unknown_outputs=0
+for variant in running stopped; do
+    checks=$(summary reset_checks "$run_dir/sequencer_reset_$variant.log")
+    unknown=$(summary unknown_outputs "$run_dir/sequencer_reset_$variant.log")
+    echo "unknown_outputs_$variant = $unknown"
+    reset_checks=$((reset_checks + checks))
+    unknown_outputs=$((unknown_outputs + unknown))
 done
 echo "reset_checks = $reset_checks"
 echo "failures = $failures"

@@ -4,12 +4,15 @@ module sequencer_reset_tb;
 
     localparam real HALF_PERIOD = 2.5;
     localparam real SETTLE = 0.001;
+    localparam real CLEAR_DELAY = 10.0;
     localparam logic [39:0] RELEASE_CODE = 40'h3c_a51f_02d7;
 
     logic [39:0] code;
     logic        test;
     logic        tclk;
     logic        trstn;
+    logic        clock_on;
+    logic        stopped;
 
     logic [39:0] enable;
     logic [3:0]  sel;
@@ -34,10 +37,10 @@ module sequencer_reset_tb;
         .TERM   (term)
     );
 
-    // TCLK starts only once TRSTN is low, so no edge can clear a flop before the reset does
+    // TCLK runs only once clock_on is set, so no edge can clear a flop before the reset does
     initial begin
         tclk = 1'b0;
-        wait (trstn === 1'b0);
+        wait (clock_on === 1'b1);
         forever #(HALF_PERIOD) tclk = !tclk;
     end
 
@@ -69,8 +72,10 @@ module sequencer_reset_tb;
             $dumpfile(vcd_file);
             $dumpvars(0, sequencer_reset_tb);
         end
+        stopped = $test$plusargs("stopped");
         unknown_outputs = 0;
         checked = 0;
+        clock_on = 1'b0;
 
         // power-up with every flop and input unknown, TRSTN still high and TCLK low
         code = 'x;
@@ -79,10 +84,22 @@ module sequencer_reset_tb;
         #3.3;
         $display("unknown_before_reset = %0d", count_unknown());
 
-        // reset with TCLK running, then TEST and CODE settle
+        // reset, acting at the first TCLK edge, or after the clear delay with TCLK stopped
         trstn = 1'b0;
-        #(SETTLE);
-        check("reset asserted");
+        if (stopped) begin
+            #(CLEAR_DELAY + 0.2);
+            check("reset with TCLK stopped");
+            repeat (4) begin
+                #4.9;
+                check("in reset with TCLK stopped");
+            end
+            clock_on = 1'b1;
+        end else begin
+            clock_on = 1'b1;
+            @(posedge tclk);
+            #(SETTLE);
+            check("first edge in reset");
+        end
         repeat (3) begin
             @(posedge tclk);
             #(SETTLE);
@@ -93,12 +110,12 @@ module sequencer_reset_tb;
         #(SETTLE);
         check("in reset, inputs known");
 
-        // release
+        // release and the exit that follows it
         @(negedge tclk);
         #0.6 trstn = 1'b1;
         #(SETTLE);
         check("released");
-        repeat (6) begin
+        repeat (8) begin
             @(posedge tclk);
             #(SETTLE);
             check("after release");
