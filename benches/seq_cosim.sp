@@ -195,9 +195,18 @@ echo "seq_idle_ok = $&idle_ok"
 * entry and exit
 * the termination must be on a cycle before the first row, and stay on with every line low from
 * TEST falling until it turns off; only then may CODE pass
+* CODE is high from 0.55 ns, and no enable may follow it before the first row
+let code_rise = vecmin(time + (1 - (v(code) gt half)*(time gt 0.1n)))
 let term_rise = vecmin(time + (1 - (v(term) gt half)*(time gt 1n)))
 let term_fall = vecmin(time + (1 - (v(term) lt half)*(time gt test_fall)))
-let entry_ok = (first - term_rise) gt period
+let window = (time gt code_rise + period)*(time lt first + hold - period/2)
+let entry_high = 0
+foreach prefix enable1_ enable2_ enable3_ enable4_
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    let entry_high = entry_high + vecmax((v($prefix$bit) gt half)*window)
+  end
+end
+let entry_ok = ((first - term_rise) gt period)*(entry_high eq 0)
 let window = (time gt test_fall)*(time lt term_fall)
 let exit_high = 0
 foreach prefix enable1_ enable2_ enable3_ enable4_
@@ -208,9 +217,12 @@ end
 let code_pass = vecmin(time + (1 - (v(enable1_0) gt half)*(time gt test_fall)))
 let exit_ok = (exit_high eq 0)*((term_fall - test_fall) gt 3*period)*(code_pass ge term_fall)*(term_fall lt code_fall)
 let term_hold_ns = (term_fall - test_fall)*1e9
+let code_pass_ns = (code_pass - test_fall)*1e9
 echo "seq_entry_ok = $&entry_ok"
+echo "entry_high = $&entry_high"
 echo "seq_exit_ok = $&exit_ok"
 echo "term_hold_ns = $&term_hold_ns"
+echo "code_pass_ns = $&code_pass_ns"
 
 * driver edges
 * when TEST falls, CODE passes and every code line rises, and all fall with CODE

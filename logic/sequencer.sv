@@ -29,6 +29,8 @@ module sequencer (
     localparam int SETTLE_CYCLES = 4;
     localparam int EXIT_CYCLES = 4;
     localparam int CLEAR_STAGES = 48;
+
+    // simulation stand-in for the delay chain, a little under its shortest routed delay
     localparam real CLEAR_DELAY = 10.0;
 
     typedef enum logic [1:0] {MISSION, ENTRY, ROWS, EXIT} phase_t;
@@ -50,7 +52,6 @@ module sequencer (
     logic        done;
     logic        done_next;
     logic        term;
-    logic [39:0] row_enable;
     logic [39:0] row_next;
     logic [3:0]  row_select;
     logic [3:0]  select_next;
@@ -65,7 +66,7 @@ module sequencer (
 
     assign clear_chain[0] = TRSTN;
     for (genvar stage = 0; stage < CLEAR_STAGES; stage++) begin : clear_delay
-        sg13g2_dlygate4sd3_1 cell (.A(clear_chain[stage]), .X(clear_chain[stage + 1]));
+        sg13g2_dlygate4sd3_1 delay (.A(clear_chain[stage]), .X(clear_chain[stage + 1]));
     end
     assign trstn_late = clear_chain[CLEAR_STAGES];
 `else
@@ -99,9 +100,9 @@ module sequencer (
     // test mode phases
     // the flag, set before the synchroniser sees TEST, starts an exit, so a TEST pulse too short to
     // be synchronised still ends with the exit's cycles. entry from there turns the termination on
-    // before the first row, and the exit holds every enable low with the termination on until
-    // TEST has been low for EXIT_CYCLES edges. TRSTN at an edge holds the sequencer at the start
-    // of the exit.
+    // before the first row, and the exit holds every enable low with the termination on for
+    // EXIT_CYCLES edges after the synchroniser sees TEST low. TRSTN at an edge holds the sequencer
+    // at the start of the exit.
     always_comb begin
         phase_next  = phase;
         way_next    = way;
@@ -186,7 +187,6 @@ module sequencer (
             step       <= '0;
             count      <= '0;
             done       <= 1'b0;
-            row_enable <= '0;
             row_select <= '0;
         end else begin
             phase      <= phase_next;
@@ -195,16 +195,63 @@ module sequencer (
             step       <= step_next;
             count      <= count_next;
             done       <= done_next;
-            row_enable <= row_next;
             row_select <= select_next;
         end
     end
 
     // outputs
-    // one gate per enable: CODE passes with the flag clear, and the registered rows are zero
-    // outside test mode
-    assign {ENABLE4, ENABLE3, ENABLE2, ENABLE1} = row_enable | ({CODE4, CODE3, CODE2, CODE1} & {40{!test_flag}});
+    // each enable has its own row register and gate, kept apart in synthesis so that equal rows
+    // share no register and every bit sees the same load
+    logic [39:0] code_word;
+    logic [39:0] enable_word;
+
+    assign code_word = {CODE4, CODE3, CODE2, CODE1};
+
+    for (genvar index = 0; index < 40; index++) begin : enable_bits
+        enable_stage stage (
+            .clock  (TCLK),
+            .clear_n(clear_n),
+            .row    (row_next[index]),
+            .code   (code_word[index]),
+            .pass   (!test_flag),
+            .enable (enable_word[index])
+        );
+    end
+
+    assign {ENABLE4, ENABLE3, ENABLE2, ENABLE1} = enable_word;
     assign SEL  = row_select;
     assign TERM = term;
+
+endmodule
+
+// one enable: CODE passes with the flag clear, and the registered row is zero outside test mode
+// the register and gate are the kit's double-strength cells, so the short wires between them and
+// to the port buffer move the delay of every bit alike
+(* keep_hierarchy *)
+module enable_stage (
+    input  logic clock,
+    input  logic clear_n,
+    input  logic row,
+    input  logic code,
+    input  logic pass,
+    output logic enable
+);
+
+    logic row_enable;
+
+`ifdef SYNTHESIS
+    sg13g2_dfrbpq_2 register (.CLK(clock), .D(row), .RESET_B(clear_n), .Q(row_enable));
+    sg13g2_a21o_2 gate (.A1(code), .A2(pass), .B1(row_enable), .X(enable));
+`else
+    always_ff @(posedge clock or negedge clear_n) begin
+        if (!clear_n) begin
+            row_enable <= 1'b0;
+        end else begin
+            row_enable <= row;
+        end
+    end
+
+    assign enable = row_enable | (code & pass);
+`endif
 
 endmodule

@@ -63,24 +63,65 @@ python3 - "$work/sta_slow.log" "$work/sta_fast.log" "$((drc + antennas))" <<'PYT
 import re
 import sys
 
-names = {"setup_slack_ns": min, "hold_slack_ns": min,
-         "clock_skew_ps": max, "code_skew_ps": max, "reset_skew_ps": max}
-values = {name: [] for name in names}
-for path in sys.argv[1:3]:
+corners = ("slow", "fast")
+events = {"code": ("rise", "fall"), "row": ("rise", "fall"), "reset": ("fall",),
+          "clear_min": ("fall",), "clear_max": ("fall",)}
+slack = {"setup_slack_ns": [], "hold_slack_ns": []}
+arrivals = {}
+for corner, path in zip(corners, sys.argv[1:3]):
     with open(path) as log:
         for line in log:
-            match = re.fullmatch(r"(\w+) = (-?[0-9.]+)", line.strip())
-            if match and match[1] in names:
-                values[match[1]].append(float(match[2]))
-missing = [name for name, found in values.items() if len(found) != 2]
+            line = line.strip()
+            match = re.fullmatch(r"(\w+) = (-?[0-9.]+)", line)
+            if match and match[1] in slack:
+                slack[match[1]].append(float(match[2]))
+                continue
+            match = re.fullmatch(r"arrival (\w+) (rise|fall) way([1-4]) bit([0-9]) (-?[0-9.]+)", line)
+            if match:
+                key = (corner, match[1], match[2])
+                arrivals.setdefault(key, {})[(int(match[3]), int(match[4]))] = float(match[5])
+            elif line.startswith("arrival"):
+                sys.exit(f"seq_flow: unread arrival line in {path}: {line}")
+
+missing = [name for name, found in slack.items() if len(found) != 2]
+missing += [f"{corner} {event} {edge}" for corner in corners for event, edges in events.items()
+            for edge in edges if len(arrivals.get((corner, event, edge), {})) != 40]
 if missing:
     sys.exit("seq_flow: unread figures: " + ", ".join(missing))
 
-worst = {name: pick(values[name]) for name, pick in names.items()}
-print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")
-print(f"hold_slack_ns = {worst['hold_slack_ns']:.4f}")
+print(f"setup_slack_ns = {min(slack['setup_slack_ns']):.4f}")
+print(f"hold_slack_ns = {min(slack['hold_slack_ns']):.4f}")
 print(f"violations = {int(sys.argv[3])}")
-for name in ("clock_skew_ps", "code_skew_ps", "reset_skew_ps"):
-    print(f"{name} = {worst[name]:.1f}")
-print(f"enable_skew_ps = {max(worst[name] for name in ('clock_skew_ps', 'code_skew_ps', 'reset_skew_ps')):.1f}")
+
+# skew per event on like edges, then each way's arrivals from the event's earliest enable
+worst = {}
+for event in ("code", "row", "reset"):
+    for corner in corners:
+        spreads = []
+        for edge in events[event]:
+            found = arrivals[(corner, event, edge)]
+            earliest = min(found.values())
+            spreads.append(max(found.values()) - earliest)
+            ways = {}
+            for way in range(1, 5):
+                values = [found[(way, bit)] - earliest for bit in range(10)]
+                ways[way] = (min(values), max(values))
+                print(f"{event}_arrival_{corner}_{edge}_way{way}_min_ps = {ways[way][0]:.1f}")
+                print(f"{event}_arrival_{corner}_{edge}_way{way}_max_ps = {ways[way][1]:.1f}")
+            print(f"{event}_{corner}_{edge}_earliest_way = {min(ways, key=lambda way: ways[way][0])}")
+            print(f"{event}_{corner}_{edge}_latest_way = {max(ways, key=lambda way: ways[way][1])}")
+        print(f"{event}_skew_{corner}_ps = {max(spreads):.1f}")
+        worst[event] = max(worst.get(event, 0.0), max(spreads))
+for event in ("code", "row", "reset"):
+    print(f"{event}_skew_ps = {worst[event]:.1f}")
+print(f"enable_skew_ps = {max(worst.values()):.1f}")
+
+# clear with TCLK stopped, from TRSTN falling to the enables
+clear_min = min(min(arrivals[(corner, "clear_min", "fall")].values()) for corner in corners)
+clear_max = max(max(arrivals[(corner, "clear_max", "fall")].values()) for corner in corners)
+clear_skew = max(max(found.values()) - min(found.values())
+                 for (corner, event, edge), found in arrivals.items() if event == "clear_max")
+print(f"clear_delay_min_ns = {clear_min / 1000:.2f}")
+print(f"clear_delay_max_ns = {clear_max / 1000:.2f}")
+print(f"clear_skew_ps = {clear_skew:.1f}")
 PYTHON

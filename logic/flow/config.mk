@@ -15,11 +15,12 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# strong port buffers, so the enables' loads of 3 fF to 49 fF barely move their delays
 export BUFFER_PORTS_ARGS = -buffer_cell sg13g2_buf_8
+export PRE_FLOORPLAN_TCL = $(SEQUENCER_FLOW)/preserve.tcl
 
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.6
+# a compact core keeps the enables' wires short, and their lengths set most of the skew
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.75
 
 # the liberty fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8
