@@ -43,43 +43,60 @@ xswitch vss gate vss vss sg13_lv_nmos w={width} l=0.13u ng={fingers}
 cline gate vss 10f
 .ends tail_gate
 
-* drivers of the binary cells and the first unary cell of each way
+* drivers of the binary cells and the first unary cell of each way, each with its dummy switch
+* on the complement
 * way scales 1.0, 1.84, 1.11, 0.56, and a driver's scale is its weight times its way's scale plus 0.25
-xdriver1_1 enable1_0 tail1_1 vdd vss code_driver scale=1.25
+xdriver1_1 enable1_0 tail1_1 tail1_1b vdd vss code_driver scale=1.25 way=1
 xload1_1 tail1_1 vss tail_gate width=32u
-xdriver1_2 enable1_1 tail1_2 vdd vss code_driver scale=2.25
+xload1_1b tail1_1b vss tail_gate width=28.8u
+xdriver1_2 enable1_1 tail1_2 tail1_2b vdd vss code_driver scale=2.25 way=1
 xload1_2 tail1_2 vss tail_gate width=64u
-xdriver1_4 enable1_2 tail1_4 vdd vss code_driver scale=4.25
+xload1_2b tail1_2b vss tail_gate width=57.6u
+xdriver1_4 enable1_2 tail1_4 tail1_4b vdd vss code_driver scale=4.25 way=1
 xload1_4 tail1_4 vss tail_gate width=128u
-xdriver1_8 enable1_3 tail1_8 vdd vss code_driver scale=8.25
+xload1_4b tail1_4b vss tail_gate width=115.2u
+xdriver1_8 enable1_3 tail1_8 tail1_8b vdd vss code_driver scale=8.25 way=1
 xload1_8 tail1_8 vss tail_gate width=256u
+xload1_8b tail1_8b vss tail_gate width=230.4u
 
-xdriver2_1 enable2_0 tail2_1 vdd vss code_driver scale=2.09
+xdriver2_1 enable2_0 tail2_1 tail2_1b vdd vss code_driver scale=2.09 way=2
 xload2_1 tail2_1 vss tail_gate width=58.88u
-xdriver2_2 enable2_1 tail2_2 vdd vss code_driver scale=3.93
+xload2_1b tail2_1b vss tail_gate width=52.992u
+xdriver2_2 enable2_1 tail2_2 tail2_2b vdd vss code_driver scale=3.93 way=2
 xload2_2 tail2_2 vss tail_gate width=117.8u
-xdriver2_4 enable2_2 tail2_4 vdd vss code_driver scale=7.61
+xload2_2b tail2_2b vss tail_gate width=106.02u
+xdriver2_4 enable2_2 tail2_4 tail2_4b vdd vss code_driver scale=7.61 way=2
 xload2_4 tail2_4 vss tail_gate width=235.5u
-xdriver2_8 enable2_3 tail2_8 vdd vss code_driver scale=14.97
+xload2_4b tail2_4b vss tail_gate width=211.95u
+xdriver2_8 enable2_3 tail2_8 tail2_8b vdd vss code_driver scale=14.97 way=2
 xload2_8 tail2_8 vss tail_gate width=471u
+xload2_8b tail2_8b vss tail_gate width=423.9u
 
-xdriver3_1 enable3_0 tail3_1 vdd vss code_driver scale=1.36
+xdriver3_1 enable3_0 tail3_1 tail3_1b vdd vss code_driver scale=1.36 way=3
 xload3_1 tail3_1 vss tail_gate width=35.52u
-xdriver3_2 enable3_1 tail3_2 vdd vss code_driver scale=2.47
+xload3_1b tail3_1b vss tail_gate width=31.968u
+xdriver3_2 enable3_1 tail3_2 tail3_2b vdd vss code_driver scale=2.47 way=3
 xload3_2 tail3_2 vss tail_gate width=71.04u
-xdriver3_4 enable3_2 tail3_4 vdd vss code_driver scale=4.69
+xload3_2b tail3_2b vss tail_gate width=63.936u
+xdriver3_4 enable3_2 tail3_4 tail3_4b vdd vss code_driver scale=4.69 way=3
 xload3_4 tail3_4 vss tail_gate width=142.1u
-xdriver3_8 enable3_3 tail3_8 vdd vss code_driver scale=9.13
+xload3_4b tail3_4b vss tail_gate width=127.89u
+xdriver3_8 enable3_3 tail3_8 tail3_8b vdd vss code_driver scale=9.13 way=3
 xload3_8 tail3_8 vss tail_gate width=284.2u
+xload3_8b tail3_8b vss tail_gate width=255.78u
 
-xdriver4_1 enable4_0 tail4_1 vdd vss code_driver scale=0.81
+xdriver4_1 enable4_0 tail4_1 tail4_1b vdd vss code_driver scale=0.81 way=4
 xload4_1 tail4_1 vss tail_gate width=17.92u
-xdriver4_2 enable4_1 tail4_2 vdd vss code_driver scale=1.37
+xload4_1b tail4_1b vss tail_gate width=16.128u
+xdriver4_2 enable4_1 tail4_2 tail4_2b vdd vss code_driver scale=1.37 way=4
 xload4_2 tail4_2 vss tail_gate width=35.84u
-xdriver4_4 enable4_2 tail4_4 vdd vss code_driver scale=2.49
+xload4_2b tail4_2b vss tail_gate width=32.256u
+xdriver4_4 enable4_2 tail4_4 tail4_4b vdd vss code_driver scale=2.49 way=4
 xload4_4 tail4_4 vss tail_gate width=71.68u
-xdriver4_8 enable4_3 tail4_8 vdd vss code_driver scale=4.73
+xload4_4b tail4_4b vss tail_gate width=64.512u
+xdriver4_8 enable4_3 tail4_8 tail4_8b vdd vss code_driver scale=4.73 way=4
 xload4_8 tail4_8 vss tail_gate width=143.4u
+xload4_8b tail4_8b vss tail_gate width=129.06u
 
 .control
 save vdd test code tclk sel1 sel2 sel3 sel4 term
@@ -195,9 +212,18 @@ echo "seq_idle_ok = $&idle_ok"
 * entry and exit
 * the termination must be on a cycle before the first row, and stay on with every line low from
 * TEST falling until it turns off; only then may CODE pass
+* CODE is high from 0.55 ns, and no enable may follow it before the first row
+let code_rise = vecmin(time + (1 - (v(code) gt half)*(time gt 0.1n)))
 let term_rise = vecmin(time + (1 - (v(term) gt half)*(time gt 1n)))
 let term_fall = vecmin(time + (1 - (v(term) lt half)*(time gt test_fall)))
-let entry_ok = (first - term_rise) gt period
+let window = (time gt code_rise + period)*(time lt first + hold - period/2)
+let entry_high = 0
+foreach prefix enable1_ enable2_ enable3_ enable4_
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    let entry_high = entry_high + vecmax((v($prefix$bit) gt half)*window)
+  end
+end
+let entry_ok = ((first - term_rise) gt period)*(entry_high eq 0)
 let window = (time gt test_fall)*(time lt term_fall)
 let exit_high = 0
 foreach prefix enable1_ enable2_ enable3_ enable4_
@@ -208,9 +234,12 @@ end
 let code_pass = vecmin(time + (1 - (v(enable1_0) gt half)*(time gt test_fall)))
 let exit_ok = (exit_high eq 0)*((term_fall - test_fall) gt 3*period)*(code_pass ge term_fall)*(term_fall lt code_fall)
 let term_hold_ns = (term_fall - test_fall)*1e9
+let code_pass_ns = (code_pass - test_fall)*1e9
 echo "seq_entry_ok = $&entry_ok"
+echo "entry_high = $&entry_high"
 echo "seq_exit_ok = $&exit_ok"
 echo "term_hold_ns = $&term_hold_ns"
+echo "code_pass_ns = $&code_pass_ns"
 
 * driver edges
 * when TEST falls, CODE passes and every code line rises, and all fall with CODE
