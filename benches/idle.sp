@@ -10,7 +10,8 @@ godohertyarray idle bench: full code, an lo burst that stops with the pins 20 mV
 
 * normal mode
 vtest test 0 0
-vtclk tclk 0 0
+.include $ROOT/benches/codes/mission_clock.sp
+xclock tclk 0 mission_clock
 
 * loads: 50 ohm at RFOUT, the tester's 1 pF at TOUT
 rload rfout 0 50

@@ -4,13 +4,14 @@ godohertyarray pa bench: zero, three back-off codes and full code, back to zero,
 .include $ROOT/benches/codes/pa.sp
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
 
-* code_skew is the routed skew between the ways' enables, applied in one order up to state 5 and
+* code_skew is seq_flow's routed code skew (19.6 ps, slow corner), in one order up to state 5 and
 * in the other from the middle of the zero state 5, for the full and zero states 6 and 7
 .param alo=0.45 code_skew=20p skew_flip={state5_mid}
 
 * normal mode
 vtest test 0 0
-vtclk tclk 0 0
+.include $ROOT/benches/codes/mission_clock.sp
+xclock tclk 0 mission_clock
 
 * loads: 50 ohm at RFOUT, the tester's 1 pF at TOUT
 rload rfout 0 50

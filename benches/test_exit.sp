@@ -7,7 +7,7 @@ godohertyarray test exit bench: TEST falls with CODE at full during a full test 
 .include $ROOT/benches/lib/lo.inc
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
 
-.param alo=0.45 code_skew=20p
+.param alo=0.45 code_skew=26p
 
 * supplies
 vvcc vcc 0 {vdd}
@@ -21,7 +21,7 @@ riref vdd iref 200k
 * a corner on an lo edge stops the run with a time step too small. times are in lo periods
 .param period={1/29.5g}
 
-* code_skew is the routed skew between the ways' enables, in one order through the first full row
+* code_skew is seq_flow's routed row and reset skew (25.4 ps, slow corner), in one order through the first full row
 * and the exit, and in the other from 132.625 periods (4.50 ns), during the second entry, for the
 * second full row and the reset
 .param skew_flip={132.625*period}
@@ -30,10 +30,12 @@ riref vdd iref 200k
 * threshold at (12.25 + k) periods: edge 2 turns the termination on, edge 7 loads step 1 and edge
 * 55 the full row (2.28 ns), which is then held. edges 98 to 104 synchronise the falling TEST,
 * clear the enables and end the exit. edges 116 to 172 enter test mode again and load the full
-* row at 6.25 ns
+* row at 6.25 ns. the clock runs again from 7.36 ns, just after TRSTN falls, because TRSTN acts at
+* the next edge while TCLK runs
 vclockraw clockraw 0 pulse(0 1 {12.125*period} {period/4} {period/4} {period/4} {period})
 vclockgate clockgate 0 pwl(0 1 {67.875*period} 1 {68.125*period} 0 {109.875*period} 0 {110.125*period} 1
-+ {116.875*period} 1 {117.125*period} 0 {127.875*period} 0 {128.125*period} 1 {184.875*period} 1 {185.125*period} 0)
++ {116.875*period} 1 {117.125*period} 0 {127.875*period} 0 {128.125*period} 1 {184.875*period} 1 {185.125*period} 0
++ {216.875*period} 0 {217.125*period} 1)
 bclock clocksource 0 v = vdd12*v(clockraw)*v(clockgate)
 rclock clocksource tclk 50
 

@@ -8,7 +8,8 @@ godohertyarray vcc_step bench: each way raised in turn to code 8 and held, VCC c
 
 * normal mode into 50 ohm
 vtest test 0 0
-vtclk tclk 0 0
+.include $ROOT/benches/codes/mission_clock.sp
+xclock tclk 0 mission_clock
 rload rfout 0 50
 ctout tout 0 1p
 

@@ -284,3 +284,54 @@ EVM read -32.0 dB to -32.1 dB over the three samples against -32.3 dB to -35.1 d
 with the first, straight-line fit). With 10.7 dB of PAPR the envelope stays below three quarters of
 its peak for all but a few samples, so a fault in the last two ways barely touches the record.
 The planted fault now crosses way 2's pins, which acts from m = 0.33 up.
+
+Starved lag stage
+-----------------
+The first lag stage in the code drivers set each way's offset with the pull-up and pull-down width
+of a plain inverter into a fixed capacitor. Its delay moved with the MOS current by a factor of 2.4
+between ff_cold and ss_hot (a designed 100 ps read 61 ps to 144 ps), while the combiner's build-up
+that the offset must cover does not move with the process. The stage now charges a fixed node
+through rppd resistors, one for each edge, and the same offset moves by a factor of 1.5 over the
+corners (driver_lag bench).
+
+Dummy switch driven from the wrong node
+---------------------------------------
+The complement that drives each cell's dummy switch was first taken from the switch gate's own
+taper, through a second slewing stage. It then trailed the switch gate by a whole slewing stage,
+about 0.2 ns, so the dummy still conducted while the switch turned on and the turn-off peak did not
+move (133 % at tt with the dummy at 0.3, 0.5 or 0.7 of the switch). Taken from the lag node through
+two small stages it trails by one stage, and the turn-off peak fell to 114 % (tt) and 122 %
+(ff_cold) at 0.6. The dummy then released its channel charge as the cell turned on, which raised
+the turn-on overshoot as much as it cut the turn-off peak (12 % and 22 %). The complement's falling
+edge is now ten to twenty times slower than its rising edge, so that charge leaks out over about
+a nanosecond (code_step bench, schematic).
+
+Faster taper, sharper switch edge
+---------------------------------
+Widening the taper ahead of the slewing stage 2.5 times cut the driver's delay from 410 ps to
+336 ps at tt, but the sharper input also sharpened the slewing stage's output, and the turn-off
+peak rose from 105 % to 149 % at tt (166 % at ff_cold). The taper was put back, and the benches
+read each state later instead (see the pa states below).
+
+Reads before the cells had settled
+----------------------------------
+With the lag stages, a code reaches the cells 0.65 ns (tt) to 0.85 ns (ss_hot, way 1) after its
+edge. The pa bench's 30-period states were read over their last 12 periods, from 0.61 ns after the
+edge, while the drivers were still switching; at tt it read 177 mW of supply power (its VDD
+current still carried the drivers' edges) and 13.23 dBm. The pa states are now 40 periods long
+and read over their last 6, the sweep's rows 32 periods and the model walk's 34.
+
+Sequencer undefined after power-up in the benches
+-------------------------------------------------
+The sequencer's late clear, a chain of delay cells behind TRSTN, was modelled as a delayed
+continuous assignment, which holds an unknown for its whole delay. The normal-mode benches release
+TRSTN at 0.26 ns without a TCLK edge, so the state and the code flag stayed unknown and no code
+reached the cells (vcc_step read 0.00 mA for every way at tt). The model now starts the chain low,
+as the cells power up with TRSTN low, and the normal-mode benches clock TCLK for twelve cycles
+after reset, as the conditions of use ask.
+
+Stimulus corner on an lo edge
+-----------------------------
+The pa bench's skew order first flipped at 6.68 ns, 2 ps off the stimulus grid, and ss_hot stopped
+there with a time step too small in way 2's LO buffer. The flip now sits at the middle of state 5,
+which the code generator writes on the grid.

@@ -70,7 +70,10 @@ module sequencer (
     end
     assign trstn_late = clear_chain[CLEAR_STAGES];
 `else
-    assign #(CLEAR_DELAY) trstn_late = TRSTN;
+    // the chain's nodes power up low with TRSTN, so a power-up with TRSTN low clears at once
+    logic trstn_chain = 1'b0;
+    always @(TRSTN) trstn_chain <= #(CLEAR_DELAY) TRSTN;
+    assign trstn_late = trstn_chain;
 `endif
     assign clear_n = TRSTN | trstn_late;
 

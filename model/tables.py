@@ -22,11 +22,11 @@ TABLE_M = (0.0, 0.165, 0.33, 0.415, 0.5, 0.625, 0.75, 0.875, 1.0)
 HELD_OUT_M = (0.25, 0.46, 0.6875, 0.9375)
 WALK_M = tuple(sorted(TABLE_M + HELD_OUT_M))
 
-# a code reaches the cells 0.4 to 0.55 ns after its edge, through the sequencer and the slope-limited
-# drivers with their lags, and they settle by about 0.7 ns; so each code gets 28 periods (0.95 ns)
-# and the last 7 are read
-STATE_PERIODS = 28
-READ_PERIODS = 7
+# a code reaches the cells 0.65 ns (tt) to 0.85 ns (ss_hot, way 1) after its edge, through the
+# sequencer and the slope-limited drivers with their lags; the walk's steps are small, so each code
+# gets 34 periods (1.15 ns) and the last 6 are read
+STATE_PERIODS = 34
+READ_PERIODS = 6
 
 CELLS = ("b0", "b1", "b2", "u0", "u1", "u2", "u3", "u4", "u5", "u6")
 WEIGHTS = (1, 2, 4, 8, 8, 8, 8, 8, 8, 8)
@@ -150,11 +150,12 @@ def deck_text(env, probes):
 .include {env['SIGNOFF_NETLIST']}
 {fixture(env['SIGNOFF_NETLIST'])}
 .include {ROOT / 'benches' / 'lib' / 'lo.inc'}
+.include {ROOT / 'benches' / 'codes' / 'mission_clock.sp'}
 {codes_text()}
 .model seq_model d_cosim simulation="ivlng" sim_args=["{ROOT / 'build' / 'logic' / 'sequencer.vvp'}"] delay=100p
 .param alo=0.45 code_skew=20p skew_flip=1
 vtest test 0 0
-vtclk tclk 0 0
+xclock tclk 0 mission_clock
 rload rfout 0 50
 ctout tout 0 1p
 

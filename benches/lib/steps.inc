@@ -8,7 +8,8 @@
 .param alo=0.45 code_skew=20p skew_flip={run_half}
 
 vtest test 0 0
-vtclk tclk 0 0
+.include $ROOT/benches/codes/mission_clock.sp
+xclock tclk 0 mission_clock
 rload rfout 0 50
 ctout tout 0 1p
 

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-PERIODS = 12
+PERIODS = 6
 BACKOFF_DB = 11.5
 ZERO, FULL = 0, 4
 BACKOFF = (1, 2, 3)

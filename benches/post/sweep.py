@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 import code_table  # noqa: E402
 import measure  # noqa: E402
 
-# the last 6 periods of a 26-period row, from 0.68 ns after its code edge, once the drivers have
+# the last 6 periods of a 32-period row, from 0.88 ns after its code edge, once the drivers have
 # passed it to the cells
 PERIODS = 6
 ROWS = 17

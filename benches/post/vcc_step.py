@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-PERIODS = 8
+PERIODS = 6
 WAYS = (1, 2, 3, 4)
 
 
