@@ -12,20 +12,21 @@ import gdstk
 # cells from left to right: name, code line, emitters a side, tail source width (um)
 CELLS = [
     ("dummy_left", None, 1, 64),
-    ("xu6", "g9", 2, 512),
-    ("xu4", "g7", 2, 512),
-    ("xu2", "g5", 2, 512),
-    ("xu0", "g3", 2, 512),
-    ("xb2", "g2", 1, 256),
-    ("xb0", "g0", 1, 64),
-    ("xb1", "g1", 1, 128),
-    ("xu1", "g4", 2, 512),
-    ("xu3", "g6", 2, 512),
-    ("xu5", "g8", 2, 512),
+    ("u6", "g9", 2, 512),
+    ("u4", "g7", 2, 512),
+    ("u2", "g5", 2, 512),
+    ("u0", "g3", 2, 512),
+    ("b2", "g2", 1, 256),
+    ("b0", "g0", 1, 64),
+    ("b1", "g1", 1, 128),
+    ("u1", "g4", 2, 512),
+    ("u3", "g6", 2, 512),
+    ("u5", "g8", 2, 512),
     ("dummy_right", None, 1, 64),
 ]
 GATE_L = 0.13
 MIM_SIDE = 1.14
+DUMMY_RATIO = 0.9
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds"
@@ -41,6 +42,9 @@ LABEL = 25
 # finger pitch of the kit's nmos pcell, and width taken by one npn13G2 or one pair of caps
 PITCH = 0.51
 SLOT = 7.1
+
+# dummy switch halves stand this far off the tail switch, clear of its mid risers
+DUMMY_GAP = 1.2
 
 # rows, y of the npn emitters at 0
 CP_BUS = (5.6, 7.8)
@@ -90,7 +94,8 @@ def pcell(kind, name, spec):
 
 
 def nmos(width, count):
-    return pcell("nmos", f"nmos_w{width:g}_ng{count}", f"w={width:g}u;l={GATE_L:g}u;ng={count}")
+    name = f"nmos_w{width:g}_ng{count}".replace(".", "p")
+    return pcell("nmos", name, f"w={width:g}u;l={GATE_L:g}u;ng={count}")
 
 
 def mim(side):
@@ -221,11 +226,21 @@ def draw_cell(drawing, npn, name, gate, nx, wtail, left, width):
             drawing.cuts(VIA[4], x - 0.2, -2.7, x + 0.2, -2.3, 0.19, 0.22)
             base_riser(drawing, x, -2.2, base)
 
+    # dummy switch in two halves either side of the tail switch, every strip on the tail
+    halves = []
+    if not dummy:
+        count_half = fingers(DUMMY_RATIO * wswitch) // 2
+        dummy_switch = nmos(round(DUMMY_RATIO * wswitch / 2, 3), count_half)
+        span_half = count_half * PITCH + 0.3
+        halves = [sx0 - DUMMY_GAP - span_half, sx0 + span_switch + DUMMY_GAP]
+
     # emitters down to the switch drains
     tail = (SWITCH_Y + 5.6, SWITCH_Y + 6.8)
     for x in emitters:
         drawing.box(METAL[2], x - 0.925, tail[0], x + 0.925, -0.785)
-    drawing.box(METAL[2], min(emitters) - 0.925, tail[0], max(emitters) + 0.925, tail[1])
+    tail_x0 = min([min(emitters) - 0.925] + halves)
+    tail_x1 = max([max(emitters) + 0.925] + [x + span_half for x in halves])
+    drawing.box(METAL[2], tail_x0, tail[0], tail_x1, tail[1])
 
     # tail switch: odd strips to the emitters, even ones to mid; source: odd to mid, even to vss
     mid_switch = (1.2, 2.4)
@@ -250,25 +265,49 @@ def draw_cell(drawing, npn, name, gate, nx, wtail, left, width):
     drawing.box(METAL[3], centre - 0.3, BOTTOM, centre + 0.3, SWITCH_Y - 0.205)
     drawing.label(gate, METAL[3], centre, BOTTOM + 0.3)
 
+    # dummy gates joined on M4 over the code line, complement line down from the right half
+    gates = []
+    for x0 in halves:
+        mos_row(drawing, dummy_switch, count_half, x0, SWITCH_Y, [("all", 5.6, 6.8)], (x0 + 0.2, x0 + span_half - 0.2))
+        gates.append(x0 + span_half / 2)
+        drawing.stack(1, 4, gates[-1] - 0.195, SWITCH_Y - 0.595, gates[-1] + 0.195, SWITCH_Y - 0.205)
+    drawing.box(METAL[4], gates[0] - 0.195, SWITCH_Y - 0.595, gates[1] + 0.195, SWITCH_Y - 0.205)
+    drawing.box(METAL[3], gates[1] - 0.3, BOTTOM, gates[1] + 0.3, SWITCH_Y - 0.205)
+    drawing.label("gb" + gate[1:], METAL[3], gates[1], BOTTOM + 0.3)
+
+
+def cell_edges():
+    """Left edge of every cell and the right edge of the last, in um."""
+    widths = []
+    for name, gate, nx, wtail in CELLS:
+        rows = (2 * nx + 1) * SLOT if gate else 2 * SLOT
+        widths.append(max(rows, fingers(wtail) * PITCH + 0.3) + 2.0)
+    return [sum(widths[:k]) for k in range(len(widths) + 1)]
+
+
+def collector_buses():
+    """The cp and cn strips: their ends, feed point, widths and centre spacing, with each cell's centre, in um."""
+    edges = cell_edges()
+    centres = {name: (left + right) / 2 for (name, gate, *_), left, right in zip(CELLS, edges, edges[1:]) if gate}
+    return {"start": edges[1], "end": edges[-2], "feed": (edges[1] + edges[-2]) / 2,
+            "width": CP_BUS[1] - CP_BUS[0], "spacing": sum(CN_BUS) / 2 - sum(CP_BUS) / 2, "cells": centres}
+
 
 def draw():
     library = gdstk.read_gds(str(NPN_LIBRARY))
     npn = next(cell for cell in library.cells if cell.name == "npn13G2")
     drawing = Drawing()
 
-    widths = []
-    for name, gate, nx, wtail in CELLS:
-        rows = (2 * nx + 1) * SLOT if gate else 2 * SLOT
-        widths.append(max(rows, fingers(wtail) * PITCH + 0.3) + 2.0)
-    edges = [sum(widths[:k]) for k in range(len(widths) + 1)]
-    for (name, gate, nx, wtail), left, width in zip(CELLS, edges, widths):
-        draw_cell(drawing, npn, name, gate, nx, wtail, left, width)
+    edges = cell_edges()
+    for (name, gate, nx, wtail), left, right in zip(CELLS, edges, edges[1:]):
+        draw_cell(drawing, npn, name, gate, nx, wtail, left, right - left)
 
-    # buses across the array
+    # buses across the array, the collector buses fed at their centre
     first, last = edges[1], edges[-2]
     for net, layer, (low, high) in (("cp", 6, CP_BUS), ("cn", 6, CN_BUS), ("bp", 3, BP_BUS), ("bn", 3, BN_BUS)):
         drawing.box(METAL[layer], first, low, last, high)
-        drawing.label(net, METAL[layer], first + 1.0, (low + high) / 2)
+        where = (first + last) / 2 if layer == 6 else first + 1.0
+        drawing.label(net, METAL[layer], where, (low + high) / 2)
     vss_line = (SOURCE_Y + 1.2, SOURCE_Y + 2.4)
     drawing.box(METAL[2], edges[0], vss_line[0], edges[-1], vss_line[1])
     drawing.label("vss", METAL[2], edges[0] + 1.0, sum(vss_line) / 2)
