@@ -54,3 +54,13 @@ def test_garbled_and_continued_lines_fail():
         merge_fingers.merge(CASE.read_text().replace("pre_layout=0\nX2", "pre_layout=0\n+ m=1\nX2"))
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge(CASE.read_text().replace("X2 mid vtail", "R2 mid vtail"))
+
+
+def test_dummy_with_drain_on_source_merges_apart_from_the_switch():
+    extra = ("X4 tail gb tail vss sg13_lv_nmos ad=1.5p pd=8.6u as=1.5p ps=8.6u w=8.225u l=0.13u pre_layout=0\n"
+             "X5 tail gb tail vss sg13_lv_nmos ad=1.5p pd=8.6u as=0 ps=0 w=8.225u l=0.13u pre_layout=0\n")
+    result = devices(merge_fingers.merge(CASE.read_text().replace("X2 mid", extra + "X2 mid")))
+    assert "X5" not in result
+    assert merge_fingers.value(parameter(result["X4"], "w")) == pytest.approx(16.45e-6)
+    assert parameter(result["X4"], "ng") == "2"
+    assert merge_fingers.value(parameter(result["X0"], "w")) == pytest.approx(16e-6)
