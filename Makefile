@@ -101,14 +101,16 @@ signoff: all
 # gives each MOS finger as a device of its own, 1,002 in all, which made a pa run two to three
 # times slower, so the fingers are merged back into the schematic's multi-finger devices with every
 # parasitic capacitor kept, and the npn lines get the schematic's selft = 0. Magic extracts no
-# inductance, so the collector buses get an inductance ladder estimated from their geometry
+# inductance, so the collector buses' ladder estimated from their geometry is written beside it.
+# signoff takes only kit devices, resistors and capacitors in an extraction, so the ladder cannot
+# go into the netlist that the benches simulate
 $(GDS): tools/layout_array_main.py | $(PY)
 	$(PY) tools/layout_array_main.py --no-picture
 
 $(EXTRACTED): $(GDS) circuit/array_main.sp tools/merge_fingers.py tools/bus_ladder.py
 	signoff extract signoff/array_main.toml array_main
-	$(PY) tools/merge_fingers.py build/extracted/array_main.spice > build/extracted/array_main_merged.spice
-	$(PY) tools/bus_ladder.py build/extracted/array_main_merged.spice > $@
+	$(PY) tools/merge_fingers.py build/extracted/array_main.spice > $@
+	$(PY) tools/bus_ladder.py $@ > build/extracted/array_main_ladder.spice
 
 layout: $(PY)
 	$(PY) tools/layout_array_main.py

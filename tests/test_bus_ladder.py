@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # a 200 um bus fed at 100 um, four 25 um sections a half
 BUSES = {"start": 0.0, "end": 200.0, "feed": 100.0, "width": 2.0, "spacing": 6.0,
-         "cells": {"a": 10.0, "b": 95.0, "c": 180.0}}
+         "cells": {"a": 10.0, "b": 95.0, "c": 180.0}, "weights": {"a": 8, "b": 1, "c": 2}}
 
 NETLIST = """* array_main, extracted by Magic
 .subckt array_main cp cn bp bn g0 vtail vss
@@ -64,6 +64,13 @@ def test_each_collector_lands_on_the_node_of_its_cell():
     assert result["X0"][1:4] == ["tail_a", "g0", "mid_a"]
 
 
+def test_cells_together_see_the_sections_they_load():
+    # a loads four left sections with 8, c three right ones with 2, b sits on the feed
+    # (4 * 8 ** 2 + 3 * 2 ** 2) / 11 ** 2 = 268 / 121 sections of 22.105 pH
+    assert bus_ladder.feed_equivalent({"a": -4, "b": 0, "c": 3}, BUSES["weights"], 4) == pytest.approx(2.21488, rel=1e-5)
+    assert "L 48.96 pH" in bus_ladder.ladder(NETLIST, BUSES)
+
+
 def test_ports_stay_and_the_ladder_is_marked_an_estimate():
     text = bus_ladder.ladder(NETLIST, BUSES)
     assert ".subckt array_main cp cn bp bn g0 vtail vss" in text.splitlines()
@@ -108,6 +115,8 @@ def test_bad_geometry_fails():
             bus_ladder.ladder(NETLIST, {**BUSES, **change})
     with pytest.raises(bus_ladder.LadderError):
         bus_ladder.ladder(NETLIST, BUSES, sections=0)
+    with pytest.raises(bus_ladder.LadderError):
+        bus_ladder.ladder(NETLIST, {**BUSES, "weights": {"a": 8, "b": 1}})
     with pytest.raises(bus_ladder.LadderError):
         bus_ladder.ladder(NETLIST, {**BUSES, "cells": {**BUSES["cells"], "c": 230.0}})
 

@@ -45,6 +45,19 @@ def ladder_values(buses, sections=SECTIONS, thickness=THICKNESS):
             "half": half}
 
 
+def feed_equivalent(cells, weights, sections):
+    """Sections of inductance that the cells see from the feed together, each drawing current by its weight."""
+    currents = {}
+    for name, index in cells.items():
+        for step in range(1, abs(index) + 1):
+            key = (index > 0, step)
+            currents[key] = currents.get(key, 0.0) + weights[name]
+    total = sum(weights[name] for name in cells)
+    if total <= 0:
+        raise LadderError("the cells' weights add up to nothing")
+    return sum(current ** 2 for current in currents.values()) / total ** 2
+
+
 def node(bus, index):
     """Ladder node: 0 is the feed, negative toward the bus start, positive toward its end."""
     if index == 0:
@@ -108,6 +121,10 @@ def renamed(words, nets, mapping):
 def ladder(text, buses, sections=SECTIONS, thickness=THICKNESS):
     values = ladder_values(buses, sections, thickness)
     cells = {name: position_index(x, buses, sections) for name, x in buses["cells"].items()}
+    weights = buses.get("weights", {})
+    if set(weights) != set(cells) or any(not weight > 0 for weight in weights.values()):
+        raise LadderError("every cell on the bus needs a positive weight")
+    seen = feed_equivalent(cells, weights, sections)
     lines = text.splitlines()
     heads = [number for number, line in enumerate(lines) if line.lower().startswith(".subckt array_main ")]
     ends = [number for number, line in enumerate(lines) if line.lower().startswith(".ends")]
@@ -181,6 +198,8 @@ def ladder(text, buses, sections=SECTIONS, thickness=THICKNESS):
         f" {sections} sections a half",
         f"* per section L {values['inductance'] * 1e12:.2f} pH, M {values['mutual'] * 1e12:.2f} pH,"
         f" K {values['coupling']:.4f}",
+        f"* at full code the cells see {seen:.3f} sections from the feed: L {seen * values['inductance'] * 1e12:.2f} pH"
+        f" and M {seen * values['mutual'] * 1e12:.2f} pH a bus",
         "* devices on cp or cn with a cell name sit at that cell's node; the wiring capacitance and the",
         "* unnamed devices on the buses are spread evenly along them",
     ]

@@ -286,11 +286,13 @@ def cell_edges():
 
 
 def collector_buses():
-    """The cp and cn strips: their ends, feed point, widths and centre spacing, with each cell's centre, in um."""
+    """The cp and cn strips (ends, feed, width and centre spacing in um), each cell's centre and its tail width."""
     edges = cell_edges()
     centres = {name: (left + right) / 2 for (name, gate, *_), left, right in zip(CELLS, edges, edges[1:]) if gate}
+    weights = {name: wtail for name, gate, nx, wtail in CELLS if gate}
     return {"start": edges[1], "end": edges[-2], "feed": (edges[1] + edges[-2]) / 2,
-            "width": CP_BUS[1] - CP_BUS[0], "spacing": sum(CN_BUS) / 2 - sum(CP_BUS) / 2, "cells": centres}
+            "width": CP_BUS[1] - CP_BUS[0], "spacing": sum(CN_BUS) / 2 - sum(CP_BUS) / 2, "cells": centres,
+            "weights": weights}
 
 
 def draw():
