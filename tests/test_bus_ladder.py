@@ -67,7 +67,7 @@ def test_each_collector_lands_on_the_node_of_its_cell():
 def test_cells_together_see_the_sections_they_load():
     # a loads four left sections with 8, c three right ones with 2, b sits on the feed
     # (4 * 8 ** 2 + 3 * 2 ** 2) / 11 ** 2 = 268 / 121 sections of 22.105 pH
-    assert bus_ladder.feed_equivalent({"a": -4, "b": 0, "c": 3}, BUSES["weights"], 4) == pytest.approx(2.21488, rel=1e-5)
+    assert bus_ladder.feed_equivalent({"a": -4, "b": 0, "c": 3}, BUSES["weights"]) == pytest.approx(2.21488, rel=1e-5)
     assert "L 48.96 pH" in bus_ladder.ladder(NETLIST, BUSES)
 
 

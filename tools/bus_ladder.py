@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Adds the estimated inductance of array_main's collector buses to its extracted netlist, as a ladder from the centre feed."""
+"""Writes array_main's extracted netlist with the estimated inductance of its collector buses, a ladder from the centre feed."""
 
 import argparse
 import math
@@ -45,7 +45,7 @@ def ladder_values(buses, sections=SECTIONS, thickness=THICKNESS):
             "half": half}
 
 
-def feed_equivalent(cells, weights, sections):
+def feed_equivalent(cells, weights):
     """Sections of inductance that the cells see from the feed together, each drawing current by its weight."""
     currents = {}
     for name, index in cells.items():
@@ -124,7 +124,7 @@ def ladder(text, buses, sections=SECTIONS, thickness=THICKNESS):
     weights = buses.get("weights", {})
     if set(weights) != set(cells) or any(not weight > 0 for weight in weights.values()):
         raise LadderError("every cell on the bus needs a positive weight")
-    seen = feed_equivalent(cells, weights, sections)
+    seen = feed_equivalent(cells, weights)
     lines = text.splitlines()
     heads = [number for number, line in enumerate(lines) if line.lower().startswith(".subckt array_main ")]
     ends = [number for number, line in enumerate(lines) if line.lower().startswith(".ends")]
