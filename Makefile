@@ -103,7 +103,7 @@ signoff: all
 # parasitic capacitor kept, and the npn lines get the schematic's selft = 0. Magic extracts no
 # inductance, so the collector buses' ladder estimated from their geometry is written beside it.
 # signoff takes only kit devices, resistors and capacitors in an extraction, so the ladder cannot
-# go into the netlist that the benches simulate
+# go into the netlist that the benches simulate, and the top level carries its lumped equivalent
 $(GDS): tools/layout_array_main.py | $(PY)
 	$(PY) tools/layout_array_main.py --no-picture
 

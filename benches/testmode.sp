@@ -6,7 +6,7 @@ godohertyarray testmode bench: the sequencer's test rows on the whole amplifier,
 
 * code_skew is seq_flow's routed row skew (25.4 ps, slow corner), in one order up to the middle of step 6
 * (way 2 at code 8) and in the other after it, at a stimulus grid point midway between lo edges
-.param alo=0.45 code_skew=26p skew_flip=7.90254n
+.param alo=0.45 code_skew=26p skew_flip=8.05508n
 
 * test mode
 * TEST rises after TRSTN and before the first TCLK edge at 0.4 ns. the third edge turns the rfout

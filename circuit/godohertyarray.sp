@@ -121,9 +121,17 @@ xk4_7 g4_7 vtail vdd vss tail_cancel scale=4.73
 xk4_8 g4_8 vtail vdd vss tail_cancel scale=4.73
 xk4_9 g4_9 vtail vdd vss tail_cancel scale=4.73
 
+* way 1's collector buses from the cells to their feed at the bus centre, an estimate from the
+* strips' geometry (flat-strip self and mutual inductance, 2.2 um TopMetal1 6.6 um apart): each cell
+* sees its share of the half-bus ladder, 35.7 pH and 21.6 pH mutual weighted by tail width
+* (tools/bus_ladder.py), lumped here because an extraction may hold no inductor
+lbus1p c1p f1p 35.7p
+lbus1n c1n f1n 35.7p
+kbus1 lbus1p lbus1n 0.607
+
 * collector ammeters, 0 V, for the benches' per-way currents
-vcol1p c1p k1p 0
-vcol1n c1n k1n 0
+vcol1p f1p k1p 0
+vcol1n f1n k1n 0
 vcol2p c2p k2p 0
 vcol2n c2n k2n 0
 vcol3p c3p k3p 0
@@ -136,7 +144,7 @@ xcomb k1p k1n k2p k2n k3p k3n k4p k4n vcc rfout vss combiner
 xterm rfout term vdd vss rfout_term
 
 * detectors and test path
-xdet1 c1p c1n det1 vdet vdd vss detector
+xdet1 f1p f1n det1 vdet vdd vss detector
 xdet2 c2p c2n det2 vdet vdd vss detector
 xdet3 c3p c3n det3 vdet vdd vss detector
 xdet4 c4p c4n det4 vdet vdd vss detector

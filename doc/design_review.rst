@@ -246,3 +246,133 @@ with its attempts in the attempts record.
      - The README keeps a table of runs and CPU time per bench from the CI run; testmode reads
        the four full levels from one full row, and the exit and reset cases have their own bench.
      - README, table of bench run times
+
+Review of the drawn array, the model and the sequencer's flow
+-------------------------------------------------------------
+
+Findings 28 to 41 came from a review of the drawn array, the model and the sequencer's flow, and
+42 to 45 from a review of the plan revised after them. The figures of the findings are in the
+plan's review; the fixes below are those built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - With TEST high and the termination not yet on, the code mux still passed CODE, for two
+       TCLK edges and for as long as TCLK was stopped.
+     - high
+     - One code flag, set asynchronously by TEST high or TRSTN low and cleared only at the TCLK
+       edge that ends the exit; while it is set the enables come only from the registered test
+       rows.
+     - seq_bench (test_rise_full, stop_after_rise, power_up cases; seq_failures)
+   * - 29
+     - Two slips (EXIT back into ROWS, TEST falling in ENTRY straight to MISSION) passed the
+       testbench, and three transitions were never exercised.
+     - medium
+     - A testbench case for every transition, all judged by one rule (no enable high with the
+       termination off unless the flag is clear); both slips are planted faults.
+     - seq_bench; faults seq_exit_to_rows, seq_entry_to_mission, seq_hold_short
+   * - 30
+     - The flow's skew pooled unlike events (629 ps and 680 ps from the select trees), and
+       mission-mode CODE to ENABLE was 76 ps against the benches' 50 ps.
+     - high
+     - Registered enable stages of the kit's double-strength cells, CODE and ENABLE pins spread
+       evenly on one edge, and a skew report per event on like edges.
+     - seq_flow (seq_code_skew, seq_row_skew, seq_reset_skew, seq_enable_skew)
+   * - 31
+     - The benches applied the skew in one order only.
+     - high
+     - The skew model applies each event's routed skew with ways 1 and 2 ahead, then flips to
+       ways 3 and 4 ahead within the same run.
+     - pa (states 6 and 7), testmode (from step 6), test_exit (second entry and reset)
+   * - 32
+     - Way 1's collector buses were fed at one end, and the benches saw none of their inductance.
+     - high
+     - The buses are fed at their centre; their inductance is estimated from the strips'
+       geometry and carried at way 1's feed as a lumped coupled pair, because an extraction may
+       hold no inductor (pending, tool).
+     - pa, sweep and code_step on the extraction; tests of tools/bus_ladder.py
+   * - 33
+     - tail_current_lo judged 70 mV to 130 mV a side, while pa drives the bases at 113 mV to
+       173 mV.
+     - high
+     - The VTAIL replica sits on its way's base bus and sees the LO; the row's window is 100 mV
+       to 190 mV a side.
+     - cell_tail (tail_current_lo)
+   * - 34
+     - The VBASE loop's lead zero sat near 160 MHz while the loop crossed at 1.25 GHz.
+     - high
+     - The sense lead and VBASE's capacitance were recompensated; each loop's phase margin is
+       printed from an .ac run with the loop opened.
+     - bias_loops and bias_loop_ac (bias_loop_stability_vbase, phase margins)
+   * - 35
+     - The termination's top drain swings 3.0 V above the substrate at ff_cold.
+     - medium
+     - Not built here (isolated p-wells); pending under term_vdb.
+     - rfout_term
+   * - 36
+     - VTAIL was shared by all four ways, so a step of one way moved the others' currents.
+     - medium
+     - One VTAIL loop per way, with its replica on that way's base bus.
+     - way_isolation bench (way 1's current error while ways 2 to 4 step)
+   * - 37
+     - The tail switch's channel charge left through the emitters at turn-off (142 %).
+     - medium
+     - A dummy switch, 0.9 of the tail switch, on each emitter node, driven by a complement whose
+       rising edge trails the switch gate by one stage and whose falling edge is slow.
+     - code_step (code_step_turnoff, code_step_overshoot); lo_feedthrough
+   * - 38
+     - The model compared power only, with no transistor point below m = 0.165.
+     - medium
+     - Not built here; pending for the model's own rework.
+     - model bench
+   * - 39
+     - The model's own measurements had no tests.
+     - medium
+     - Not built here; pending for the model's own rework.
+     - make check
+   * - 40
+     - The way-2 LO fault's catch crashed, and the dead-way fault ran the whole test sequence.
+     - medium
+     - The dead-way fault now aims at the vcc_step bench (each way raised to code 8 in normal
+       mode, 5.7 ns); the way-2 fault is unchanged and pending.
+     - vcc_step (way_vcc_step); sign-off's fault stage
+   * - 41
+     - CI took 444 CPU-minutes.
+     - medium
+     - The dead-way fault's four testmode runs became vcc_step runs, and crossed pa runs only at
+       the six crossings that came near a limit; the rest is left for the CI rework.
+     - the README's run-time table
+   * - 42
+     - A fixed stagger of the cells cannot hold Vce; the combiner's own build-up is the largest
+       mechanism on a step into full code.
+     - high
+     - Per-way, per-edge lags in the code drivers (rppd and MIM): way 2 on about 40 ps and way 1
+       on about 145 ps after ways 3 and 4, way 1 off about 45 ps after them, each above the
+       routed skew at every corner.
+     - driver_lag (driver_offset rows); pa and make steps (vce_peak)
+   * - 43
+     - The test-mode rule failed where TCLK did not run (power-up with TEST high, TCLK stopped,
+       TRSTN in a full row, a TEST glitch).
+     - high
+     - The flag of finding 28; TRSTN clears the rows at the next TCLK edge, and a delay chain
+       behind TRSTN clears them only when TCLK is stopped. The datasheet gives the conditions of
+       use.
+     - seq_bench (power_up, glitch_stopped, reset_row, reset_stopped cases); test_exit
+   * - 44
+     - A swing trade in every way breaks detector_delta, because the detectors read
+       square-law.
+     - high
+     - Only ways 3 and 4 may trade load for current; way 2 keeps its swing.
+     - detector_delta, pout_sat at ss_hot, power_full
+   * - 45
+     - 200 CPU-minutes cannot be reached by aiming faults alone.
+     - medium
+     - Left for the CI rework; this landing does not grow the total.
+     - the README's run-time table

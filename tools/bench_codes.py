@@ -77,15 +77,16 @@ VCC_STEP_SCHEDULE = [(None, lo_periods(24.125))] + [(None, lo_periods(36))] * 4
 # read, get 11 quarters a cycle (1.49 ns), so the ten-period window starts 1.15 ns after the loading
 # edge. the start steps of ways 2 to 4 follow the step down from a full row, and VTAIL's loop takes
 # about 2 ns to settle from that step (1.3 mA of VCC current still to go at 1.4 ns at ss_hot), so
-# they get 15 (2.03 ns). the code-8 steps get 9 (1.22 ns: 0.15 ns for the row to reach the drivers
-# and 0.75 ns for the cell's current to settle), and the others 2 (0.27 ns), still twice the
+# they get 15 (2.03 ns). the code-8 steps get 10 (1.36 ns: 0.1 ns for the row to reach the drivers,
+# up to 0.7 ns through the drivers and way 1's lag, and 0.3 ns for the current to settle before the
+# last 6 periods are read), and the others 2 (0.27 ns), still twice the
 # tanks' 0.13 ns time constant. a tester holds each row for microseconds, so only the bench needs this
 QUARTER_NS = LO_PERIOD_NS / 4
 TEST_FIRST_QUARTER = 47
 TEST_ENTRY_EDGES = 7
 TEST_ENTRY_CYCLE = 6
 TEST_HOLD_CYCLES = 16
-TEST_CYCLES = (11, 9, 2, 11, 15, 9, 2, 2, 15, 9, 2, 2, 15, 9, 2, 2)
+TEST_CYCLES = (11, 10, 2, 11, 15, 10, 2, 2, 15, 10, 2, 2, 15, 10, 2, 2)
 TEST_LENGTHS = tuple(TEST_HOLD_CYCLES * cycle * QUARTER_NS for cycle in TEST_CYCLES)
 
 # the run stops at the end of step 14: way 4's unary and full rows add no figure, because every

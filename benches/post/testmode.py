@@ -7,6 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 PERIODS = 10
+# current steps are read over the last 6 periods, once way 1's lagged enables have settled
+CURRENT_PERIODS = 6
 DRIFT_PERIODS = 5
 DETECTOR_SETTLE_S = 1e-9
 WAYS = (1, 2, 3, 4)
@@ -74,8 +76,8 @@ def figures(columns):
     result["det_drift_max_mv"] = 1e3 * drift
 
     for way in WAYS:
-        before = measure.average(time, columns["icc"], *windows[zero_step(way)])
-        after = measure.average(time, columns["icc"], *windows[raised_step(way)])
+        before = measure.average(time, columns["icc"], *measure.window(spans[zero_step(way)][1], CURRENT_PERIODS))
+        after = measure.average(time, columns["icc"], *measure.window(spans[raised_step(way)][1], CURRENT_PERIODS))
         result[f"vcc_step_way{way}_ma"] = 1e3 * (after - before)
     result["vcc_step_min_ma"] = min(result[f"vcc_step_way{way}_ma"] for way in WAYS)
     return result
