@@ -101,6 +101,36 @@ output-power attempts), so no code-step mechanism alone brings that corner under
 stays pending with 1.613 V at tt and 1.800 V at ff_cold from attempt 10 (pa bench, way 1
 extracted). With 40 ps bridge ramps (CI run of be00357) it reads 1.608 V and 1.791 V.
 
+Peak Vce with per-way driver lags
+---------------------------------
+
+From here the code drivers carry a lag stage per way (see Code steps in the README), and the pa
+bench applies the routed code skew in both orders in one run (ways 1 and 2 ahead, then behind).
+Figures are pa's vce_peak_v, way 1 extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 56 12 12 12
+
+   * - Attempt
+     - Change
+     - tt (V)
+     - ff_cold (V)
+     - Note
+   * - 11
+     - Lag stages, way 1 on about 100 ps and off about 41 ps after ways 3 and 4, way 2 on about
+       38 ps; no skew; 30-period states
+     - none
+     - 1.552
+     - tt stopped with a time step too small at the step to zero; ff_cold's peak is its steady
+       full-code Vce (1.55 V)
+   * - 12
+     - Attempt 11 with 20 ps of skew in both orders and 36-period states
+     - 1.375
+     - 1.627
+     - ff_cold's peak is the step into full code with ways 1 and 2 ahead by the skew, so way 1
+       came on only 64 ps after ways 3 and 4
+
 Turn-off current peak (code_step_turnoff, at most 105 %)
 --------------------------------------------------------
 
@@ -144,6 +174,46 @@ complementary gate, both changes inside dpa_cell, which was being drawn. With th
 made twice as strong for the pa bench's 1 ns states (see the design failures), the CI run of this
 landing reads 127 % (tt), 116 % (ss_hot), 121 % (ss_cold) and 142 % (ff_cold), and the row stays
 pending.
+
+With the lag stages in the drivers, each cell got a dummy switch on its emitter node, driven by a
+complement of its switch gate. The next attempts are on that design (code_step, schematic, tt and
+ff_cold; the dummy's width as a fraction of the switch's).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 10 10 10 10
+
+   * - Attempt
+     - Change
+     - overshoot tt (%)
+     - turn-off tt (%)
+     - overshoot ff_cold (%)
+     - turn-off ff_cold (%)
+   * - 6
+     - Complement from the switch gate's taper through a second slewing stage, dummy 0.3, 0.5
+       and 0.7
+     - 8.2 to 23.5
+     - 133
+     - 11.9 to 32.1
+     - 147
+   * - 7
+     - Complement from the lag node through two small stages, dummy 0.3 and 0.6
+     - 8.9, 12.2
+     - 121, 114
+     - 13.7, 22.4
+     - 132, 122
+   * - 8
+     - Attempt 7 with the complement's falling edge slowed ten to twenty times; dummy 0.6, 0.8,
+       0.9, 1.0 and 1.2
+     - 0.5 to 1.9
+     - 108.3, 104.1, 105.0, 105.9, 109.1
+     - 0.9 to 4.1
+     - 116.2, 108.9, 107.7, 108.2, 111.1
+
+The dummy is 0.9 of the switch, the best of attempt 8 over both corners. On the extraction at tt it
+reads 0.28 % and 105.007 %. The remaining peak is at its smallest near 0.9 and rises on both sides
+of it, because the complement's rising edge does not follow the switch gate's falling edge over
+the whole ramp. Three attempts on this design leave the row pending.
 
 VBASE loop ringing (bias_loop_stability_vbase, at most 20 %)
 ------------------------------------------------------------

@@ -29,13 +29,16 @@ PINS = [
      "Quadrature LO pair, 90 deg from the in-phase pair, for ways 2 and 4, way 4 taking the pins crossed."),
     ("CODE1[9:0] to CODE4[9:0]", "input", "digital, VDD",
      "Amplitude code of way 1 (main) to way 4. Bits 2:0 enable the binary cells of weight 1, 2 and 4, and bits "
-     "9:3 the unary cells of weight 8, filled from bit 3 up. In mission mode the code reaches the cells without a clock."),
+     "9:3 the unary cells of weight 8, filled from bit 3 up. In mission mode the code reaches the cells without a "
+     "clock, through one gate a bit, 0.65 ns to 0.85 ns after its edge."),
     ("TEST", "input", "digital, VDD, asynchronous",
-     "Test mode request, seen through two TCLK flops. High terminates RFOUT and steps the ways through the "
-     "16 test rows, low returns to mission mode."),
-    ("TCLK", "input", "digital, VDD", "Test clock, used in test mode and on the exit from it."),
+     "Test mode request. High sets the code flag at once, terminates RFOUT and, seen through two TCLK flops, steps "
+     "the ways through the 16 test rows; low returns to mission mode through the exit."),
+    ("TCLK", "input", "digital, VDD", "Test clock, up to 200 MHz, used in test mode, on the exit from it and after "
+     "every reset."),
     ("TRSTN", "input", "digital, VDD, asynchronous",
-     "Sequencer reset, active low. Low holds every cell enable low and the termination off."),
+     "Sequencer reset, active low. Low sets the code flag and terminates RFOUT; the rows clear at the next TCLK edge, "
+     "or through a delay chain when TCLK is stopped."),
     ("IREF", "input", "analog, VDD", "Reference current of the bias mirror, sunk by the pin."),
     ("TOUT", "output", "analog, VDD",
      "Buffered reading of the selected way's detector in test mode, for a tester's DC measurement. "
@@ -596,9 +599,21 @@ def datasheet(root, images):
         "The supply and temperature ranges are those of the locked corners.",
         "",
         operating_conditions(corners),
-        "TEST is seen through a two-flop synchroniser, and on the exit the sequencer holds every cell enable low "
-        "with RFOUT terminated for 4 further TCLK cycles. TCLK must therefore run for at least 6 cycles after TEST "
-        "falls, and a TCLK that stops earlier leaves the amplifier terminated and idle.",
+        "One code flag decides whether CODE reaches the cells. TEST high or TRSTN low sets it at once, without TCLK, "
+        "and terminates RFOUT; the enables then come only from the test rows, which are zero outside them. The flag "
+        "clears, and the termination turns off, only at the TCLK edge that ends the exit: seven edges after TEST "
+        "falls and four after TRSTN rises with TEST low. The conditions of use are:",
+        "",
+        "- TCLK runs for at least eight cycles after TEST falls and after every reset, or CODE never reaches the cells.",
+        "- TEST and TRSTN change in mission mode only with CODE at zero, and CODE is at zero at the exit's last edge, "
+        "because the flag reaches the 40 code gates unbalanced.",
+        "- While TCLK runs at 100 MHz or faster the enables change only at TCLK edges, and TRSTN clears the rows at "
+        "the next edge with RFOUT terminated.",
+        "",
+        "A TCLK stopped in test mode leaves the rows as they were, terminated; stopped after TEST falls it leaves every "
+        "enable low and RFOUT terminated until it runs the exit. With TCLK stopped, TRSTN clears the rows through a "
+        "delay chain 12 ns to 33 ns after it falls (routed, fast and slow corners), with up to 0.9 ns between the "
+        "enables, so TRSTN is held low at least 34 ns at power-up and stays high as long between two assertions.",
         "",
         "## Rows at the locked corners",
         "",

@@ -126,22 +126,71 @@ generates from a model walk at tt on the extracted array and sign-off compares w
 file. The phase modulator is ideal and the LO path's noise is added as phase noise, an estimate
 because ngspice has no periodic noise analysis.
 
+## Code steps
+
+A code step must not raise any cell's Vce above its steady value, and the largest cause of that is
+the combiner itself: on a step into full code ways 3 and 4, at the far end of the series chain,
+take three to four LO periods to build their primary voltage while way 1's current rises in two,
+and until they do way 1 sees the high load of the back-off states. The code drivers therefore turn
+the ways on from the far end and turn way 1 off last, with offsets set by an rppd resistor and a
+MIM in each driver's lag stage (circuit/code_driver.sp). The driver_lag bench prints them:
+
+| Offset behind way 3 | tt | ss_hot | ss_cold | ff_cold | Row |
+|---|---|---|---|---|---|
+| way 2 on | 39 ps | 37 ps | 42 ps | 38 ps | at least 35 ps |
+| way 1 on | 145 ps | 170 ps | 182 ps | 122 ps | at least 70 ps |
+| way 1 off | 43 ps | 41 ps | 52 ps | 38 ps | 35 ps to 75 ps |
+
+Every offset is larger than the routed skew of the sequencer's enables (at most 25.4 ps, seq_flow),
+and every driver has the same input stage, so the routing alone sets that skew. The benches apply
+the routed skew in both orders in one run: ways 1 and 2 ahead of ways 3 and 4 first, then behind
+(pa from the middle of its state 5, testmode from the middle of step 6, test_exit from its second
+entry).
+
+Each cell also has a dummy switch, 0.9 of its tail switch's width, on its emitter node. Its gate is
+the complement of the switch gate, from the driver's lag node through two small stages into a
+slewing stage of its own, so it turns on with the switch's turn-off and takes back the channel
+charge that the switch gives out. Its turn-off is ten to twenty times slower, so the charge it
+releases as the cell turns on leaks out over about a nanosecond instead of adding to the turn-on
+current.
+
+A code reaches the cells 0.65 ns (tt) to 0.85 ns (ss_hot, way 1) after its edge, through the
+sequencer, the drivers and their lags, and the benches read each state after that: pa's states
+last 40 LO periods and are read over their last 6, the sweep's 32, the model walk's 34.
+
+`make steps` runs every step of the code table up and down (17 rows), way 1's binary carries up
+and back, and a seeded stream of 30 table codes at tt and ff_cold, with the code skew flipped
+halfway, and records the largest Vce of each state in results/steps.csv, failures included. It is
+not a CI bench.
+
 ## Test sequencer
 
 logic/sequencer.sv passes CODE to the cell enables in mission mode and, with TEST high, terminates
 RFOUT and steps each way through four rows of the code table, holding each for 16 TCLK cycles with
-that way's detector selected. `seq_bench` (tools/seq_bench.sh) runs an Icarus testbench that
-compares the RTL with an independent reference model every cycle and at every input change, over
-CODE pass-through, the whole sequence, TEST falling in the middle of a row, TEST falling with TCLK
-stopped and TRSTN during a full row, and counts any moment at which the termination is off while an
-enable that CODE does not hold is high. A separate reset test counts outputs left unknown after
-reset. `seq_flow` (tools/seq_flow.sh, design files in logic/flow/) runs the kit's stock
-OpenROAD flow to a routed GDS with TCLK at 200 MHz, CORNERS = slow fast and a 5 % derate, times
-each corner alone in OpenSTA, and reports the routed skew of the enable and select outputs. That
-skew is 680 ps at the slow corner against the 50 ps that the whole-amplifier benches assume, because
-one select gate and TRSTN reach the 44 outputs through unbalanced buffer trees. The row stays
-pending, and until the RTL's output stage is registered the test-mode and reset figures of those
-benches hold only for the 50 ps they assume.
+that way's detector selected. One code flag decides whether CODE reaches the enables: TEST high or
+TRSTN low sets it asynchronously, and it clears only at the TCLK edge that ends the exit. Each
+enable is a registered row bit and one gate, row | (CODE & !flag), so while the flag is set the
+enables come only from the test rows and change only at TCLK edges. TRSTN clears the rows at the
+next TCLK edge; with TCLK stopped a chain of 48 delay cells behind TRSTN clears them after 12 ns to
+33 ns. The conditions of use are in the datasheet's Operating conditions.
+
+`seq_bench` (tools/seq_bench.sh) runs an Icarus testbench that compares the RTL with an independent
+reference model at every input change and every edge, over 14 cases: power-up with TEST high and
+TCLK stopped, CODE pass-through, the whole sequence, TEST rising with CODE at full, TCLK stopped
+right after TEST rises, TEST falling during entry, TEST rising during exit, a TEST glitch with
+TCLK stopped, CODE changing while TEST is high, TEST falling in the middle of a row, TCLK stopping,
+TRSTN during a full row with TCLK running and stopped, and reset released with TEST high. One rule
+judges them all: no enable may be high while the termination is off, unless the model's flag is
+clear. A separate reset test counts outputs left unknown with TCLK running and stopped. Three
+planted slips (a hold one cycle short, EXIT back into ROWS, TEST falling in ENTRY straight to
+MISSION) each make it fail.
+
+`seq_flow` (tools/seq_flow.sh, design files in logic/flow/) runs the kit's stock OpenROAD flow to
+a routed GDS with TCLK at 200 MHz, CORNERS = slow fast and a 5 % derate, times each corner alone in
+OpenSTA, and reports the routed skew of the enables per event on like edges, with each way's
+arrival range: 19.6 ps for a CODE step, 25.4 ps for a row step and 25.0 ps at a TRSTN assertion
+(slow corner; 8.2, 8.8 and 8.3 ps at the fast corner), against the 35 ps of the smallest driver
+offset.
 
 ## Bench run times
 
@@ -185,8 +234,11 @@ npn13G2 cell from sg13g2_pr.gds, MOS and MIM devices from the kit's KLayout PCel
 gdstk. The cells sit in one row, dummy, u6 u4 u2 u0 b2 b0 b1 u1 u3 u5, dummy, so the binary cells
 are in the middle and the unary cells alternate sides. Each cell is a mirrored pair with its two
 neutralisation capacitors crossed between the halves, the collector buses run on TopMetal1 and the
-base buses on Metal3, and the tail switches, the tail sources, VTAIL and VSS run underneath. The
-block is 365 um by 43 um (15,650 um2) with 1.3 pF of extracted wiring. signoff/array_main.toml
+base buses on Metal3, and the tail switches, the tail sources, VTAIL and VSS run underneath. Every
+cell's dummy switch is drawn in two halves, one either side of its tail switch, with every strip
+on the tail line; its gates are joined on Metal4 and led to the complement code line gb<k> on
+Metal3 at the bottom edge. The collector buses are fed at their centre, where their labels sit.
+The block is 365 um by 43 um (15,650 um2) with 1.41 pF of extracted wiring. signoff/array_main.toml
 holds it to KLayout DRC, LVS against circuit/array_main.sp and Magic extraction, and to its own
 row, the code-step overshoot of way 1's tail current on the extraction. Its planted fault lands
 every cell's bp neutralisation capacitor on its own side's collector bus, which LVS catches.
@@ -195,6 +247,15 @@ The whole-amplifier benches simulate the extraction with each MOS's fingers merg
 multi-finger device and selft = 0 on the npn lines (tools/merge_fingers.py, run by make), because
 Magic's finger-by-finger netlist made every run two to three times slower. Every extracted
 capacitor is kept.
+
+Magic extracts no inductance. make writes beside the extraction a netlist in which each collector
+bus is a ladder of four coupled sections a half from the centre feed (tools/bus_ladder.py), with
+values estimated from the strip's geometry: 40.5 pH and K = 0.607 a section, from the flat-strip
+self and mutual inductance of 2.2 um TopMetal1 6.6 um apart. signoff takes only kit devices,
+resistors and capacitors in an extraction, so the benches cannot simulate that ladder, and the top
+level carries its equivalent at way 1's feed instead: 35.7 pH a side with K = 0.607, the share of
+the ladder that the cells see weighted by their tail width. Fed from one end, the same estimate
+gives 119 pH a side. The item stays pending with a reason starting 'tool:'.
 
 ## Use
 
@@ -218,6 +279,7 @@ corners, mismatch, blocks, crossed and testmode copy the rows' values into resul
 | make blocks | every block bench at the four locked corners |
 | make crossed | the block benches and pa at the seven crossings of signoff/crossed.toml |
 | make testmode | seq_cosim and testmode at tt |
+| make steps | every code step up and down, way 1's carries and a code stream at tt and ff_cold, recorded in results/steps.csv |
 | make model | the error model's walk and fit at the four locked corners (model_agreement) |
 | make evm | the EVM at ss_hot over three mismatch samples |
 | make schematic | pa, idle and model at the four corners with way 1 from its schematic, recorded in results/schematic/ |
