@@ -7,14 +7,16 @@ vvdd_load vdd_load 0 dc {vdd12}
 iiref vdd iref dc 100u
 rirefpar vdd iref 200k
 
-xbias iref vtail vbase vdet ibamp vdd 0 bias_mirror
+xbias iref vtail1 vtail2 vtail3 vtail4 lifted lifted vbase vbase vbase vbase vbase vbase
++ vbase vdet ibamp vdd 0 bias_mirror
 
-* the smallest cell's pair over its tail switch and unit, the bases lifted by the LO's mean
+* the smallest cell's pair over its tail switch and unit, the bases and way 1's replica lifted by
+* the LO's mean
 vlift lifted vbase dc 50m
 xq1 vcc lifted emitter 0 npn13G2 Nx=1 selft=0
 xq2 vcc lifted emitter 0 npn13G2 Nx=1 selft=0
 xsunit emitter vdd mid 0 sg13_lv_nmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
-xmunit mid vtail tailsrc 0 sg13_lv_nmos w=64u l=0.13u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+xmunit mid vtail1 tailsrc 0 sg13_lv_nmos w=64u l=0.13u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 vtailsense tailsrc 0 dc 0
 
 * array base current, 45 uA stepping to 200 uA
@@ -31,7 +33,7 @@ ctester tout 0 20p
 
 .control
 tran 20p 70n
-meas tran vtail_v avg v(vtail) from=25n to=29n
+meas tran vtail_v avg v(vtail1) from=25n to=29n
 meas tran vbase_v avg v(vbase) from=25n to=29n
 meas tran vbase_full avg v(vbase) from=65n to=69n
 meas tran emitter_v avg v(emitter) from=25n to=29n

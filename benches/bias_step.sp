@@ -6,14 +6,22 @@ vvcc vcc 0 dc {vdd}
 iiref vdd iref dc 100u
 rirefpar vdd iref 200k
 
-xbias iref vtail vbase vdet ibamp vdd 0 bias_mirror
+xbias iref vtail1 vtail2 vtail3 vtail4 lifted lifted vbase vbase vbase vbase vbase vbase
++ vbase vdet ibamp vdd 0 bias_mirror
 
 * test buffer bias input
 xnamp ibamp ibamp 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* arrays on vtail: C_gs of 18 mm of tail, C_gd to drains that rise to the emitter level
-cgs vtail 0 18p
-cgd vtail drains 6p
+* arrays on each way's VTAIL: C_gs of its share of 18 mm of tail, C_gd to drains that rise to the
+* emitter level
+cgs1 vtail1 0 4p
+cgd1 vtail1 drains 1.33p
+cgs2 vtail2 0 7.35p
+cgd2 vtail2 drains 2.45p
+cgs3 vtail3 0 4.43p
+cgd3 vtail3 drains 1.48p
+cgs4 vtail4 0 2.23p
+cgd4 vtail4 drains 0.74p
 vdrains drains 0 pwl(0 0 2n 0 2.05n 0.2 6n 0.2 6.05n 0)
 
 * arrays on vbase: full-code base current and the base bus
@@ -23,11 +31,11 @@ cbus vbase 0 300f
 * static base current, swept in the dc analysis only
 ibasedc vbase 0 dc 0
 
-* one cell's tail unit under its npn pair, the base lifted by the LO's mean
+* one cell's tail unit under its npn pair, the base and way 1's replica lifted by the LO's mean
 vlift lifted vbase dc 50m
 xq vcc lifted emitter 0 npn13G2 Nx=2 selft=0
 xs emitter vdd mid 0 sg13_lv_nmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
-xm mid vtail tailsource 0 sg13_lv_nmos w=64u l=0.13u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+xm mid vtail1 tailsource 0 sg13_lv_nmos w=64u l=0.13u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 vtailsense tailsource 0 dc 0
 
 .control
@@ -36,13 +44,13 @@ let vbase_dc_shift_mv = (v(vbase)[1] - v(vbase)[0])*1e3
 echo "vbase_dc_shift_mv = $&vbase_dc_shift_mv"
 
 tran 5p 12n
-meas tran vtail_zero find v(vtail) at=1.9n
+meas tran vtail_zero find v(vtail1) at=1.9n
 meas tran vbase_zero find v(vbase) at=1.9n
 meas tran emitter_zero find v(emitter) at=1.9n
 meas tran tail_zero find i(vtailsense) at=1.9n
 meas tran ivdd avg i(vvdd) from=1n to=1.9n
 let vbase_dev = v(vbase) - vbase_zero
-let vtail_dev = v(vtail) - vtail_zero
+let vtail_dev = v(vtail1) - vtail_zero
 
 * worst deviation from 1 ns after each step up to the next step
 meas tran vbase_on_max max vbase_dev from=3n to=6n

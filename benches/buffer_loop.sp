@@ -4,7 +4,8 @@ test_buffer loop gain into the test pin load
 vvdd vdd 0 dc {vdd12}
 iiref vdd iref dc 100u
 rirefpar vdd iref 200k
-xbias iref vtail vbase vdet ibamp vdd 0 bias_mirror
+xbias iref vtail1 vtail2 vtail3 vtail4 vbase vbase vbase vbase vbase vbase vbase vbase
++ vbase vdet ibamp vdd 0 bias_mirror
 
 * input from its real source: way 1's detector on a primary at VCC (no rf), through the mux
 vvcc vcc 0 dc {vdd}

@@ -9,7 +9,8 @@ vvcc vcc 0 {vdd}
 vvdd vdd 0 {vdd12}
 iiref vdd iref 100u
 riref vdd iref 200k
-xbias iref vtail vbase vdet ibamp vdd 0 bias_mirror
+xbias iref vtail1 vtail2 vtail3 vtail4 b1p b1n vbase vbase b3p b3n vbase vbase
++ vbase vdet ibamp vdd 0 bias_mirror
 
 * test buffer bias as the mirror's load
 xnamp ibamp ibamp 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -25,28 +26,28 @@ cbus3n b3n 0 143f
 * enables at the sequencer's output slew, all ten bits together
 vcode code 0 pwl(0 0 {step_on} 0 {step_on+slew} {vdd12} {step_off} {vdd12} {step_off+slew} 0)
 xd0 code g0 vdd 0 code_driver scale=1.25
-xk0 g0 vtail vdd 0 tail_cancel scale=1.25
+xk0 g0 vtail1 vdd 0 tail_cancel scale=1.25
 xd1 code g1 vdd 0 code_driver scale=2.25
-xk1 g1 vtail vdd 0 tail_cancel scale=2.25
+xk1 g1 vtail1 vdd 0 tail_cancel scale=2.25
 xd2 code g2 vdd 0 code_driver scale=4.25
-xk2 g2 vtail vdd 0 tail_cancel scale=4.25
+xk2 g2 vtail1 vdd 0 tail_cancel scale=4.25
 xd3 code g3 vdd 0 code_driver scale=8.25
-xk3 g3 vtail vdd 0 tail_cancel scale=8.25
+xk3 g3 vtail1 vdd 0 tail_cancel scale=8.25
 xd4 code g4 vdd 0 code_driver scale=8.25
-xk4 g4 vtail vdd 0 tail_cancel scale=8.25
+xk4 g4 vtail1 vdd 0 tail_cancel scale=8.25
 xd5 code g5 vdd 0 code_driver scale=8.25
-xk5 g5 vtail vdd 0 tail_cancel scale=8.25
+xk5 g5 vtail1 vdd 0 tail_cancel scale=8.25
 xd6 code g6 vdd 0 code_driver scale=8.25
-xk6 g6 vtail vdd 0 tail_cancel scale=8.25
+xk6 g6 vtail1 vdd 0 tail_cancel scale=8.25
 xd7 code g7 vdd 0 code_driver scale=8.25
-xk7 g7 vtail vdd 0 tail_cancel scale=8.25
+xk7 g7 vtail1 vdd 0 tail_cancel scale=8.25
 xd8 code g8 vdd 0 code_driver scale=8.25
-xk8 g8 vtail vdd 0 tail_cancel scale=8.25
+xk8 g8 vtail1 vdd 0 tail_cancel scale=8.25
 xd9 code g9 vdd 0 code_driver scale=8.25
-xk9 g9 vtail vdd 0 tail_cancel scale=8.25
+xk9 g9 vtail1 vdd 0 tail_cancel scale=8.25
 
-* ways 2 to 4 as one array of their summed width on the same VTAIL, stepping with way 1, their
-* bases at VBASE and collectors on VCC; they put the other ways' share of the kick on VTAIL
+* ways 2 to 4 as one array of their summed width on way 2's VTAIL, stepping with way 1, their
+* bases at VBASE and collectors on VCC; they put the other ways' step on VBASE and the supplies
 xr0 code r0 vdd 0 code_driver scale=4.26
 xr1 code r1 vdd 0 code_driver scale=7.77
 xr2 code r2 vdd 0 code_driver scale=14.79
@@ -57,20 +58,20 @@ xr6 code r6 vdd 0 code_driver scale=28.83
 xr7 code r7 vdd 0 code_driver scale=28.83
 xr8 code r8 vdd 0 code_driver scale=28.83
 xr9 code r9 vdd 0 code_driver scale=28.83
-xkr0 r0 vtail vdd 0 tail_cancel scale=4.26
-xkr1 r1 vtail vdd 0 tail_cancel scale=7.77
-xkr2 r2 vtail vdd 0 tail_cancel scale=14.79
-xkr3 r3 vtail vdd 0 tail_cancel scale=28.83
-xkr4 r4 vtail vdd 0 tail_cancel scale=28.83
-xkr5 r5 vtail vdd 0 tail_cancel scale=28.83
-xkr6 r6 vtail vdd 0 tail_cancel scale=28.83
-xkr7 r7 vtail vdd 0 tail_cancel scale=28.83
-xkr8 r8 vtail vdd 0 tail_cancel scale=28.83
-xkr9 r9 vtail vdd 0 tail_cancel scale=28.83
-xrest vcc vcc vbase vbase r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vtail 0 array_peak scale=3.51 nxb2=4 nxu=6
+xkr0 r0 vtail2 vdd 0 tail_cancel scale=4.26
+xkr1 r1 vtail2 vdd 0 tail_cancel scale=7.77
+xkr2 r2 vtail2 vdd 0 tail_cancel scale=14.79
+xkr3 r3 vtail2 vdd 0 tail_cancel scale=28.83
+xkr4 r4 vtail2 vdd 0 tail_cancel scale=28.83
+xkr5 r5 vtail2 vdd 0 tail_cancel scale=28.83
+xkr6 r6 vtail2 vdd 0 tail_cancel scale=28.83
+xkr7 r7 vtail2 vdd 0 tail_cancel scale=28.83
+xkr8 r8 vtail2 vdd 0 tail_cancel scale=28.83
+xkr9 r9 vtail2 vdd 0 tail_cancel scale=28.83
+xrest vcc vcc vbase vbase r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vtail2 0 array_peak scale=3.51 nxb2=4 nxu=6
 
 * way 1's array
-xa1 cp cn b1p b1n g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 vtail 0 array_main
+xa1 cp cn b1p b1n g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 vtail1 0 array_main
 
 * way 1's primary with its tuning, the centre tap probed for the collector current. with its
 * secondary open the primary resonates at 29.5 GHz with the array; the differential resistor stands
@@ -84,7 +85,7 @@ rsecondary sp 0 1meg
 .param rdiff=67
 
 .control
-save v(vtail) i(vtap)
+save v(vtail1) i(vtap)
 let period = 1/29.5e9
 let step_on = 0.5e-9
 let step_off = 2.5e-9
@@ -103,8 +104,8 @@ let mean_collector = (head - lagging)/period
 let start = time[0, samples-1-width]
 
 meas tran steady avg collector from=1.9n to=2.45n
-meas tran vtail_rest avg v(vtail) from=0.3n to=0.48n
-let kick = abs(v(vtail) - vtail_rest)
+meas tran vtail_rest avg v(vtail1) from=0.3n to=0.48n
+let kick = abs(v(vtail1) - vtail_rest)
 meas tran kick_max max kick from=0.48n to=3.4n
 let on_part = mean_collector*(start ge step_on - period)*(start lt step_off)
 let off_part = mean_collector*(start ge step_off)

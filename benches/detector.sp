@@ -4,7 +4,8 @@ vvdd vdd 0 dc {vdd12}
 vvcc vcc 0 dc {vdd}
 iiref vdd iref dc 100u
 rirefpar vdd iref 200k
-xbias iref vtail vbase vdet ibamp vdd 0 bias_mirror
+xbias iref vtail1 vtail2 vtail3 vtail4 vbase vbase vbase vbase vbase vbase vbase vbase
++ vbase vdet ibamp vdd 0 bias_mirror
 xbuffer outzero tout ibamp vdd 0 test_buffer
 
 * primaries, 5 ohm sources

@@ -3,7 +3,8 @@ test_mux and test_buffer settling into the test pin, select 1 to 2
 vvdd vdd 0 dc {vdd12}
 iiref vdd iref dc 100u
 rirefpar vdd iref 200k
-xbias iref vtail vbase vdet ibamp vdd 0 bias_mirror
+xbias iref vtail1 vtail2 vtail3 vtail4 vbase vbase vbase vbase vbase vbase vbase vbase
++ vbase vdet ibamp vdd 0 bias_mirror
 
 * detector-like levels behind the detectors' output resistance and filter cap
 vlevel1 level1 0 dc 0.95

@@ -1,4 +1,21 @@
-.subckt bias_mirror iref vtail vbase vdet ibamp vdd vss
+* bias_mirror: references, one VTAIL loop per way and the VBASE loop
+
+.subckt bias_mirror iref vtail1 vtail2 vtail3 vtail4 b1p b1n b2p b2n b3p b3n b4p b4n
++ vbase vdet ibamp vdd vss
+xref iref ncascode pcascode vdet ibamp vdd vss bias_reference
+
+* one tail loop per way, so that a code step in one way leaves the other ways' tails alone
+* shunt emitters and pull-up fingers split the single loop's 20 and 145 by each way's tail width
+* (22 %, 41 %, 25 % and 12 % of 18.2 mm), at 150 uA an emitter; each decoupling cap scales with them
+xtail1 b1p b1n vtail1 vtail1 vdet pcascode vdd vss bias_tail nshunt=4 npull=29 side=51u
+xtail2 b2p b2n vtail2 vtail2 vdet pcascode vdd vss bias_tail nshunt=8 npull=58 side=73u
+xtail3 b3p b3n vtail3 vtail3 vdet pcascode vdd vss bias_tail nshunt=5 npull=36 side=58u
+xtail4 b4p b4n vtail4 vtail4 vdet pcascode vdd vss bias_tail nshunt=3 npull=22 side=45u
+
+xbase vbase vbase iref ncascode pcascode vdet vdd vss bias_base
+.ends bias_mirror
+
+.subckt bias_reference iref ncascode pcascode vdet ibamp vdd vss
 
 * reference mirrors, 20.7 uA a finger
 * the cascodes hold both mirror drains near 0.3 V, so the copy no longer follows VDD through vdet
@@ -23,31 +40,43 @@ xpamp ibamp vdet vdd vdd sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=3
 xpcascode pcascode pcascode vdd vdd sg13_lv_pmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xrpcascode pcascode vss vss rppd w=1u l=58u
 xcpcascode pcascode vdd cap_cmim w=20u l=20u
+.ends bias_reference
 
-* tail replica
+* one way's VTAIL loop; vtail is the shunt's output, vsense the replica's gate, tied in bias_mirror
+.subckt bias_tail bp bn vtail vsense vdet pcascode vdd vss params: nshunt=5 npull=36 side=58u
+
+* tail replica, four 64 um units at 1.66 mA
 * 16.4 um fingers make up the 2% that the cascoded drain loses against the diode
-xpvtail tailref vdet vdd vdd sg13_lv_pmos w=16.4u l=2u m=20 ad=5.58p as=5.58p pd=33.48u ps=33.48u
+xpvtail tailref vdet vdd vdd sg13_lv_pmos w=8.2u l=1u m=82 ad=2.79p as=2.79p pd=17.08u ps=17.08u
 * gm/ID 13 at L 0.13u: 4.5 uA/um
-xpvtailcas tailsense pcascode tailref vdd sg13_lv_pmos w=80u l=0.13u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
-* one emitter at 414 uA, nearest the cells' density: a unary cell with the LO running sits at
-* 1.65 mA an emitter, and a sparser replica left its tail 10 % short in the cell_tail bench
-* (npn table at 27 C: Vbe 0.84 V at 414 uA)
-xqtail tailsense vbase etail vss npn13G2 Nx=1 selft=0
-xstail etail vdd stail vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
-* gm/ID 14 at L 0.13u: 6.5 uA/um, as in the cells
-xmtail stail vtail vss vss sg13_lv_nmos w=64u l=0.13u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
-xrtaillead tailsense taillead vss rppd w=2u l=4u
-xctaillead taillead vdd cap_cmim w=80u l=80u
+xpvtailcas tailsense pcascode tailref vdd sg13_lv_pmos w=320u l=0.13u ng=32 ad=60.8p as=63.2p pd=335.04u ps=351.64u
+* a pair on the way's own base bus, so that the replica's emitter rides the LO as the cells' do and
+* the loop sets VTAIL for the swing that the way really has
+* one emitter a side at 1.66 mA, the density of the unary cells (1.65 mA an emitter) and of the
+* weight-4 cell; a pair at 414 uA an emitter left the cell 10 % short (cell_tail bench), because its
+* Vbe sits 36 mV lower and the tail source is steep in Vds
+xqtailp tailsense bp etail vss npn13G2 Nx=1 selft=0
+xqtailn tailsense bn etail vss npn13G2 Nx=1 selft=0
+xstail etail vdd stail vss sg13_lv_nmos w=128u l=0.13u ng=16 ad=24.32p as=26.72p pd=134.08u ps=150.68u
+* gm/ID 13 at L 0.13u: 6.5 uA/um, as in the cells
+xmtail stail vsense vss vss sg13_lv_nmos w=256u l=0.13u ng=32 ad=48.64p as=51.04p pd=268.16u ps=284.76u
+xrtaillead tailsense taillead vss rppd w=8u l=4u
+xctaillead taillead vdd cap_cmim w=110u l=110u
 
-* tail shunt, class A against a 3 mA pull-up
+* tail shunt, class A against the pull-up
 * gm/ID 13 at L 0.13u: 4.5 uA/um
 xptaildrive tailmirror tailsense vdd vdd sg13_lv_pmos w=30u l=0.13u ng=4 ad=5.7p as=7.95p pd=31.52u ps=47.12u
 * 150 uA an emitter, npn table at 27 C: fT 125 GHz
 xqtailmirror tailmirror tailmirror vss vss npn13G2 Nx=1 selft=0
-xqtailshunt1 vtail tailmirror vss vss npn13G2 Nx=10 selft=0
-xqtailshunt2 vtail tailmirror vss vss npn13G2 Nx=10 selft=0
-xptailpull vtail vdet vdd vdd sg13_lv_pmos w=16u l=2u m=145 ad=5.44p as=5.44p pd=32.7u ps=32.7u
-xcvtail vtail vss cap_cmim w=115u l=115u
+xqtailshunt vtail tailmirror vss vss npn13G2 Nx={nshunt} selft=0
+* pull-up at W/L 8 and L 0.5u, as the base sense reference: its current needs no precision, and
+* 16u by 2u fingers put so much gate on vdet that the loops took over 300 ns to start
+xptailpull vtail vdet vdd vdd sg13_lv_pmos w=4u l=0.5u m={npull} ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcvtail vtail vss cap_cmim w={side} l={side}
+.ends bias_tail
+
+* the VBASE loop; vbase is the shunt and pass output, vsense the sense input, tied in bias_mirror
+.subckt bias_base vbase vsense iref ncascode pcascode vdet vdd vss
 
 * base sense
 * L 0.5u at W/L 8: gm/ID 7.7, 4.9 uA/um
@@ -56,14 +85,16 @@ xpbaseref baseref vdet vdd vdd sg13_lv_pmos w=4u l=0.5u m=40 ad=1.36p as=1.36p p
 xpbasecas basesense pcascode baseref vdd sg13_lv_pmos w=80u l=0.13u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
 * the sense npn sits 0.2 V below VBASE, so its emitter on VSS stands for the cells' emitter at
 * the target; the cap carries VBASE steps to its base at full size
-xrshift vbase baseshift vss rppd w=1u l=36u
-xcshift vbase baseshift cap_cmim w=40u l=40u
+xrshift vsense baseshift vss rppd w=1u l=36u
+xcshift vsense baseshift cap_cmim w=40u l=40u
 xnshift shiftsource iref vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xnshiftcas baseshift ncascode shiftsource vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * 176 uA an emitter, npn table at 27 C: fT 140 GHz
 xqbasesense basesense baseshift vss vss npn13G2 Nx=4 selft=0
-xrbaselead basesense baselead vss rppd w=2u l=3u
-xcbaselead baselead vdd cap_cmim w=40u l=40u
+* lead zero near 80 MHz, under half the 0.74 GHz crossover; at 160 MHz against a 1.25 GHz
+* crossover the loop rang 22 % to 44 % after a kick
+xrbaselead basesense baselead vss rppd w=4u l=3u
+xcbaselead baselead vdd cap_cmim w=80u l=80u
 
 * base shunt
 * gm/ID 13 at L 0.13u: 4.5 uA/um
@@ -81,5 +112,4 @@ xcpassgate passgate vdd cap_cmim w=40u l=40u
 * 10 um fingers, because one wide pmos finger carries a fraction of the current in these models
 xppass vbase passgate vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u
 xcvbase vbase vss cap_cmim w=141u l=141u
-
-.ends bias_mirror
+.ends bias_base

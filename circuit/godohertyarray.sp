@@ -9,7 +9,8 @@
 + selft=0 cnscale=1 lbase1=330p lbase2=270p lbase3=410p lbase4=710p
 
 * bias
-xbias iref vtail vbase vdet ibamp vdd vss bias_mirror
+xbias iref vtail1 vtail2 vtail3 vtail4 b1p b1n b2p b2n b3p b3n b4p b4n
++ vbase vdet ibamp vdd vss bias_mirror
 
 * lo distribution; ways 3 and 4 take the pins crossed, so the ways sit at 0, 90, 180 and 270 deg
 * followers scaled with each way's tail current
@@ -27,10 +28,10 @@ xbt3 b3p b3n vbase base_tank l={lbase3}
 xbt4 b4p b4n vbase base_tank l={lbase4}
 
 * cell arrays
-xa1 c1p c1n b1p b1n g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 vtail vss array_main
-xa2 c2p c2n b2p b2n g2_0 g2_1 g2_2 g2_3 g2_4 g2_5 g2_6 g2_7 g2_8 g2_9 vtail vss array_peak scale=1.84 nxb2=2 nxu=3 cnscale={cnscale} selft={selft}
-xa3 c3p c3n b3p b3n g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 g3_8 g3_9 vtail vss array_peak scale=1.11 nxb2=1 nxu=2 cnscale={cnscale} selft={selft}
-xa4 c4p c4n b4p b4n g4_0 g4_1 g4_2 g4_3 g4_4 g4_5 g4_6 g4_7 g4_8 g4_9 vtail vss array_peak scale=0.56 nxb2=1 nxu=1 cnscale={cnscale} selft={selft}
+xa1 c1p c1n b1p b1n g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 vtail1 vss array_main
+xa2 c2p c2n b2p b2n g2_0 g2_1 g2_2 g2_3 g2_4 g2_5 g2_6 g2_7 g2_8 g2_9 vtail2 vss array_peak scale=1.84 nxb2=2 nxu=3 cnscale={cnscale} selft={selft}
+xa3 c3p c3n b3p b3n g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 g3_8 g3_9 vtail3 vss array_peak scale=1.11 nxb2=1 nxu=2 cnscale={cnscale} selft={selft}
+xa4 c4p c4n b4p b4n g4_0 g4_1 g4_2 g4_3 g4_4 g4_5 g4_6 g4_7 g4_8 g4_9 vtail4 vss array_peak scale=0.56 nxb2=1 nxu=1 cnscale={cnscale} selft={selft}
 
 * code drivers, scale in 64 um tail-gate units, plus 0.25 for the code line
 xd1_0 w1_0 g1_0 vdd vss code_driver scale=1.25
@@ -74,47 +75,47 @@ xd4_7 w4_7 g4_7 vdd vss code_driver scale=4.73
 xd4_8 w4_8 g4_8 vdd vss code_driver scale=4.73
 xd4_9 w4_9 g4_9 vdd vss code_driver scale=4.73
 
-* charge cancellation on VTAIL, one stage per driver, sized as its driver
-xk1_0 g1_0 vtail vdd vss tail_cancel scale=1.25
-xk1_1 g1_1 vtail vdd vss tail_cancel scale=2.25
-xk1_2 g1_2 vtail vdd vss tail_cancel scale=4.25
-xk1_3 g1_3 vtail vdd vss tail_cancel scale=8.25
-xk1_4 g1_4 vtail vdd vss tail_cancel scale=8.25
-xk1_5 g1_5 vtail vdd vss tail_cancel scale=8.25
-xk1_6 g1_6 vtail vdd vss tail_cancel scale=8.25
-xk1_7 g1_7 vtail vdd vss tail_cancel scale=8.25
-xk1_8 g1_8 vtail vdd vss tail_cancel scale=8.25
-xk1_9 g1_9 vtail vdd vss tail_cancel scale=8.25
-xk2_0 g2_0 vtail vdd vss tail_cancel scale=2.09
-xk2_1 g2_1 vtail vdd vss tail_cancel scale=3.93
-xk2_2 g2_2 vtail vdd vss tail_cancel scale=7.61
-xk2_3 g2_3 vtail vdd vss tail_cancel scale=14.97
-xk2_4 g2_4 vtail vdd vss tail_cancel scale=14.97
-xk2_5 g2_5 vtail vdd vss tail_cancel scale=14.97
-xk2_6 g2_6 vtail vdd vss tail_cancel scale=14.97
-xk2_7 g2_7 vtail vdd vss tail_cancel scale=14.97
-xk2_8 g2_8 vtail vdd vss tail_cancel scale=14.97
-xk2_9 g2_9 vtail vdd vss tail_cancel scale=14.97
-xk3_0 g3_0 vtail vdd vss tail_cancel scale=1.36
-xk3_1 g3_1 vtail vdd vss tail_cancel scale=2.47
-xk3_2 g3_2 vtail vdd vss tail_cancel scale=4.69
-xk3_3 g3_3 vtail vdd vss tail_cancel scale=9.13
-xk3_4 g3_4 vtail vdd vss tail_cancel scale=9.13
-xk3_5 g3_5 vtail vdd vss tail_cancel scale=9.13
-xk3_6 g3_6 vtail vdd vss tail_cancel scale=9.13
-xk3_7 g3_7 vtail vdd vss tail_cancel scale=9.13
-xk3_8 g3_8 vtail vdd vss tail_cancel scale=9.13
-xk3_9 g3_9 vtail vdd vss tail_cancel scale=9.13
-xk4_0 g4_0 vtail vdd vss tail_cancel scale=0.81
-xk4_1 g4_1 vtail vdd vss tail_cancel scale=1.37
-xk4_2 g4_2 vtail vdd vss tail_cancel scale=2.49
-xk4_3 g4_3 vtail vdd vss tail_cancel scale=4.73
-xk4_4 g4_4 vtail vdd vss tail_cancel scale=4.73
-xk4_5 g4_5 vtail vdd vss tail_cancel scale=4.73
-xk4_6 g4_6 vtail vdd vss tail_cancel scale=4.73
-xk4_7 g4_7 vtail vdd vss tail_cancel scale=4.73
-xk4_8 g4_8 vtail vdd vss tail_cancel scale=4.73
-xk4_9 g4_9 vtail vdd vss tail_cancel scale=4.73
+* charge cancellation on each way's VTAIL, one stage per driver, sized as its driver
+xk1_0 g1_0 vtail1 vdd vss tail_cancel scale=1.25
+xk1_1 g1_1 vtail1 vdd vss tail_cancel scale=2.25
+xk1_2 g1_2 vtail1 vdd vss tail_cancel scale=4.25
+xk1_3 g1_3 vtail1 vdd vss tail_cancel scale=8.25
+xk1_4 g1_4 vtail1 vdd vss tail_cancel scale=8.25
+xk1_5 g1_5 vtail1 vdd vss tail_cancel scale=8.25
+xk1_6 g1_6 vtail1 vdd vss tail_cancel scale=8.25
+xk1_7 g1_7 vtail1 vdd vss tail_cancel scale=8.25
+xk1_8 g1_8 vtail1 vdd vss tail_cancel scale=8.25
+xk1_9 g1_9 vtail1 vdd vss tail_cancel scale=8.25
+xk2_0 g2_0 vtail2 vdd vss tail_cancel scale=2.09
+xk2_1 g2_1 vtail2 vdd vss tail_cancel scale=3.93
+xk2_2 g2_2 vtail2 vdd vss tail_cancel scale=7.61
+xk2_3 g2_3 vtail2 vdd vss tail_cancel scale=14.97
+xk2_4 g2_4 vtail2 vdd vss tail_cancel scale=14.97
+xk2_5 g2_5 vtail2 vdd vss tail_cancel scale=14.97
+xk2_6 g2_6 vtail2 vdd vss tail_cancel scale=14.97
+xk2_7 g2_7 vtail2 vdd vss tail_cancel scale=14.97
+xk2_8 g2_8 vtail2 vdd vss tail_cancel scale=14.97
+xk2_9 g2_9 vtail2 vdd vss tail_cancel scale=14.97
+xk3_0 g3_0 vtail3 vdd vss tail_cancel scale=1.36
+xk3_1 g3_1 vtail3 vdd vss tail_cancel scale=2.47
+xk3_2 g3_2 vtail3 vdd vss tail_cancel scale=4.69
+xk3_3 g3_3 vtail3 vdd vss tail_cancel scale=9.13
+xk3_4 g3_4 vtail3 vdd vss tail_cancel scale=9.13
+xk3_5 g3_5 vtail3 vdd vss tail_cancel scale=9.13
+xk3_6 g3_6 vtail3 vdd vss tail_cancel scale=9.13
+xk3_7 g3_7 vtail3 vdd vss tail_cancel scale=9.13
+xk3_8 g3_8 vtail3 vdd vss tail_cancel scale=9.13
+xk3_9 g3_9 vtail3 vdd vss tail_cancel scale=9.13
+xk4_0 g4_0 vtail4 vdd vss tail_cancel scale=0.81
+xk4_1 g4_1 vtail4 vdd vss tail_cancel scale=1.37
+xk4_2 g4_2 vtail4 vdd vss tail_cancel scale=2.49
+xk4_3 g4_3 vtail4 vdd vss tail_cancel scale=4.73
+xk4_4 g4_4 vtail4 vdd vss tail_cancel scale=4.73
+xk4_5 g4_5 vtail4 vdd vss tail_cancel scale=4.73
+xk4_6 g4_6 vtail4 vdd vss tail_cancel scale=4.73
+xk4_7 g4_7 vtail4 vdd vss tail_cancel scale=4.73
+xk4_8 g4_8 vtail4 vdd vss tail_cancel scale=4.73
+xk4_9 g4_9 vtail4 vdd vss tail_cancel scale=4.73
 
 * collector ammeters, 0 V, for the benches' per-way currents
 vcol1p c1p k1p 0

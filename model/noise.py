@@ -20,7 +20,8 @@ vvcc vcc 0 {{vdd}}
 vvdd vdd 0 {{vdd12}}
 iiref vdd iref 100u
 riref vdd iref 200k
-xbias iref vtail vbase vdet ibamp vdd 0 bias_mirror
+xbias iref vtail1 vtail2 vtail3 vtail4 b1p b1n vbase vbase vbase vbase vbase vbase
++ vbase vdet ibamp vdd 0 bias_mirror
 rbuffer ibamp 0 20k
 
 * the lo pins from the 50 ohm source at their common level, the code lines high
@@ -31,7 +32,7 @@ rlin sin loin 50
 vgate gate 0 {{vdd12}}
 xlo1 loip loin b1p b1n vdd 0 lo_buffer nx=1 scale=1.7
 xbt1 b1p b1n vbase base_tank l=330p
-xa1 vcc vcc b1p b1n gate gate gate gate gate gate gate gate gate gate vtail 0 array_main
+xa1 vcc vcc b1p b1n gate gate gate gate gate gate gate gate gate gate vtail1 0 array_main
 
 .control
 noise v(b1p,b1n) vlip lin 3 {low} {high}
