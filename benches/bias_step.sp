@@ -100,5 +100,8 @@ echo "vbase_overshoot_pct = $&vbase_overshoot_pct"
 echo "vtail_overshoot_pct = $&vtail_overshoot_pct"
 echo "vdd_ma = $&vdd_ma"
 echo "power_mw = $&power_mw"
+set wr_singlescale
+set wr_vecnames
+wrdata bias_step.dat v(vbase) v(vtail1)
 .endc
 .end

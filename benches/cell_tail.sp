@@ -26,15 +26,16 @@ rln vcc cn 165
 save i(vsense) v(vbase) v(vtail)
 
 * 100 mV to 190 mV a side covers the base swing of every way at every corner in the pa bench
+* each run starts with the lo off, and the replica loop takes about 2 ns to follow its lift
 let currents = vector(4)
 let heated = vector(2)
 let index = 0
 foreach amplitude 0.10 0.13 0.16 0.19
   alterparam alo = $amplitude
   reset
-  tran 0.5p 1.2n 0 0.5p
-  meas tran itail avg i(vsense) from=0.5220n to=1.2n
-  meas tran vtail_level avg v(vtail) from=0.5220n to=1.2n
+  tran 0.5p 3n 0 0.5p
+  meas tran itail avg i(vsense) from=2.322n to=3n
+  meas tran vtail_level avg v(vtail) from=2.322n to=3n
   let currents[index] = 1e3*itail
   echo "amplitude $amplitude: vtail $&vtail_level V"
   let index = index + 1
@@ -51,8 +52,8 @@ echo "tail_spread_pct = $&tail_spread_pct"
 * self-heating in the middle of the range; its thermal time constant is about 5 ns, so the run is longer
 alterparam alo = 0.145
 reset
-tran 0.5p 1.2n 0 0.5p
-meas tran icold avg i(vsense) from=0.5220n to=1.2n
+tran 0.5p 3n 0 0.5p
+meas tran icold avg i(vsense) from=2.322n to=3n
 let heated[0] = 1e3*icold
 alterparam heat = 1
 reset

@@ -2,7 +2,7 @@ godohertyarray way_isolation bench: way 1 at full code while ways 2 to 4 step fr
 .include $ROOT/benches/lib/lo.inc
 .include circuit/array_main.sp
 .include circuit/array_peak.sp
-.param alo=0.45 period={1/f0} step_on=1.5n step_off=3.5n slew=50p
+.param alo=0.45 period={1/f0} step_on=2.5n step_off=4.5n slew=50p
 
 * supplies and reference
 vvcc vcc 0 {vdd}
@@ -125,10 +125,10 @@ xa4 vcc vcc vbase vbase g4_0 g4_1 g4_2 g4_3 g4_4 g4_5 g4_6 g4_7 g4_8 g4_9 vtail4
 .control
 save v(vtail1) v(vtail2) v(vbase) i(vtap)
 let period = 1/29.5e9
-let step_on = 1.5e-9
-let step_off = 3.5e-9
+let step_on = 2.5e-9
+let step_off = 4.5e-9
 let dt = period/64
-tran $&dt 5.5n 0 $&dt
+tran $&dt 6.5n 0 $&dt
 linearize
 let collector = i(vtap)
 
@@ -141,18 +141,19 @@ let lagging = charge[0, samples-1-width]
 let mean_collector = (head - lagging)/period
 let start = time[0, samples-1-width]
 
-meas tran steady avg collector from=0.9n to=1.45n
-meas tran settled avg collector from=4.9n to=5.45n
-meas tran vtail_rest avg v(vtail1) from=0.9n to=1.45n
-meas tran vbase_rest avg v(vbase) from=0.9n to=1.45n
+* way 1 has settled from the lo's start by 2 ns
+meas tran steady avg collector from=1.9n to=2.45n
+meas tran settled avg collector from=5.9n to=6.45n
+meas tran vtail_rest avg v(vtail1) from=1.9n to=2.45n
+meas tran vbase_rest avg v(vbase) from=1.9n to=2.45n
 let stepping = (start ge step_on - period)
 let error = abs(mean_collector/steady - 1)*stepping
 let way1_error_pct = 100*vecmax(error)
 let way1_drift_pct = 100*(settled/steady - 1)
 let vtail1_dev = abs(v(vtail1) - vtail_rest)
 let vbase_dev = abs(v(vbase) - vbase_rest)
-meas tran vtail1_max max vtail1_dev from=1.5n to=5.5n
-meas tran vbase_max max vbase_dev from=1.5n to=5.5n
+meas tran vtail1_max max vtail1_dev from=2.5n to=6.5n
+meas tran vbase_max max vbase_dev from=2.5n to=6.5n
 let vtail1_kick_mv = 1e3*vtail1_max
 let vbase_kick_mv = 1e3*vbase_max
 let steady_ma = 1e3*steady

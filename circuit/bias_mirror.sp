@@ -46,7 +46,8 @@ xcpcascode pcascode vdd cap_cmim w=20u l=20u
 .subckt bias_tail bp bn vtail vsense vdet pcascode vdd vss params: nshunt=5 npull=36 side=58u
 
 * tail replica, four 64 um units at 1.66 mA
-* 16.4 um fingers make up the 2% that the cascoded drain loses against the diode
+* W/L 8.2 for the 2 % that the cascoded drain loses against the diode, and 82 fingers for the 2.5 %
+* that L 1u carries below the L 2u reference at tt; L 2u fingers put too much gate on vdet
 xpvtail tailref vdet vdd vdd sg13_lv_pmos w=8.2u l=1u m=82 ad=2.79p as=2.79p pd=17.08u ps=17.08u
 * gm/ID 13 at L 0.13u: 4.5 uA/um
 xpvtailcas tailsense pcascode tailref vdd sg13_lv_pmos w=320u l=0.13u ng=32 ad=60.8p as=63.2p pd=335.04u ps=351.64u
@@ -60,6 +61,8 @@ xqtailn tailsense bn etail vss npn13G2 Nx=1 selft=0
 xstail etail vdd stail vss sg13_lv_nmos w=128u l=0.13u ng=16 ad=24.32p as=26.72p pd=134.08u ps=150.68u
 * gm/ID 13 at L 0.13u: 6.5 uA/um, as in the cells
 xmtail stail vsense vss vss sg13_lv_nmos w=256u l=0.13u ng=32 ad=48.64p as=51.04p pd=268.16u ps=284.76u
+* the replica's fourfold gm is met by a lead resistor a quarter of the single loop's 2u by 4u, which
+* keeps the crossover near 0.4 GHz (60 deg with 80 um of cap, 68 deg with 110 um at tt)
 xrtaillead tailsense taillead vss rppd w=8u l=4u
 xctaillead taillead vdd cap_cmim w=110u l=110u
 
@@ -91,10 +94,12 @@ xnshift shiftsource iref vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.6
 xnshiftcas baseshift ncascode shiftsource vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * 176 uA an emitter, npn table at 27 C: fT 140 GHz
 xqbasesense basesense baseshift vss vss npn13G2 Nx=4 selft=0
-* lead zero near 80 MHz, under half the 0.74 GHz crossover; at 160 MHz against a 1.25 GHz
-* crossover the loop rang 22 % to 44 % after a kick
-xrbaselead basesense baselead vss rppd w=4u l=3u
-xcbaselead baselead vdd cap_cmim w=80u l=80u
+* lead zero near 90 MHz against a crossover of 0.35 to 0.7 GHz (64 to 76 deg); with 2.4 pF here and
+* 141 um of VBASE cap it crossed at 1.25 GHz and rang 22 % to 44 % after a kick. a 210 ohm lead
+* with 141 um damped it as well but halved the gain that holds VBASE after a code step, which then
+* sat 6 mV low for nanoseconds at ss_hot
+xrbaselead basesense baselead vss rppd w=2u l=3u
+xcbaselead baselead vdd cap_cmim w=57u l=57u
 
 * base shunt
 * gm/ID 13 at L 0.13u: 4.5 uA/um
@@ -111,5 +116,6 @@ xcpassgate passgate vdd cap_cmim w=40u l=40u
 * gm/ID 9.5 at L 0.13u: 10.5 uA/um; in triode under 60 mV at ss_cold
 * 10 um fingers, because one wide pmos finger carries a fraction of the current in these models
 xppass vbase passgate vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u
-xcvbase vbase vss cap_cmim w=141u l=141u
+* 60 pF, twice the first value, so that the 420 ohm lead keeps its gain at the same crossover
+xcvbase vbase vss cap_cmim w=200u l=200u
 .ends bias_base
