@@ -94,12 +94,12 @@ xnshift shiftsource iref vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.6
 xnshiftcas baseshift ncascode shiftsource vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * 176 uA an emitter, npn table at 27 C: fT 140 GHz
 xqbasesense basesense baseshift vss vss npn13G2 Nx=4 selft=0
-* lead zero near 90 MHz against a crossover of 0.35 to 0.7 GHz (64 to 76 deg); with 2.4 pF here and
+* lead zero near 70 MHz against a crossover of 0.3 to 0.6 GHz (62 to 74 deg); with 2.4 pF here and
 * 141 um of VBASE cap it crossed at 1.25 GHz and rang 22 % to 44 % after a kick. a 210 ohm lead
-* with 141 um damped it as well but halved the gain that holds VBASE after a code step, which then
-* sat 6 mV low for nanoseconds at ss_hot
-xrbaselead basesense baselead vss rppd w=2u l=3u
-xcbaselead baselead vdd cap_cmim w=57u l=57u
+* damped it as well, but with under half of this gain VBASE then sat 6 mV low for nanoseconds after
+* a code step at ss_hot
+xrbaselead basesense baselead vss rppd w=2u l=4u
+xcbaselead baselead vdd cap_cmim w=52u l=52u
 
 * base shunt
 * gm/ID 13 at L 0.13u: 4.5 uA/um
@@ -116,6 +116,6 @@ xcpassgate passgate vdd cap_cmim w=40u l=40u
 * gm/ID 9.5 at L 0.13u: 10.5 uA/um; in triode under 60 mV at ss_cold
 * 10 um fingers, because one wide pmos finger carries a fraction of the current in these models
 xppass vbase passgate vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20 ad=38p as=41p pd=207.6u ps=228.2u
-* 60 pF, twice the first value, so that the 420 ohm lead keeps its gain at the same crossover
-xcvbase vbase vss cap_cmim w=200u l=200u
+* 86 pF, so that the 560 ohm lead keeps its gain at a crossover under 0.6 GHz
+xcvbase vbase vss cap_cmim w=240u l=240u
 .ends bias_base
