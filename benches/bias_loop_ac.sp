@@ -23,22 +23,22 @@ xdetector4 vcc vcc det4 vdet vdd 0 detector
 * test signal reaches the sense input through the capacitor
 vtest test 0 dc 0 ac 1
 
-xtail1 vbase vbase vtail1 sense1 vdet pcascode vdd 0 bias_tail nshunt=4 npull=29 side=51u
+xtail1 vbase vbase vtail1 sense1 vdet pcascode vdd 0 bias_tail nshunt=4 npull=29 side=82u
 cgates1 vtail1 0 4.17p
 lopen1 vtail1 sense1 1meg
 cinject1 test sense1 1
 
-xtail2 vbase vbase vtail2 sense2 vdet pcascode vdd 0 bias_tail nshunt=8 npull=58 side=73u
+xtail2 vbase vbase vtail2 sense2 vdet pcascode vdd 0 bias_tail nshunt=8 npull=58 side=117u
 cgates2 vtail2 0 7.66p
 lopen2 vtail2 sense2 1meg
 cinject2 test sense2 1
 
-xtail3 vbase vbase vtail3 sense3 vdet pcascode vdd 0 bias_tail nshunt=5 npull=36 side=58u
+xtail3 vbase vbase vtail3 sense3 vdet pcascode vdd 0 bias_tail nshunt=5 npull=36 side=93u
 cgates3 vtail3 0 4.61p
 lopen3 vtail3 sense3 1meg
 cinject3 test sense3 1
 
-xtail4 vbase vbase vtail4 sense4 vdet pcascode vdd 0 bias_tail nshunt=3 npull=22 side=45u
+xtail4 vbase vbase vtail4 sense4 vdet pcascode vdd 0 bias_tail nshunt=3 npull=22 side=72u
 cgates4 vtail4 0 2.32p
 lopen4 vtail4 sense4 1meg
 cinject4 test sense4 1

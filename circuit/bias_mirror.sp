@@ -6,11 +6,13 @@ xref iref ncascode pcascode vdet ibamp vdd vss bias_reference
 
 * one tail loop per way, so that a code step in one way leaves the other ways' tails alone
 * shunt emitters and pull-up fingers split the single loop's 20 and 145 by each way's tail width
-* (22 %, 41 %, 25 % and 12 % of 18.2 mm), at 150 uA an emitter; each decoupling cap scales with them
-xtail1 b1p b1n vtail1 vtail1 vdet pcascode vdd vss bias_tail nshunt=4 npull=29 side=51u
-xtail2 b2p b2n vtail2 vtail2 vdet pcascode vdd vss bias_tail nshunt=8 npull=58 side=73u
-xtail3 b3p b3n vtail3 vtail3 vdet pcascode vdd vss bias_tail nshunt=5 npull=36 side=58u
-xtail4 b4p b4n vtail4 vtail4 vdet pcascode vdd vss bias_tail nshunt=3 npull=22 side=45u
+* (22 %, 41 %, 25 % and 12 % of 18.2 mm), at 150 uA an emitter. each decoupling cap is 2.5 times
+* its share of the single loop's 115 um, because a way's own turn-on kick then reached 6.9 % of its
+* current at ff_cold in the code_step bench (2.8 % with these)
+xtail1 b1p b1n vtail1 vtail1 vdet pcascode vdd vss bias_tail nshunt=4 npull=29 side=82u
+xtail2 b2p b2n vtail2 vtail2 vdet pcascode vdd vss bias_tail nshunt=8 npull=58 side=117u
+xtail3 b3p b3n vtail3 vtail3 vdet pcascode vdd vss bias_tail nshunt=5 npull=36 side=93u
+xtail4 b4p b4n vtail4 vtail4 vdet pcascode vdd vss bias_tail nshunt=3 npull=22 side=72u
 
 xbase vbase vbase iref ncascode pcascode vdet vdd vss bias_base
 .ends bias_mirror
@@ -43,7 +45,7 @@ xcpcascode pcascode vdd cap_cmim w=20u l=20u
 .ends bias_reference
 
 * one way's VTAIL loop; vtail is the shunt's output, vsense the replica's gate, tied in bias_mirror
-.subckt bias_tail bp bn vtail vsense vdet pcascode vdd vss params: nshunt=5 npull=36 side=58u
+.subckt bias_tail bp bn vtail vsense vdet pcascode vdd vss params: nshunt=5 npull=36 side=93u
 
 * tail replica, four 64 um units at 1.66 mA
 * W/L 8.2 for the 2 % that the cascoded drain loses against the diode, and 82 fingers for the 2.5 %
@@ -61,9 +63,9 @@ xqtailn tailsense bn etail vss npn13G2 Nx=1 selft=0
 xstail etail vdd stail vss sg13_lv_nmos w=128u l=0.13u ng=16 ad=24.32p as=26.72p pd=134.08u ps=150.68u
 * gm/ID 13 at L 0.13u: 6.5 uA/um, as in the cells
 xmtail stail vsense vss vss sg13_lv_nmos w=256u l=0.13u ng=32 ad=48.64p as=51.04p pd=268.16u ps=284.76u
-* the replica's fourfold gm is met by a lead resistor a quarter of the single loop's 2u by 4u, which
-* keeps the crossover near 0.4 GHz (60 deg with 80 um of cap, 68 deg with 110 um at tt)
-xrtaillead tailsense taillead vss rppd w=8u l=4u
+* the replica's fourfold gm and the larger VTAIL cap are met by a lead resistor 2.5 times as wide as
+* the single loop's 2u by 4u, which keeps the crossover near 0.4 GHz with 66 to 70 deg
+xrtaillead tailsense taillead vss rppd w=5u l=4u
 xctaillead taillead vdd cap_cmim w=110u l=110u
 
 * tail shunt, class A against the pull-up
