@@ -64,7 +64,7 @@ xstail etail vdd stail vss sg13_lv_nmos w=128u l=0.13u ng=16 ad=24.32p as=26.72p
 * gm/ID 13 at L 0.13u: 6.5 uA/um, as in the cells
 xmtail stail vsense vss vss sg13_lv_nmos w=256u l=0.13u ng=32 ad=48.64p as=51.04p pd=268.16u ps=284.76u
 * the replica's fourfold gm and the larger VTAIL cap are met by a lead resistor 2.5 times as wide as
-* the single loop's 2u by 4u, which keeps the crossover near 0.4 GHz with 66 to 70 deg
+* the single loop's 2u by 4u, which keeps the crossover at 0.3 to 0.4 GHz with 68 to 70 deg
 xrtaillead tailsense taillead vss rppd w=5u l=4u
 xctaillead taillead vdd cap_cmim w=110u l=110u
 
