@@ -7,10 +7,10 @@
 * series secondaries, way 1 at rfout
 * the 270 pH arms of the quarter-wave sections are the leakage ls(1-k^2), one arm in
 * xt1 and xt4, two in xt2 and xt3. n = sqrt(lp/ls)/k is 1.67, 0.79, 0.62, 0.76.
-* xt1's lp is 280 pH, down from 445 pH, because the drawn array carries about 40 fF more
-* differential capacitance on its collectors than the wire estimate; ls and k moved with it to
-* keep n and the 270 pH arm
-xt1 w1p w1n vcc rfout a transformer lp=280p ls=370p k=0.521
+* xt1's lp is 252 pH, down from 445 pH, because the drawn array carries about 40 fF more
+* differential capacitance on its collectors than the wire estimate and its collector buses add
+* 28 pH in difference mode ahead of the primary; ls and k moved with it to keep n and the 270 pH arm
+xt1 w1p w1n vcc rfout a transformer lp=252p ls=360p k=0.501
 xt2 w2p w2n vcc a b transformer lp=125p ls=735p k=0.52
 xt3 w3p w3n vcc b c transformer lp=160p ls=960p k=0.66
 xt4 w4p w4n vcc c vss transformer lp=275p ls=745p k=0.80

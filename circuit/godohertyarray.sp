@@ -125,10 +125,12 @@ xk4_9 g4_9 vtail4 vdd vss tail_cancel scale=4.73
 * way 1's collector buses from the cells to their feed at the bus centre, an estimate from the
 * strips' geometry (flat-strip self and mutual inductance, 2.2 um TopMetal1 6.6 um apart): each cell
 * sees its share of the half-bus ladder, 35.7 pH and 21.6 pH mutual weighted by tail width
-* (tools/bus_ladder.py), lumped here because an extraction may hold no inductor
-lbus1p c1p f1p 35.7p
-lbus1n c1n f1n 35.7p
-kbus1 lbus1p lbus1n 0.607
+* (tools/bus_ladder.py), lumped here because an extraction may hold no inductor. only the
+* difference mode is carried, 35.7 less 21.6 pH a side, because the common mode returns through
+* VSS under the array, which the strip estimate leaves out; coupled in free space (57 pH a side
+* in common mode) the buses took way 1 to 52 % of its fundamental current at tt
+lbus1p c1p f1p 14.1p
+lbus1n c1n f1n 14.1p
 
 * collector ammeters, 0 V, for the benches' per-way currents
 vcol1p f1p k1p 0

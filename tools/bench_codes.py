@@ -2,6 +2,7 @@
 """Writes the CODE stimulus of the whole-amplifier benches (benches/codes/*.sp) from the Doherty code table."""
 
 import argparse
+import math
 import random
 import sys
 from pathlib import Path
@@ -110,6 +111,25 @@ def pwl(levels, lengths, high=None):
     return " ".join(f"{moment:.4f}n {value}" for moment, value in points)
 
 
+# code and marker edges are tanh steps with EDGE_PS from 10 % to 90 %, centred where a PWL ramp
+# would be, because a PWL corner is a breakpoint: the step into full code at a corner stopped pa
+# with a time step too small in way 1's VTAIL replica at tt
+EDGE_TAU_PS = EDGE_PS / (2 * math.atanh(0.8))
+
+
+def smooth(levels, lengths, scale=None):
+    """A B-source expression holding each level for its length, with tanh edges at the boundaries;
+    scale names the level of a logic 1."""
+    terms, time = [f"{levels[0]}"], 0.0
+    for previous, level, length in zip(levels, levels[1:], lengths):
+        time += length
+        if level != previous:
+            centre = time + EDGE_PS * 1e-3 / 2
+            terms.append(f"{level - previous:+d}*0.5*(1+tanh((time-{centre:.5f}e-9)/{EDGE_TAU_PS:.4f}e-12))")
+    body = "\n+ ".join(" ".join(terms[index:index + 3]) for index in range(0, len(terms), 3))
+    return f"{scale}*({body})" if scale else f"({body})"
+
+
 def stimulus_lines(schedule, starts=code_table.STARTS, rows=None):
     """Subcircuit bench_codes holding each (m, length) of the schedule, with its state marker; rows
     replace the table's codes where a state is not a table row."""
@@ -120,8 +140,8 @@ def stimulus_lines(schedule, starts=code_table.STARTS, rows=None):
     for way in range(4):
         for bit in range(10):
             levels = [code_table.bits(row[way])[bit] for row in rows]
-            lines.append(f"v{way + 1}_{bit} code{way + 1}_{bit} vss pwl({pwl(levels, lengths, '{vdd12}')})")
-    lines.append(f"vstate state vss pwl({pwl(list(range(len(schedule))), lengths)})")
+            lines.append(f"b{way + 1}_{bit} code{way + 1}_{bit} vss v = {smooth(levels, lengths, 'vdd12')}")
+    lines.append(f"bstate state vss v = {smooth(list(range(len(schedule))), lengths)}")
     lines.append(".ends bench_codes")
     return lines
 
