@@ -130,6 +130,36 @@ Figures are pa's vce_peak_v, way 1 extracted.
      - 1.627
      - ff_cold's peak is the step into full code with ways 1 and 2 ahead by the skew, so way 1
        came on only 64 ps after ways 3 and 4
+   * - 13
+     - Way 1 on about 145 ps after ways 3 and 4, a dummy switch on every emitter node, a VTAIL
+       loop per way, and way 1's collector buses at its feed as a coupled pair (35.7 pH, K 0.607)
+     - 1.406
+     - 2.604
+     - way 1 falls to 52 % (tt) and 36 % (ff_cold) of its fundamental current, its tuning to
+       89 degrees at ff_cold; the buses' common mode (57 pH a side) carries the 2 f0 current
+   * - 14
+     - Attempt 13 with the buses in difference mode only (14.1 pH a side, uncoupled)
+     - 1.476
+     - 1.722
+     - way 1 back to 80 % of its fundamental current, but its steady Vce is 1.46 V (tt) and
+       1.71 V (ff_cold), because the buses detune its primary
+   * - 15
+     - Attempt 14 with xt1 retuned for the buses (lp 252 pH, ls 360 pH, k 0.501, n and the
+       270 pH arm kept)
+     - 1.430
+     - 1.674
+     - ss_hot 1.187 V with 11.28 dBm; the steps now add 0.01 V at ff_cold, whose peak is way 1's
+       steady Vce (1.661 V)
+
+Attempt 15 is the design. The code steps are no longer the mechanism: at ff_cold the largest
+step (6/16 to full, ways 1 and 2 ahead by the skew) reads 1.674 V against 1.661 V of steady
+full-code Vce on way 1, and with the skew the other way 1.668 V. The steady swing is set by the
+load that the peaking ways present to way 1 at ff_cold: ways 3 and 4 deliver 113 % and 131 % of
+2/pi of their tails (pa bench, ff_cold), and way 1's primary stands 38 degrees off resistive with
+the buses' difference-mode inductance ahead of it (23 degrees without them). Per way at ff_cold
+the steady full-code Vce is 1.661, 1.527, 1.383 and 1.400 V. The swing trade of ways 3 and 4 and a
+retune of way 1's primary against the buses were not tried in this landing, and the row stays
+pending after three attempts on this design.
 
 Turn-off current peak (code_step_turnoff, at most 105 %)
 --------------------------------------------------------

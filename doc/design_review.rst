@@ -369,7 +369,9 @@ plan's review; the fixes below are those built here.
      - A swing trade in every way breaks detector_delta, because the detectors read
        square-law.
      - high
-     - Only ways 3 and 4 may trade load for current; way 2 keeps its swing.
+     - Only ways 3 and 4 may trade load for current; way 2 keeps its swing. Not built in this
+       landing: the VTAIL replicas on the base buses hold every way's current within 5 % of
+       nominal at ff_cold, and the trade itself is open under vce_peak.
      - detector_delta, pout_sat at ss_hot, power_full
    * - 45
      - 200 CPU-minutes cannot be reached by aiming faults alone.
