@@ -65,11 +65,16 @@ testmode: all
 	cp build/signoff/testmode/spec/values.csv results/testmode.csv
 
 # every code step of the table both ways, way 1's carries and a code stream, at tt and ff_cold.
-# about 10 to 20 minutes a run; recorded with its failures, and no row reads it
+# about 15 to 40 minutes a run; no row reads it, so the record is sign-off's summary in
+# results/steps.txt, failures included, and each finished run's figures (every state's peak Vce
+# and codes) in results/steps/
 STEP_BENCHES := steps_up steps_down steps_carry steps_stream
 steps: logic codes $(EXTRACTED)
 	-signoff sim -j 8 $(CONFIG) $(STEP_BENCHES) --corner tt,ff_cold --samples 0 --out build/signoff/steps | tee results/steps.txt
-	cp build/signoff/steps/spec/values.csv results/steps.csv
+	rm -rf results/steps && mkdir -p results/steps
+	for log in build/signoff/steps/spec/*/*/post.log; do \
+	  run=$${log#build/signoff/steps/spec/}; cp $$log results/steps/$$(dirname $$run | tr / _).txt; \
+	done
 
 # the error model at every corner, and the EVM at ss_hot over three mismatch samples
 model: all

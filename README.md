@@ -23,94 +23,53 @@ drawn, and every whole-amplifier bench simulates its extraction.
 
 ## Results
 
-The figures come from the spec stage of `signoff run` on commit eaf3fdd (signoff/godohertyarray.toml
-with `--only spec`, 7 cores), which results/signoff/ records and doc/datasheet.md sets out. The rows
-that existed before it read the same as in the clean-clone CI run of be00357. Every
-whole-amplifier figure simulates way 1's array, the one drawn block, from its extracted layout
-(Magic capacitance) and every other block from its schematic, and the block benches are schematic
-(sign-off's reports call all of these schematic rows, because the configuration is of kind models).
-model_agreement and evm are figures of the error model, built from transistor walks of that run,
-and the sequencer's rows come from its RTL in Icarus and its routed netlist in OpenSTA. Rows that
-are not met stand in signoff/pending with their reasons, and their attempts are in
-doc/attempts.rst.
+This landing moves the cause of the Vce peaks from the code steps to the steady swing. The code
+drivers turn the ways on from the far end of the series chain and turn way 1 off last, the
+sequencer's enables are registered with 17 ps to 25 ps of routed skew, each way has its own VTAIL
+loop with its replica on its base bus, each cell a dummy switch on its emitter node, and way 1's
+collector buses are fed at their centre (see Code steps, Test sequencer and Layout below).
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
+The figures below come from `signoff sim` runs of the design at commit c024fad while it was built
+(pa at tt, ss_hot and ff_cold; the block benches at tt and ff_cold; the sequencer's bench and
+flow), way 1 from its extraction with the buses' estimated inductance. The clean-clone CI run of
+c024fad, which runs every row at the four locked corners, was still running when this was
+written; results/signoff/ and doc/datasheet.md still hold the recorded run of eaf3fdd, the design
+before this landing. Sign-off's reports call every row of the kind models configuration
+schematic, also where way 1's extraction is simulated. Rows that are not met stand in
+signoff/pending with their reasons, and their attempts are in doc/attempts.rst.
+
+| Row | Limit | tt | ss_hot | ff_cold | Met | Before (tt, ss_hot, ff_cold) |
 |---|---|---|---|---|---|---|
-| Saturated output power (pout_sat) | at least 11 dBm | 13.50 | 11.29 | 12.23 | 14.96 | yes |
-| Collector efficiency, 11.5 dB back-off (eff_backoff) | at least 10 % | 18.9 | 13.4 | 16.1 | 23.3 | yes |
-| Peak Vce of any cell, code steps included (vce_peak) | at most 1.6 V | 1.61 | 1.40 | 1.45 | 1.79 | no, listed |
-| Peak Vce over the test-mode states (vce_peak_testmode) | at most 1.6 V | 1.57 | 1.39 | 1.43 | 1.77 | no, listed |
-| LO feedthrough, zero code (lo_feedthrough) | at most -35 dBc | -41.5 | -40.8 | -40.7 | -42.0 | yes |
-| Power from both supplies, full code (power_full) | at most 180 mW (tt) | 161.2 |  |  |  | yes |
-| Detector reading, full minus zero code (detector_delta) | at least 50 mV | 113 | 52 | 86 | 148 | yes |
-| Smallest rise between the pa codes (doherty_order) | at least 1 dB | 1.84 | 1.95 | 1.86 | 1.65 | yes |
-| Smallest rise over the 17-row sweep (doherty_sweep) | at least 0.2 dB | 0.45 |  |  |  | yes |
-| Output swing after an LO burst stops (array_stability) | at most 1 mV | 0.020 | 0.002 | 0.006 | 0.256 | yes |
-| Collector efficiency at full code (stretch) (eff_sat_stretch) | 25 % | 18.6 | 12.6 | 15.4 | 23.4 | stretch |
-| LO feedthrough, zero code (stretch) (lo_feedthrough_stretch) | -40 dBc | -41.5 | -40.8 | -40.7 | -42.0 | stretch |
-| Tail-current overshoot on a code step (code_step_overshoot) | at most 5 % | 0.9 | 1.4 | 0.6 | 3.8 | yes |
-| Current peak after the step to zero (code_step_turnoff) | at most 105 % | 127 | 116 | 121 | 142 | no, listed |
-| VTAIL loop ringing after a kick (bias_loop_stability_vtail) | at most 20 % | 7.9 | 7.3 | 8.7 | 9.8 | yes |
-| VBASE loop ringing after a kick (bias_loop_stability_vbase) | at most 20 % | 31.1 | 21.8 | 24.3 | 44.2 | no, listed |
-| Bias start-up after VDD ramps (bias_startup) | at most 300 ns | 209 | 230 | 187 | 188 | yes |
-| Detector settling (detector_settling) | at most 1 ns | 0.73 | 0.84 | 0.83 | 0.63 | yes |
-| Termination Vds, off, full power (term_vds) | at most 1.6 V | 1.16 | 1.04 | 1.04 | 1.35 | yes |
-| Termination drain to substrate, off (term_vdb) | at most 1.6 V | 2.68 | 2.45 | 2.45 | 3.02 | no, listed |
-| Termination off-state loss (term_off_loss) | at most 0.3 dB | 0.027 | 0.029 | 0.032 | 0.023 | yes |
-| Peak Vce, test exit and reset with RFOUT open (test_exit_vce) | at most 1.6 V | 1.58 | 1.44 | 1.48 | 1.73 | no, listed |
-| Smallest VCC step of a way raised to code 8 (way_current_step) | at least 1 mA | 1.92 | 1.59 | 1.82 | 2.09 | yes |
-| Tail current against LO amplitude (tail_current_lo) | at most 5 % | 3.3 | 2.1 | 2.1 | 4.3 | yes |
-| Test buffer phase margin, 1 pF and 20 pF (buffer_phase_margin) | at least 45 deg | 75 to 93 over corners and loads |  |  |  | yes |
-| LO feedthrough, five mismatch samples at tt (lo_feedthrough_mismatch) | at most -35 dBc | -39.3 (worst sample) |  |  |  | yes |
-| Model against transistors at the held-out codes (model_agreement) | at most 0.5 dB | 0.10 | 0.34 | 0.15 | 0.12 | yes |
-| EVM, 64-QAM OFDM, 10.7 dB PAPR, 300 MHz, model (evm) | at most -25 dB (ss_hot, 3 samples) |  | -31.9 (worst sample) |  |  | yes |
-| Sequencer testbench, failed checks (seq_failures) | 0 | 0 |  |  |  | yes |
-| Sequencer outputs unknown after reset (seq_reset_unknowns) | 0 | 0 |  |  |  | yes |
-| Routed sequencer, setup slack at slow and fast (seq_setup_slack) | at least 0 ns | 0.507 |  |  |  | yes |
-| Routed sequencer, hold slack at slow and fast (seq_hold_slack) | at least 0 ns | 0.125 |  |  |  | yes |
-| Routed sequencer, routing DRC and antenna violations (seq_route_violations) | 0 | 0 |  |  |  | yes |
-| Routed skew of the enable and select outputs (seq_enable_skew) | at most 50 ps | 680 (slow corner) |  |  |  | no, listed |
+| Saturated output power (pout_sat) | at least 11 dBm | 13.43 | 11.28 | 14.41 | yes | 13.50, 11.29, 14.96 |
+| Collector efficiency, 11.5 dB back-off (eff_backoff) | at least 10 % | 20.0 | 14.0 | 21.5 | yes | 18.9, 13.4, 23.3 |
+| Peak Vce of any cell, code steps and both skew orders (vce_peak) | at most 1.6 V | 1.430 | 1.187 | 1.674 | no, listed | 1.61, 1.40, 1.79 |
+| LO feedthrough, zero code (lo_feedthrough) | at most -35 dBc | -41.1 | -40.4 | -41.5 | yes | -41.5, -40.8, -42.0 |
+| Power from both supplies, full code (power_full) | at most 180 mW (tt) | 159.3 | | | yes | 161.2 |
+| Smallest rise between the pa codes (doherty_order) | at least 1 dB | 1.50 | 1.58 | 1.61 | yes | 1.84, 1.95, 1.65 |
+| Tail-current overshoot on a code step (code_step_overshoot) | at most 5 % | 0.27 | | 1.66 | yes | 0.9, 1.4, 3.8 |
+| Current peak after the step to zero (code_step_turnoff) | at most 105 % | 104.7 | | 107.3 | no, listed | 127, 116, 142 |
+| Way 1's current error while ways 2 to 4 step (way_isolation) | at most 5 % | 0.96 | | 1.47 | yes | new |
+| Tail current against LO amplitude, 100 mV to 190 mV (tail_current_lo) | at most 5 % | 2.2 | | 1.9 | yes | 3.3 to 4.3 over 70 mV to 130 mV |
+| VTAIL loop ringing after a kick (bias_loop_stability_vtail) | at most 20 % | 9.7 | | 11.0 | yes | 7.9, 7.3, 9.8 |
+| VBASE loop ringing after a kick (bias_loop_stability_vbase) | at most 20 % | 15.3 | | 18.2 | yes | 31.1, 21.8, 44.2 |
+| VTAIL and VBASE loop phase margins, .ac (bias_loop_margin_vtail, _vbase) | at least 45 deg | 69.1, 66.0 | | 67.9, 62.5 | yes | new |
+| Bias start-up after VDD ramps (bias_startup) | at most 300 ns | 110 | | 95 | yes | 209, 230, 188 |
+| Driver offsets: way 2 on, way 1 on, way 1 off (driver_offset rows) | 35, 70, 35 to 75 ps | 39, 145, 43 | 37, 170, 41 | 38, 122, 38 | yes | new |
+| Routed skew, CODE, row and TRSTN events (seq_code_skew, seq_row_skew, seq_reset_skew) | at most 35 ps | 19.6, 25.4, 25.0 (slow corner) | | | yes | new |
+| Routed skew of the enables, worst event (seq_enable_skew) | at most 50 ps | 25.4 (slow corner) | | | yes | 680 |
+| Sequencer testbench, failed checks (seq_failures) | 0 | 0 | | | yes | 0 |
+| Termination drain to substrate, off (term_vdb) | at most 1.6 V | 2.64 | | 2.98 | no, listed | 2.68, 2.45, 3.02 |
 
-With way 1 from its schematic instead (`make schematic`, recorded in results/schematic/), the pa
-bench reads 11.81, 9.98, 10.15 and 13.78 dBm at tt, ss_hot, ss_cold and ff_cold, and 8.2 % of
-back-off efficiency at tt. Way 1's transformer primary and base tank were retuned for the drawn
-array's wiring capacitance (doc/failures.rst), so only the extracted array meets the power rows,
-and the extraction is what sign-off simulates.
+ss_cold, testmode, test_exit, idle, sweep, the model and the EVM were not run on this design
+outside the CI run. testmode and test_exit read 1.363 V and 1.364 V at tt on an earlier step of it
+(way 1 from its schematic, before the per-way VTAIL and the buses), with detector_delta at
+65.9 mV. At ff_cold the steps add 0.013 V to way 1's steady full-code Vce of 1.661 V, so the peak
+is now set by the steady swing: ways 3 and 4 deliver 113 % and 131 % of 2/pi of their tails at
+ff_cold and way 1's primary stands 38 degrees off resistive with the buses ahead of it. The swing
+trade of ways 3 and 4 was not built in this landing.
 
-In the clean-clone CI run of be00357, signoff/array_main.toml passed whole (DRC, LVS, extraction,
-its planted layout fault), and the code-step overshoot of way 1's extracted array alone reads
-0.73 %, 0.33 %, 1.17 % and 1.43 % at tt, ss_hot, ss_cold and ff_cold (at most 5 %). The two planted
-circuit faults of signoff/godohertyarray.toml were caught in that run: with way 4's tail sources dead its VCC step reads -0.40 mA to -0.02 mA
-over the corners (way_current_step), and with the neutralisation capacitors of every peaking-way
-cell on their own side LO feedthrough reads -31.9 dBc at ff_cold. The two faults added since were
-run by hand on a patched copy with `signoff sim`: with way 2 taking its LO pins crossed, the EVM
-reads -12.3 dB and -12.9 dB over two mismatch samples at ss_hot, and with the test rows' hold one
-cycle short the sequencer's testbench counts 83 failures. CI runs all five through sign-off's fault
-check. In the CI run of cae4792 the way-2 fault's walk at ss_hot sample 3 stopped with 'timestep
-too small', so sign-off counted no catch for it, and it stands in signoff/pending as a miss.
-
-The crossings of signoff/crossed.toml, from the CI run of be00357 (slow and cold with both supplies
-low is the locked ss_cold):
-
-| Row | Limit | ff_hot_low | tt_capwcs_hbtbcs | tt_capbcs_hbtwcs | ss_hot_capbcs | ff_cold_capwcs | tt_vcc_high_vdd_low | tt_vcc_low_vdd_high |
-|---|---|---|---|---|---|---|---|---|
-| pout_sat | at least 11 dBm | 13.78 | 14.03 | 12.39 | 11.17 | 14.56 | 13.72 | 13.22 |
-| eff_backoff | at least 10 % | 21.0 | 21.1 | 15.3 | 13.2 | 21.9 | 18.5 | 19.0 |
-| vce_peak | at most 1.6 V | 1.59 | 1.64 | 1.56 | 1.40 | 1.76 | 1.70 | 1.52 |
-| lo_feedthrough | at most -35 dBc | -43.2 | -35.2 | -49.9 | -45.9 | -35.7 | -41.7 | -41.5 |
-| code_step_overshoot | at most 5 % | 1.1 | 4.9 | 0.5 | 2.5 | 2.3 | 0.8 | 1.7 |
-| tail_current_lo | at most 5 % | 4.1 | 3.6 | 2.9 | 2.1 | 4.3 | 3.7 | 2.8 |
-
-Peak Vce misses at three crossings, for the reasons that it misses at tt and ff_cold. LO
-feedthrough comes within 0.3 dB of its limit where the cap and HBT corners cross, because the
-neutralising MIMs follow the cap corner and C_bc the HBT corner. Every block bench (test buffer,
-detector, termination, bias loops, sequencer co-simulation, TOUT settling) holds at every
-crossing.
-
-Each way's share of its fundamental current, tuning, trough forward bias and steady Vce are printed
-by the pa bench at every corner. At ff_cold ways 3 and 4 deliver 112 % and 126 % of 2/pi of their
-tails, way 1 sees a higher load and swings 1.37 V differential, and its steady Vce is 1.54 V, which
-with the code steps gives the 1.79 V above.
+The typical-corner model walk that built model/predistortion.csv for this design reads a
+model_agreement of 0.058 dB at tt.
 
 ## Error model and EVM
 
@@ -160,8 +119,21 @@ last 40 LO periods and are read over their last 6, the sweep's 32, the model wal
 
 `make steps` runs every step of the code table up and down (17 rows), way 1's binary carries up
 and back, and a seeded stream of 30 table codes at tt and ff_cold, with the code skew flipped
-halfway, and records the largest Vce of each state in results/steps.csv, failures included. It is
-not a CI bench.
+halfway, and keeps sign-off's summary in results/steps.txt and each finished run's figures
+(every state's codes and largest Vce) in results/steps/, failures included. It is not a CI bench.
+Recorded on commit c024fad:
+
+| Run | tt | ff_cold |
+|---|---|---|
+| steps_up, zero to full | 1.419 V, no state over 1.6 V | 1.661 V, 4 states over (m 13/16 to 1) |
+| steps_down, full to zero | 1.446 V (the first, full state) | 1.714 V, 5 states over (the first, full state and m 15/16 to 3/4) |
+| steps_carry, way 1's carries | 1.411 V, none over | did not finish within sign-off's 30 minutes |
+| steps_stream, 30 table codes | did not finish within 30 minutes | did not finish within 30 minutes |
+
+At ff_cold every state over 1.6 V is a high code, and each reads within 0.05 V of the state
+before it: the peak follows the steady swing, not the steps. The three runs that did not finish
+shared the machine's eight cores with the typical-corner model walk; the benches now have 60
+minutes each.
 
 ## Test sequencer
 
@@ -279,7 +251,7 @@ corners, mismatch, blocks, crossed and testmode copy the rows' values into resul
 | make blocks | every block bench at the four locked corners |
 | make crossed | the block benches and pa at the seven crossings of signoff/crossed.toml |
 | make testmode | seq_cosim and testmode at tt |
-| make steps | every code step up and down, way 1's carries and a code stream at tt and ff_cold, recorded in results/steps.csv |
+| make steps | every code step up and down, way 1's carries and a code stream at tt and ff_cold, recorded in results/steps.txt and results/steps/ |
 | make model | the error model's walk and fit at the four locked corners (model_agreement) |
 | make evm | the EVM at ss_hot over three mismatch samples |
 | make schematic | pa, idle and model at the four corners with way 1 from its schematic, recorded in results/schematic/ |
