@@ -3,7 +3,7 @@ import math
 import pytest
 
 import measure
-from records import write
+from records import stepped, write
 import pa
 
 F0 = measure.F0
@@ -184,16 +184,8 @@ def test_truncated_record_fails():
         measure.fundamental(short["time"], short["rf"], *measure.window(short["time"][-1], 17))
 
 
-def vcc_record(levels, state_ns=0.8, step_ps=0.5):
-    columns = {"time": [], "state": [], "icc": []}
-    time, end = 0.0, state_ns * 1e-9 * len(levels)
-    while time < end:
-        index = min(int(time / (state_ns * 1e-9)), len(levels) - 1)
-        columns["time"].append(time)
-        columns["state"].append(float(index))
-        columns["icc"].append(levels[index] + 0.004 * math.sin(2 * 2 * math.pi * F0 * time))
-        time += step_ps * 1e-12
-    return columns
+def vcc_record(levels):
+    return stepped(levels, "icc", lambda time: 0.004 * math.sin(2 * 2 * math.pi * F0 * time), 0.8)
 
 
 @pytest.mark.parametrize("levels", [(0.010, 0.0133, 0.0163, 0.0163, 0.0181), (0.010, 0.0128, 0.0128, 0.0150, 0.0168)])

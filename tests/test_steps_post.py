@@ -5,22 +5,14 @@ import pytest
 import bench_codes
 import measure
 import steps
-from records import write
+from records import stepped, write
 
 F0 = measure.F0
 
 
-def record(peaks, state_ns=0.5, step_ps=0.5):
+def record(peaks):
     """A steps.dat-like record whose vce_any peaks at the given value in each state."""
-    columns = {"time": [], "state": [], "vce_any": []}
-    time, end = 0.0, state_ns * 1e-9 * len(peaks)
-    while time < end:
-        index = min(int(time / (state_ns * 1e-9)), len(peaks) - 1)
-        columns["time"].append(time)
-        columns["state"].append(float(index))
-        columns["vce_any"].append(peaks[index] - 0.2 * (1 + math.cos(2 * math.pi * F0 * time)))
-        time += step_ps * 1e-12
-    return columns
+    return stepped(peaks, "vce_any", lambda time: -0.2 * (1 + math.cos(2 * math.pi * F0 * time)), 0.5)
 
 
 def schedule(count):
