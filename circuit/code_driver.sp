@@ -7,8 +7,8 @@
 .subckt code_driver in out outb vdd vss params: scale=1 way=3 dummy=0.9
 
 * lag resistor lengths, turn-on and turn-off. the ways turn on from the far end of the series
-* chain: way 2 about one lo period after ways 3 and 4, way 1 about three, once the peaking
-* primaries have built up. way 1 turns off about 50 ps after the others, within the peaking tanks'
+* chain: way 2 about one lo period after ways 3 and 4, way 1 about four, once the peaking
+* primaries have built up. way 1 turns off about 40 ps after the others, within the peaking tanks'
 * decay, because a way 1 that ran alone on either edge overstressed its cells. 38 ps a um at tt
 .param lrise={way == 1 ? 4.2u : (way == 2 ? 1.6u : 0.5u)}
 .param lfall={way == 1 ? 1.8u : 0.5u}
