@@ -18,7 +18,7 @@ ctout tout 0 1p
 
 .control
 save v(rfout) v(state) v(vcc) v(vdd) i(vvcc) i(vvdd)
-tran 0.5p $&run_stop 0 0.5p
+tran 1p $&run_stop 0 1p
 
 let rf = v(rfout)
 let pcc = -v(vcc)*i(vvcc)

@@ -15,7 +15,7 @@ ctout tout 0 1p
 
 .control
 save v(state) i(vvcc)
-tran 0.5p $&run_stop 0 0.5p
+tran 1p $&run_stop 0 1p
 let icc = -i(vvcc)
 set wr_singlescale
 set wr_vecnames

@@ -15,7 +15,7 @@ ctout tout 0 1p
 
 .control
 .include $ROOT/benches/lib/save.inc
-tran 0.5p $&run_stop 0 0.5p
+tran 1p $&run_stop 0 1p
 .include $ROOT/benches/lib/vce.inc
 set wr_singlescale
 set wr_vecnames
