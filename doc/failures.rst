@@ -335,3 +335,20 @@ Stimulus corner on an lo edge
 The pa bench's skew order first flipped at 6.68 ns, 2 ps off the stimulus grid, and ss_hot stopped
 there with a time step too small in way 2's LO buffer. The flip now sits at the middle of state 5,
 which the code generator writes on the grid.
+
+Collector buses coupled in common mode
+--------------------------------------
+Way 1's collector buses were first carried at the feed as a coupled pair from their free-space
+self and mutual inductance (35.7 pH, K 0.607). The difference mode saw 14.1 pH a side, but the
+common mode saw 57 pH, in series with the 2 f0 current that the switching pairs draw, and way 1
+fell to 52 % of its fundamental current at tt and 36 % at ff_cold (tuning 89 degrees, 2.60 V of
+Vce). The common mode's real return runs through VSS under the array, which the strip estimate
+leaves out, so the buses are now carried in difference mode alone and xt1 was retuned for them.
+
+Code-step row on the raw extraction
+-----------------------------------
+With a VTAIL loop per way and a dummy switch in every cell, the drawn array's own code-step row,
+simulated on Magic's finger-by-finger extraction (about 1,000 MOS devices), did not finish at
+ff_cold within sign-off's 30 minutes (tt, ss_hot and ss_cold took about 5 minutes). The row now
+simulates the extraction with the fingers merged back, as the amplifier's benches do, and all four
+corners take 161 s.

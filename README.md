@@ -166,36 +166,18 @@ offset.
 
 ## Bench run times
 
-Wall time of each ngspice run in the sign-off stage of the CI run of be00357, one thread a run and eight
-runs at once, with simulated time for the whole-amplifier benches. The sign-off stages took 324 s
-(array_main, spec), 512 s (crossed, spec), 1770 s (godohertyarray, spec) and 1371 s
-(godohertyarray, faults, which runs testmode with way 4 dead and pa with the neutralisation slip at
-every corner); the whole CI run took 70 minutes. testmode, test_exit and sweep are over the plan's
-10 minutes a run; testmode's start and code-8 rows were lengthened so that VTAIL settles before
-they are read (doc/failures.rst).
+The run times of this design were not measured in a clean-clone CI run when this was written. In
+the runs that built it, with up to ten runs sharing eight cores, a pa run took 600 s to 730 s at a
+1 ps step bound (731 s to 890 s at 0.5 ps), the typical-corner model walk about 26 minutes, and
+array_main's code-step row 161 s for all four corners on the merged extraction. The make steps runs
+took 15 minutes to over 30.
 
-The model, evm, seq_flow and seq_bench times come from the spec stage of the recorded run of
-eaf3fdd (2962 s on 7 cores, with a schematic run sharing the machine for its last 18 minutes).
-
-| Bench | Simulated | Runs | Time a run (s) |
-|---|---|---|---|
-| pa | 6.5 ns | 4 corners, 5 mismatch samples, 7 crossings | 310 to 436 |
-| sweep | 12.6 ns | tt | 702 |
-| testmode | 16.1 ns | 4 corners | 780 to 1102 |
-| test_exit | 8.3 ns | 4 corners | 455 to 643 |
-| idle | 4.0 ns | 4 corners | 148 to 216 |
-| code_step | 3.4 ns | 4 corners, 7 crossings; 4 corners on array_main | 52 to 70; 272 to 316 |
-| bias_loops | 0.92 us | 4 corners, 7 crossings | 49 to 60 |
-| cell_tail | 10.8 ns in 5 runs | 4 corners, 7 crossings | 27 to 38 |
-| seq_cosim | | 4 corners, 7 crossings | 18 to 28 |
-| detector | | 4 corners, 7 crossings | 11 to 17 |
-| rfout_term | | 4 corners, 7 crossings | 16 to 19 |
-| tout_settle | | 4 corners, 7 crossings | 7 to 10 |
-| buffer_loop | .ac | 4 corners and 7 crossings, 2 loads | under 2 |
-| model | 11.8 ns and a .noise | 4 corners, and tt once more in the build for model/predistortion.csv | 680 to 951 |
-| evm | as model, and the EVM in Python | ss_hot, 3 mismatch samples | 649 to 678 |
-| seq_flow | | once | 271 |
-| seq_bench | | once | under 5 |
+The pa bench is about twice as long per run as before this landing (9.6 ns against 6.5 ns, with
+more devices), the dead-way fault now runs vcc_step (5.7 ns) instead of testmode (16.6 ns), and
+crossed runs pa at three crossings instead of seven. The clean-clone CI run of 55cf082 took 444
+CPU-minutes and 85 minutes on 8 cores; this landing's total is expected to be higher, and CI now
+runs array_main's sign-off beside godohertyarray's to keep the wall time down. The counted budget
+and the cuts toward 200 CPU-minutes are left for the CI rework.
 
 ## Layout
 
