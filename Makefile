@@ -1,4 +1,5 @@
 SHELL := /bin/bash
+.DELETE_ON_ERROR:
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 VENV := build/venv

@@ -349,6 +349,8 @@ Code-step row on the raw extraction
 -----------------------------------
 With a VTAIL loop per way and a dummy switch in every cell, the drawn array's own code-step row,
 simulated on Magic's finger-by-finger extraction (about 1,000 MOS devices), did not finish at
-ff_cold within sign-off's 30 minutes (tt, ss_hot and ss_cold took about 5 minutes). The row now
-simulates the extraction with the fingers merged back, as the amplifier's benches do, and all four
-corners take 161 s.
+ff_cold within sign-off's 30 minutes (tt, ss_hot and ss_cold took about 5 minutes). On the merged
+extraction that the amplifier's benches simulate, all four corners take 161 s, but the
+configuration that names the merged netlist cannot also make it (signoff extract checks the named
+view against its own extraction first), so the row stays on Magic's netlist and the bench has 90
+minutes.
