@@ -168,9 +168,11 @@ offset.
 
 The run times of this design were not measured in a clean-clone CI run when this was written. In
 the runs that built it, with up to ten runs sharing eight cores, a pa run took 600 s to 730 s at a
-1 ps step bound (731 s to 890 s at 0.5 ps), the typical-corner model walk about 26 minutes, and
-array_main's code-step row 161 s for all four corners on the merged extraction. The make steps runs
-took 15 minutes to over 30.
+1 ps step bound (731 s to 890 s at 0.5 ps), and the typical-corner model walk about 26 minutes. array_main's code-step row takes about
+5 minutes a corner on Magic's finger-by-finger extraction at tt, ss_hot and ss_cold, and went past
+30 minutes at ff_cold in the first clean-clone CI run of this landing (c024fad), so the bench now
+has 90 minutes; on the merged extraction all four corners take 161 s. The make steps runs took 15
+minutes to over 30.
 
 The pa bench is about twice as long per run as before this landing (9.6 ns against 6.5 ns, with
 more devices), the dead-way fault now runs vcc_step (5.7 ns) instead of testmode (16.6 ns), and
