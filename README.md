@@ -31,10 +31,10 @@ collector buses are fed at their centre (see Code steps, Test sequencer and Layo
 
 The figures below come from `signoff sim` runs of the design at commit c024fad while it was built
 (pa at tt, ss_hot and ff_cold; the block benches at tt and ff_cold; the sequencer's bench and
-flow), way 1 from its extraction with the buses' estimated inductance. The clean-clone CI run of
-c024fad, which runs every row at the four locked corners, was still running when this was
-written; results/signoff/ and doc/datasheet.md still hold the recorded run of eaf3fdd, the design
-before this landing. Sign-off's reports call every row of the kind models configuration
+flow), way 1 from its extraction with the buses' estimated inductance. No clean-clone CI run of
+this design had finished when this was written (the first, of c024fad, stopped in array_main, see
+Bench run times); results/signoff/ and doc/datasheet.md still hold the recorded run of eaf3fdd,
+the design before this landing. Sign-off's reports call every row of the kind models configuration
 schematic, also where way 1's extraction is simulated. Rows that are not met stand in
 signoff/pending with their reasons, and their attempts are in doc/attempts.rst.
 
