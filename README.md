@@ -178,8 +178,7 @@ The pa bench is about twice as long per run as before this landing (9.6 ns again
 more devices), the dead-way fault now runs vcc_step (5.7 ns) instead of testmode (16.6 ns), and
 crossed runs pa at three crossings instead of seven. The clean-clone CI run of 55cf082 took 444
 CPU-minutes and 85 minutes on 8 cores; this landing's total is expected to be higher, and CI now
-starts array_main's sign-off beside the model walk and the crossings' beside godohertyarray's, to
-keep the wall time down. The counted budget
+runs the crossings' and array_main's sign-off beside the model walk, to keep the wall time down. The counted budget
 and the cuts toward 200 CPU-minutes are left for the CI rework.
 
 ## Layout
