@@ -71,6 +71,21 @@ trade of ways 3 and 4 was not built in this landing.
 The typical-corner model walk that built model/predistortion.csv for this design reads a
 model_agreement of 0.058 dB at tt.
 
+The crossings of signoff/crossed.toml, from the clean-clone CI run of b84cbcc (crossed's sign-off
+finished; the run as a whole did not before this was written):
+
+| Row | Limit | tt_capwcs_hbtbcs | ss_hot_capbcs | ff_cold_capwcs |
+|---|---|---|---|---|
+| pout_sat | at least 11 dBm | 13.74 | 11.39 | 13.85 |
+| eff_backoff | at least 10 % | 22.0 | 13.8 | 20.7 |
+| vce_peak | at most 1.6 V | 1.460 | 1.284 | 1.570 |
+| lo_feedthrough | at most -35 dBc | -34.6 (listed) | -45.8 | -35.1 |
+
+The block benches held every crossed row at all seven crossings: tail_current_lo 1.5 % to 3.0 %,
+code_step_overshoot at most 1.5 %, VTAIL ringing at most 14.3 %, start-up at most 135 ns, buffer
+phase margin at least 76 deg, TOUT settling error at most 0.034 mV, and all 16 co-simulated
+sequencer steps (code_step_turnoff, which crossed does not judge, reads 102.9 % to 107.4 %).
+
 ## Error model and EVM
 
 The EVM of a 64-QAM OFDM record can't be simulated on transistors in a CI run, so it comes from the
