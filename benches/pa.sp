@@ -27,7 +27,9 @@ end
 foreach way 2 3 4
   save v(xdut.xcore.xa{$way}.xu0.mid)
 end
-* a 1 ps step bound reads within 0.02 dB and 4 mV of a 0.5 ps one at tt and ff_cold, 18 % faster
+* trapezoidal integration at reltol 1e-3 takes half the time of gear at 1e-4 and reads within
+* 0.05 dB and 4 mV of it at tt, where gear at 1e-3 damped the output by 0.16 dB
+option method=trap reltol=1e-3
 tran 1p $&run_stop 0 1p
 .include $ROOT/benches/lib/vce.inc
 

@@ -18,6 +18,8 @@ ctout tout 0 1p
 
 .control
 save v(rfout) v(state) v(vcc) v(vdd) i(vvcc) i(vvdd)
+* trapezoidal at reltol 1e-3, as in pa
+option method=trap reltol=1e-3
 tran 1p $&run_stop 0 1p
 
 let rf = v(rfout)

@@ -64,6 +64,8 @@ ctout tout 0 20p
 .control
 .include $ROOT/benches/lib/save.inc
 save v(xdut.term) v(xdut.w1_0) v(xdut.w1_9) v(xdut.w4_9) v(test) v(trstn) v(code) v(tclk)
+* trapezoidal at reltol 1e-3, as in pa
+option method=trap reltol=1e-3
 tran 1p 8.3n 0 1p
 .include $ROOT/benches/lib/vce.inc
 

@@ -28,7 +28,9 @@ save v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.term)
 save v(xdut.w1_3) v(xdut.w2_3) v(xdut.w3_3) v(xdut.w4_3)
 
 * the run ends with step 14, so way 4's unary and full rows are never loaded. every full level is
-* read in step 4. a 1 ps step bound, 34 points an lo period, keeps the run within 10 minutes
+* read in step 4
+* trapezoidal at reltol 1e-3, as in pa
+option method=trap reltol=1e-3
 tran 1p $&test_stop 0 1p
 .include $ROOT/benches/lib/vce.inc
 

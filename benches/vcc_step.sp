@@ -15,6 +15,8 @@ ctout tout 0 1p
 
 .control
 save v(state) i(vvcc)
+* trapezoidal at reltol 1e-3, as in pa
+option method=trap reltol=1e-3
 tran 1p $&run_stop 0 1p
 let icc = -i(vvcc)
 set wr_singlescale
