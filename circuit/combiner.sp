@@ -17,8 +17,12 @@ xt4 w4p w4n vcc c vss transformer lp=275p ls=745p k=0.80
 
 * shunt arms
 * xc1 is a little above the 108 fF arm to absorb the off rfout_term at rfout, and xc2 and
-* xc3 are lowered to balance the swings of ways 3 and 4 against the winding loss
-xc1 a vss cap_cmim w=8.55u l=8.55u
+* xc3 are lowered to balance the swings of ways 3 and 4 against the winding loss.
+* xc1 went from 111.0 fF to 115.5 fF when the termination's wells raised its off capacitance
+* from 19.3 fF to 33.7 fF (term_off_ff, tt), which holds the output with the termination off at
+* its earlier 13.49 dBm (rfout_term bench, drive 1.26, tt). capacitance at rfout acts against
+* that at xc1, so the two do not trade one for one
+xc1 a vss cap_cmim w=8.72u l=8.72u
 xc2 b vss cap_cmim w=7.3u l=7.3u
 xc3 c vss cap_cmim w=6.27u l=6.27u
 
