@@ -387,8 +387,11 @@ about 7 % short of their tt current. The test-mode Vce misses only at ff_cold, f
 steps and steady swing as vce_peak, and stays pending. test_exit reads 1.56 V at tt and 1.88 V at
 ff_cold (attempt 2), again from the code steps into the full test row.
 
-Termination drain to substrate (term_vdb, at most 1.6 V)
---------------------------------------------------------
+Termination drain to bulk (term_vdb, at most 1.6 V)
+---------------------------------------------------
+
+Attempts 4 to 6 are rfout_term bench runs (signoff sim, schematic) with the ways at 1.26 to 1.27
+times their full-code currents, which give 14.97 dBm into 50 ohm at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -407,10 +410,24 @@ Termination drain to substrate (term_vdb, at most 1.6 V)
      - Three sg13_lv_nmos in series between two DC blocks, gates following the channel through
        2 kohm, the stack held at VDD when off
      - Vds, Vgd, Vgs within 1.6 V at every corner; drain 2.7 V to 3.1 V above the substrate
+   * - 4
+     - Each stack device in an isolbox of its own, the well held at its drain-source midpoint
+       through 20 kohm to each, the deep n-well at VDD through 20 kohm
+     - drain to well 0.95 V (tt), but the drain junction 0.80 V forward off and 0.57 V forward on,
+       because the well follows only about 60 % of its midpoint at 29.5 GHz
+   * - 5
+     - MIMs from each well to its drain and source (9 um and 4 um for the top device), the wells
+       on a divider of the stack bias at two thirds of VDD when off
+     - drain to well 0.99 V, 0.13 V forward off and 0.23 V forward on (ff_cold)
+   * - 6
+     - The divider at half of VDD, MIMs of 9, 8 and 7 um on the drain side and 4, 4 and 5 um on
+       the source side, xc1 retuned
+     - met at tt, ss_hot, ss_cold and ff_cold: drain or source to well at most 1.19 V (ff_cold),
+       forward bias at most 0.234 V (on, ss_hot), off loss at most 0.076 dB (ss_cold)
 
-The kit lists the same 1.6 V drain-to-bulk limit for sg13_hv_nmos, so no device with a grounded
-bulk meets it at this swing. The next step is a stack in an isolated p-well, whose bulk can follow
-the channel. The row stays pending at 3.1 V (ff_cold).
+The row is met and no longer pending. The off state's own forward margin comes from the wells
+sitting 0.6 V below the stack, and the on state's from the MIMs alone, because on the stack and
+its wells both sit at VSS.
 
 Enable skew of the routed sequencer (seq_enable_skew, at most 50 ps)
 --------------------------------------------------------------------

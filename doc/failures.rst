@@ -176,6 +176,25 @@ bias resistors could not pull them low. The test_exit bench read 1.79 V of Vce a
 full row. A clamp now empties the lower block, the gate resistors are 2 kohm and the inverters are
 larger, so the stack is on about 1 ns after TERM rises, well inside the entry wait.
 
+Isolated wells that lag their channel
+-------------------------------------
+The first isolated-well stack held each well at its device's drain-source midpoint through two
+20 kohm resistors. At 29.5 GHz the well sees its junctions to the drain and source on one side
+and the isolbox's two junctions in series to the substrate on the other, so it followed only
+about 60 % of its midpoint. Off, the top device's drain fell 0.80 V below its well at every
+trough, and on with RFOUT open 0.57 V (tt). Two MIMs now tie each well to its drain and source,
+the larger on the drain side, and off the wells sit at half of VDD, 0.6 V below the stack. The
+largest forward bias is 0.234 V (on, ss_hot).
+
+Shrinking xc1 for the termination's capacitance
+-----------------------------------------------
+The wells raised the off termination's capacitance at RFOUT from 19.3 fF to 33.7 fF (tt).
+Taking the same 14.3 fF off xc1 raised the full-code output with the termination off from
+13.49 dBm to 14.74 dBm at tt with the bench's way currents fixed at 1.26 times full code, so the ways would see a
+higher load. xc1 sits one leakage arm of xt1 away from RFOUT, and capacitance at RFOUT moves
+the output the other way. xc1 was instead enlarged from 111.0 fF to 115.5 fF, which returns the
+output to 13.49 dBm and the on-state RFOUT swing to 1.23 V (tt), both as before the wells.
+
 Slow detector
 -------------
 After the filter was reworked the detector still took 2.0 ns to 2.8 ns to settle, because the

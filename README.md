@@ -58,7 +58,21 @@ signoff/pending with their reasons, and their attempts are in doc/attempts.rst.
 | Routed skew, CODE, row and TRSTN events (seq_code_skew, seq_row_skew, seq_reset_skew) | at most 35 ps | 19.6, 25.4, 25.0 (slow corner) | | | yes | new |
 | Routed skew of the enables, worst event (seq_enable_skew) | at most 50 ps | 25.4 (slow corner) | | | yes | 680 |
 | Sequencer testbench, failed checks (seq_failures) | 0 | 0 | | | yes | 0 |
-| Termination drain to substrate, off (term_vdb) | at most 1.6 V | 2.64 | | 2.98 | no, listed | 2.68, 2.45, 3.02 |
+| Termination drain or source to well, off and on (term_vdb) | at most 1.6 V | 1.08 | 1.00 | 1.19 | yes | 2.68, 2.45, 3.02 to the substrate, off |
+| Termination junctions' largest forward bias, off and on (term_forward) | at most 0.3 V | 0.213 | 0.234 | 0.226 | yes | new |
+
+The two termination rows come from a later rfout_term bench run (signoff sim, schematic, tt,
+ss_hot, ss_cold and ff_cold). The termination is a stack of three sg13_lv_nmos between two DC
+blocks, each device in an isolated p-well of its own. Two MIMs tie each well to its drain and
+source so that it follows its channel at 29.5 GHz, and each deep n-well is held at VDD through
+20 kohm. Off, the stack sits at VDD and the wells 0.6 V lower, and on both sit at VSS. With the
+ways at 1.27 times their full-code currents (14.97 dBm into 50 ohm at ff_cold, 0.56 dB above the
+pa bench's 14.41 dBm), every terminal pair of a stack device stays within the kit's 1.6 V (the
+largest is 1.47 V, gate to drain on at ff_cold), and the isolation junctions reach at most 1.60 V
+and 2.27 V of reverse bias. The wells raise the off capacitance at RFOUT from 19.3 fF to 33.7 fF
+(tt), so xc1 grew from 111.0 fF to 115.5 fF, which holds the output with the termination off at
+its earlier 13.49 dBm at tt (at 1.26 times the currents). The off loss is at most 0.076 dB (ss_cold), and on, the termination
+reads 36 ohm at tt and 46 ohm at ss_hot.
 
 ss_cold, testmode, test_exit, idle, sweep, the model and the EVM were not run on this design
 outside the CI run. testmode and test_exit read 1.363 V and 1.364 V at tt on an earlier step of it
