@@ -41,8 +41,18 @@ codes: $(PY)
 	$(PY) tools/code_table.py --svh build/logic/code_rows.svh > build/codes/table.csv
 	$(PY) tools/bench_codes.py --out build/codes
 
-typ: all
-	$(SIM) sweep --corner tt --samples 0 --out build/signoff/typ | tee results/typ.txt
+# the code sweep at tt needs the logic, the bench codes and way 1's extraction, not the model. the
+# run is one ngspice job of about ten minutes with no output of its own, so the elapsed time is
+# printed every minute, and the figures come out as a table
+typ: logic codes $(EXTRACTED)
+	@echo "typ: the Doherty code sweep at tt, one ngspice run (about 10 minutes on one core)"
+	@signoff sim $(CONFIG) sweep --corner tt --samples 0 --out build/signoff/typ > build/typ.log 2>&1 & run=$$!; \
+	  start=$$(date +%s); \
+	  while kill -0 $$run 2>/dev/null; do sleep 5; elapsed=$$(( $$(date +%s) - start )); \
+	    if [ $$(( elapsed % 60 )) -lt 5 ]; then echo "typ: sweep running, $$(( elapsed / 60 )) min"; fi; done; \
+	  wait $$run || { cat build/typ.log; exit 1; }
+	@grep "^row " build/typ.log
+	$(PYTHON) tools/typ_table.py build/signoff/typ/spec/sweep/tt/post.log | tee results/typ.txt
 	cp build/signoff/typ/spec/values.csv results/typ.csv
 
 corners: all
@@ -97,7 +107,8 @@ $(PREDISTORTION): $(EXTRACTED) build/logic/sequencer.vvp circuit/*.sp benches/li
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model_tt
 	$(PY) model/predistortion.py --walk build/signoff/model_tt/spec/model/tt --out $@
 
-check: all
+# the tests need the venv and nothing simulated
+check: $(PY)
 	$(PY) -m pytest -q tests
 
 signoff: all

@@ -127,10 +127,14 @@ xk4_9 g4_9 vtail4 vdd vss tail_cancel scale=4.73
 * sees its share of the half-bus ladder, 35.7 pH and 21.6 pH mutual weighted by tail width
 * (tools/bus_ladder.py), lumped here because an extraction may hold no inductor. only the
 * difference mode is carried, 35.7 less 21.6 pH a side, because the common mode returns through
-* VSS under the array, which the strip estimate leaves out; coupled in free space (57 pH a side
-* in common mode) the buses took way 1 to 52 % of its fundamental current at tt
-lbus1p c1p f1p 14.1p
-lbus1n c1n f1n 14.1p
+* VSS under the array, which the strip estimate leaves out. the pair is coupled at -0.995, so the
+* common mode sees 0.04 pH. the common mode is not estimated, and the design needs it small: coupled
+* in free space (57 pH a side) the buses took way 1 to 52 % of its fundamental current at tt, and
+* left uncoupled (14.1 pH a side) they resonated with the collectors near 2 f0, which oscillated
+* at 57.6 GHz in the idle bench at ff_cold and raised way 1's Vce to 1.67 V
+lbus1p c1p f1p 7.07p
+lbus1n c1n f1n 7.07p
+kbus1 lbus1p lbus1n -0.995
 
 * collector ammeters, 0 V, for the benches' per-way currents
 vcol1p f1p k1p 0

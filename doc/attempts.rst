@@ -151,7 +151,29 @@ Figures are pa's vce_peak_v, way 1 extracted.
      - ss_hot 1.187 V with 11.28 dBm; the steps now add 0.01 V at ff_cold, whose peak is way 1's
        steady Vce (1.661 V)
 
-Attempt 15 is the design. The code steps are no longer the mechanism: at ff_cold the largest
+   * - 16
+     - Attempt 15 with 5 ohm across a 100 pH feed at xt1's centre tap, which damps the common
+       mode of way 1's collectors and carries no difference-mode current
+     - not run
+     - 1.637
+     - output 0.33 dB lower at ff_cold (14.09 dBm), because the 2 f0 current now dissipates in
+       the damping; idle bench 0.18 mV
+   * - 17
+     - Attempt 15 with the buses' pair coupled at -0.995 (14.1 pH a side in difference mode,
+       0.04 pH in common mode)
+     - TT17
+     - 1.559
+     - ff_cold output unchanged (14.41 dBm); idle bench 0.17 mV, where attempt 15 oscillated
+
+Attempt 17 is the design. In attempt 15 the uncoupled buses gave the common mode of way 1's
+collectors 14.1 pH a side ahead of the primary's own 7 pH, which resonated with the collectors at
+57.6 GHz, near the 2 f0 current of the switching pairs. That raised way 1's steady Vce and made the
+array oscillate at 57.6 GHz in the idle bench at ff_cold (2.34 mV at RFOUT after the LO stopped,
+against 1 mV, clean-clone CI run of b84cbcc). The buses now carry their difference mode alone, as
+their estimate always intended. The common mode is not estimated, so the layout has to keep it
+small: its return must run through VSS under the buses.
+
+Attempt 15 was the design before. The code steps are no longer the mechanism: at ff_cold the largest
 step (6/16 to full, ways 1 and 2 ahead by the skew) reads 1.674 V against 1.661 V of steady
 full-code Vce on way 1, and with the skew the other way 1.668 V. The steady swing is set by the
 load that the peaking ways present to way 1 at ff_cold: ways 3 and 4 deliver 113 % and 131 % of

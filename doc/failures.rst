@@ -373,3 +373,13 @@ extraction that the amplifier's benches simulate, all four corners take 161 s, b
 configuration that names the merged netlist cannot also make it (signoff extract checks the named
 view against its own extraction first), so the row stays on Magic's netlist and the bench has 90
 minutes.
+
+Collector buses left uncoupled
+------------------------------
+The difference-mode buses were first written as two uncoupled 14.1 pH inductors, which also gave
+the common mode 14.1 pH a side. With the primary's own common-mode leakage and the collectors'
+capacitance that resonated at 57.6 GHz, near 2 f0, and at ff_cold way 1 oscillated there once the
+LO stopped (idle bench, 2.34 mV at RFOUT against 1 mV, 105 mV of common mode on way 1's
+collectors), while at full code the 2 f0 common mode raised way 1's Vce to 1.67 V. The pair is now
+coupled at -0.995, which keeps 14.1 pH in difference mode and leaves 0.04 pH in common mode.
+
