@@ -37,6 +37,10 @@ SCHEDULES = {
     "idle": [(0.0, lo_periods(9.125)), (1.0, lo_periods(110))],
 }
 
+# the lo_zero bench holds zero code for 44 periods (1.5 ns) and reads its last 6; the zero-code
+# output is steady from about 0.9 ns, once the mission clock's burst has cleared the code flag
+SCHEDULES["lo_zero"] = [(0.0, lo_periods(44.125))]
+
 # code steps recorded by make steps: every table row up and down, way 1's binary carries both
 # ways, and a seeded stream of table codes. a state lasts 23 lo periods, the modulator's code
 # sample of about 0.78 ns
