@@ -18,16 +18,17 @@ ctout tout 0 1p
 .control
 save v(rfout)
 foreach way 1 2 3 4
-  save v(xdut.xcore.b{$way}p) v(xdut.xcore.b{$way}n)
+  save v(xdut.xcore.b{$way}p) v(xdut.xcore.b{$way}n) v(xdut.xcore.c{$way}p) v(xdut.xcore.c{$way}n)
 end
 tran 1p $&run_stop 0 1p
 
 let rf = v(rfout)
 foreach way 1 2 3 4
   let base{$way} = v(xdut.xcore.b{$way}p) - v(xdut.xcore.b{$way}n)
+  let primary{$way} = v(xdut.xcore.c{$way}p) - v(xdut.xcore.c{$way}n)
 end
 set wr_singlescale
 set wr_vecnames
-wrdata lo_zero.dat rf base1 base2 base3 base4
+wrdata lo_zero.dat rf base1 base2 base3 base4 primary1 primary2 primary3 primary4
 .endc
 .end

@@ -20,13 +20,20 @@ def figures(columns):
     time = columns["time"]
     start, stop = measure.window(time[-1], PERIODS)
     leakage, _ = measure.fundamental(time, columns["rf"], start, stop)
-    swing, phase = {}, {}
+    swing, phase, primary = {}, {}, {}
     for way in WAYS:
         swing[way], phase[way] = measure.fundamental(time, columns[f"base{way}"], start, stop)
+        primary[way], _ = measure.fundamental(time, columns[f"primary{way}"], start, stop)
+        if swing[way] <= 0 or primary[way] <= 0:
+            raise measure.MeasureError(f"way {way} has no lo at its base or primary")
 
     result = {"lo_leakage_dbm": measure.power_dbm(leakage)}
+    # each way's own feedthrough, primary against base, apart from how the combiner sums the ways
     for way in WAYS:
         result[f"way{way}_base_swing_mv"] = 1e3 * swing[way]
+        result[f"way{way}_primary_mv"] = 1e3 * primary[way]
+        result[f"way{way}_feedthrough_db"] = 20 * math.log10(primary[way] / swing[way])
+    result["feedthrough_worst_db"] = max(result[f"way{way}_feedthrough_db"] for way in WAYS)
     errors = []
     for way, designed in DESIGNED_DEG.items():
         relative = math.degrees(phase[way] - phase[1]) % 360.0
@@ -39,7 +46,8 @@ def figures(columns):
 
 
 def main():
-    measure.report("lo_zero.dat", ["rf", *(f"base{way}" for way in WAYS)], figures, "lo_zero")
+    measure.report("lo_zero.dat", ["rf", *(f"{name}{way}" for name in ("base", "primary") for way in WAYS)],
+                   figures, "lo_zero")
 
 
 if __name__ == "__main__":
