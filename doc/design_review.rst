@@ -341,8 +341,9 @@ plan's review; the fixes below are those built here.
      - The way-2 LO fault's catch crashed, and the dead-way fault ran the whole test sequence.
      - medium
      - The dead-way fault now aims at the vcc_step bench (each way raised to code 8 in normal
-       mode, 5.7 ns); the way-2 fault is unchanged and pending.
-     - vcc_step (way_vcc_step); sign-off's fault stage
+       mode, 5.7 ns). The way-2 LO fault and the neutralisation fault aim at the lo_zero bench
+       (zero code, 1.5 ns), and their figures are in results/faults.txt.
+     - vcc_step (way_vcc_step); lo_zero (lo_quadrature, lo_leakage); sign-off's fault stage
    * - 41
      - CI took 444 CPU-minutes.
      - medium

@@ -196,6 +196,22 @@ CPU-minutes and 85 minutes on 8 cores; this landing's total is expected to be hi
 runs the crossings' and array_main's sign-off beside the model walk, to keep the wall time down. The counted budget
 and the cuts toward 200 CPU-minutes are left for the CI rework.
 
+The lo_zero bench holds zero code for 1.5 ns (44 LO periods) and reads its last 6. Its runs took
+the CPU-minutes below while it was built, one thread a run with at most two runs at once, timed
+around `signoff sim` at one corner each.
+
+| Corner | CPU-minutes |
+|---|---|
+| tt | 1.7 |
+| ss_hot | 1.7 |
+| ss_cold | 2.4 |
+| ff_cold | 1.5 |
+
+With each way's primary saved as well, the four corners took 8.5 CPU-minutes in one run, and 8.6
+with either LO fault planted. The rows lo_leakage and lo_quadrature share those four runs, and the
+neutralisation and way-2 LO faults take four runs each, in place of pa at four corners (10 to 15
+CPU-minutes a run) and three EVM model walks (about 25 CPU-minutes each).
+
 ## Layout
 
 ![array_main, the drawn main-way array](doc/img/array_main.png)
