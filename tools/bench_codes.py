@@ -37,6 +37,10 @@ SCHEDULES = {
     "idle": [(0.0, lo_periods(9.125)), (1.0, lo_periods(110))],
 }
 
+# the lo_zero bench holds zero code for 44 periods (1.5 ns) and reads its last 6; the zero-code
+# output is steady from about 0.9 ns, once the mission clock's burst has cleared the code flag
+SCHEDULES["lo_zero"] = [(0.0, lo_periods(44.125))]
+
 # a state marker may lag the code edges by at most 4 periods (0.14 ns). the gates of the next
 # code's tail switches and dummies start to move within 0.2 ns of its edge, long before its current
 # reaches the output, and in pa a 12-period lag read the full state's VCC power 4 % low at tt and
