@@ -19,6 +19,9 @@ ctout tout 0 1p
 
 .control
 save v(rfout) v(state)
+* trapezoidal at reltol 1e-3, which damps nothing numerically; it read 0.166 mV at ff_cold, where
+* gear at reltol 1e-4 read 0.165 mV
+option method=trap reltol=1e-3
 tran 0.5p 4n 0 0.5p
 meas tran rfmax max v(rfout) from=3n to=4n
 meas tran rfmin min v(rfout) from=3n to=4n

@@ -161,7 +161,7 @@ Figures are pa's vce_peak_v, way 1 extracted.
    * - 17
      - Attempt 15 with the buses' pair coupled at -0.995 (14.1 pH a side in difference mode,
        0.04 pH in common mode)
-     - TT17
+     - 1.391
      - 1.559
      - ff_cold output unchanged (14.41 dBm); idle bench 0.17 mV, where attempt 15 oscillated
 
