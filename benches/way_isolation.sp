@@ -132,7 +132,8 @@ let period = 1/29.5e9
 let step_on = 2.5e-9
 let step_off = 4.5e-9
 let dt = period/64
-* trapezoidal at reltol 1e-3: 1.42 % at ff_cold, where gear at reltol 1e-4 read 1.47 %
+* trapezoidal at reltol 1e-3 read 1.42 % at ff_cold; gear at reltol 1e-4 read 1.47 % there on the
+* design before, with way 1's buses uncoupled
 option method=trap reltol=1e-3
 tran $&dt 6.5n 0 $&dt
 linearize
