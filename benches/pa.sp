@@ -28,7 +28,9 @@ foreach way 2 3 4
   save v(xdut.xcore.xa{$way}.xu0.mid)
 end
 * trapezoidal integration at reltol 1e-3 takes half the time of gear at 1e-4 and reads within
-* 0.05 dB and 4 mV of it at tt, where gear at 1e-3 damped the output by 0.16 dB
+* 0.02 dB and 4 mV of it at all four corners, and gear at a 1 ps bound reads within 0.02 dB and
+* 4 mV of gear at 0.5 ps. gear at reltol 1e-3 damped the output by 0.16 dB, and trap at a 0.5 ps
+* bound stopped at tt with a time step too small in way 1's VTAIL replica
 option method=trap reltol=1e-3
 tran 1p $&run_stop 0 1p
 .include $ROOT/benches/lib/vce.inc
