@@ -40,6 +40,9 @@ xcn1_b2 bp cn cap_cmim w=1.14u l=1.14u
 xcn2_b2 bn cp cap_cmim w=1.14u l=1.14u
 
 * unary cells, weight 8, 3.3 mA on two emitters
+* their MIMs are 0.6 fF under dpa_cell's: the drawn bus crossings and risers add about 2.1 fF of
+* base-to-opposite-collector coupling a side beyond the same-side coupling, and lo_zero still read
+* way 1 over-neutralised by about as much again at tt
 * cell u0
 xq1_u0 cp bp tail_u0 vss npn13G2 Nx=2 selft=0
 xq2_u0 cn bn tail_u0 vss npn13G2 Nx=2 selft=0
@@ -49,8 +52,8 @@ xd_u0 tail_u0 gb3 tail_u0 vss sg13_lv_nmos w=230.4u l=0.13u ng=28
 + ad=43.776p pd=241.04u as=46.2446p ps=258.097u
 xm_u0 mid_u0 vtail vss vss sg13_lv_nmos w=512u l=0.13u ng=64
 + ad=97.28p pd=536.32u as=99.68p ps=552.92u
-xcn1_u0 bp cn cap_cmim w=1.612u l=1.612u
-xcn2_u0 bn cp cap_cmim w=1.612u l=1.612u
+xcn1_u0 bp cn cap_cmim w=1.485u l=1.485u
+xcn2_u0 bn cp cap_cmim w=1.485u l=1.485u
 * cell u1
 xq1_u1 cp bp tail_u1 vss npn13G2 Nx=2 selft=0
 xq2_u1 cn bn tail_u1 vss npn13G2 Nx=2 selft=0
@@ -60,8 +63,8 @@ xd_u1 tail_u1 gb4 tail_u1 vss sg13_lv_nmos w=230.4u l=0.13u ng=28
 + ad=43.776p pd=241.04u as=46.2446p ps=258.097u
 xm_u1 mid_u1 vtail vss vss sg13_lv_nmos w=512u l=0.13u ng=64
 + ad=97.28p pd=536.32u as=99.68p ps=552.92u
-xcn1_u1 bp cn cap_cmim w=1.612u l=1.612u
-xcn2_u1 bn cp cap_cmim w=1.612u l=1.612u
+xcn1_u1 bp cn cap_cmim w=1.485u l=1.485u
+xcn2_u1 bn cp cap_cmim w=1.485u l=1.485u
 * cell u2
 xq1_u2 cp bp tail_u2 vss npn13G2 Nx=2 selft=0
 xq2_u2 cn bn tail_u2 vss npn13G2 Nx=2 selft=0
@@ -71,8 +74,8 @@ xd_u2 tail_u2 gb5 tail_u2 vss sg13_lv_nmos w=230.4u l=0.13u ng=28
 + ad=43.776p pd=241.04u as=46.2446p ps=258.097u
 xm_u2 mid_u2 vtail vss vss sg13_lv_nmos w=512u l=0.13u ng=64
 + ad=97.28p pd=536.32u as=99.68p ps=552.92u
-xcn1_u2 bp cn cap_cmim w=1.612u l=1.612u
-xcn2_u2 bn cp cap_cmim w=1.612u l=1.612u
+xcn1_u2 bp cn cap_cmim w=1.485u l=1.485u
+xcn2_u2 bn cp cap_cmim w=1.485u l=1.485u
 * cell u3
 xq1_u3 cp bp tail_u3 vss npn13G2 Nx=2 selft=0
 xq2_u3 cn bn tail_u3 vss npn13G2 Nx=2 selft=0
@@ -82,8 +85,8 @@ xd_u3 tail_u3 gb6 tail_u3 vss sg13_lv_nmos w=230.4u l=0.13u ng=28
 + ad=43.776p pd=241.04u as=46.2446p ps=258.097u
 xm_u3 mid_u3 vtail vss vss sg13_lv_nmos w=512u l=0.13u ng=64
 + ad=97.28p pd=536.32u as=99.68p ps=552.92u
-xcn1_u3 bp cn cap_cmim w=1.612u l=1.612u
-xcn2_u3 bn cp cap_cmim w=1.612u l=1.612u
+xcn1_u3 bp cn cap_cmim w=1.485u l=1.485u
+xcn2_u3 bn cp cap_cmim w=1.485u l=1.485u
 * cell u4
 xq1_u4 cp bp tail_u4 vss npn13G2 Nx=2 selft=0
 xq2_u4 cn bn tail_u4 vss npn13G2 Nx=2 selft=0
@@ -93,8 +96,8 @@ xd_u4 tail_u4 gb7 tail_u4 vss sg13_lv_nmos w=230.4u l=0.13u ng=28
 + ad=43.776p pd=241.04u as=46.2446p ps=258.097u
 xm_u4 mid_u4 vtail vss vss sg13_lv_nmos w=512u l=0.13u ng=64
 + ad=97.28p pd=536.32u as=99.68p ps=552.92u
-xcn1_u4 bp cn cap_cmim w=1.612u l=1.612u
-xcn2_u4 bn cp cap_cmim w=1.612u l=1.612u
+xcn1_u4 bp cn cap_cmim w=1.485u l=1.485u
+xcn2_u4 bn cp cap_cmim w=1.485u l=1.485u
 * cell u5
 xq1_u5 cp bp tail_u5 vss npn13G2 Nx=2 selft=0
 xq2_u5 cn bn tail_u5 vss npn13G2 Nx=2 selft=0
@@ -104,8 +107,8 @@ xd_u5 tail_u5 gb8 tail_u5 vss sg13_lv_nmos w=230.4u l=0.13u ng=28
 + ad=43.776p pd=241.04u as=46.2446p ps=258.097u
 xm_u5 mid_u5 vtail vss vss sg13_lv_nmos w=512u l=0.13u ng=64
 + ad=97.28p pd=536.32u as=99.68p ps=552.92u
-xcn1_u5 bp cn cap_cmim w=1.612u l=1.612u
-xcn2_u5 bn cp cap_cmim w=1.612u l=1.612u
+xcn1_u5 bp cn cap_cmim w=1.485u l=1.485u
+xcn2_u5 bn cp cap_cmim w=1.485u l=1.485u
 * cell u6
 xq1_u6 cp bp tail_u6 vss npn13G2 Nx=2 selft=0
 xq2_u6 cn bn tail_u6 vss npn13G2 Nx=2 selft=0
@@ -115,6 +118,6 @@ xd_u6 tail_u6 gb9 tail_u6 vss sg13_lv_nmos w=230.4u l=0.13u ng=28
 + ad=43.776p pd=241.04u as=46.2446p ps=258.097u
 xm_u6 mid_u6 vtail vss vss sg13_lv_nmos w=512u l=0.13u ng=64
 + ad=97.28p pd=536.32u as=99.68p ps=552.92u
-xcn1_u6 bp cn cap_cmim w=1.612u l=1.612u
-xcn2_u6 bn cp cap_cmim w=1.612u l=1.612u
+xcn1_u6 bp cn cap_cmim w=1.485u l=1.485u
+xcn2_u6 bn cp cap_cmim w=1.485u l=1.485u
 .ends array_main

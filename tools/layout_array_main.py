@@ -28,6 +28,15 @@ GATE_L = 0.13
 MIM_SIDE = 1.14
 DUMMY_RATIO = 0.9
 
+# cap_cmim per um2 and per um of edge, typical, in fF
+MIM_AREA_FF = 1.5
+MIM_EDGE_FF = 0.04
+
+# taken off each unary cell's neutralising MIM, the binary cells' being at the minimum side already.
+# 0.3 fF is the drawn wiring's base-to-opposite-collector coupling less its same-side coupling, and
+# 0.3 fF more nulls way 1's zero-code feedthrough at tt, which still read over-neutralised without it
+NEUTRAL_TRIM_FF = 0.6
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds"
 PCELLS = OUT / "pcells"
@@ -99,6 +108,10 @@ def nmos(width, count):
 
 
 def mim(side):
+    # the side that gives the schematic's capacitance less NEUTRAL_TRIM_FF, solved from area and edge terms
+    wanted = MIM_AREA_FF * side ** 2 + 4 * MIM_EDGE_FF * side - NEUTRAL_TRIM_FF
+    side = (math.sqrt((2 * MIM_EDGE_FF) ** 2 + MIM_AREA_FF * wanted) - 2 * MIM_EDGE_FF) / MIM_AREA_FF
+
     # 1.14 um square is 1.2996 um2, under the 1.30 um2 of rule MIM.f, so the smallest drawn side is 1.145 um
     side = max(round(side / 0.005) * 0.005, 1.145)
     return pcell("cmim", f"cmim_{round(side * 1000)}n", f"w={side:.3f}u;l={side:.3f}u"), side
