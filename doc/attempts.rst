@@ -494,3 +494,47 @@ to the RTL (a registered select and output stage for every bit, clocked by the b
 with TRSTN acting through it) and code drivers with equal input stages. Neither is attempted here.
 The row stays pending at 680 ps (slow corner), and the whole-amplifier benches, which assume the
 50 ps budget, are optimistic for test-mode row changes and for reset until it is met.
+
+Crossed LO feedthrough (crossed lo_feedthrough, at most -35 dBc)
+-----------------------------------------------------------------
+
+The crossing tt_capwcs_hbtbcs moves the MIMs up by 10 % and C_bc down by 13 %, so every way is
+over-neutralised there. The clean-clone CI run of b84cbcc read -34.61 dBc. Way 1's extraction
+added about 2.1 fF a side of base-to-opposite-collector coupling beyond the same-side coupling
+(see the design failures), and lo_zero read way 1 at -24.7 dB of zero-code feedthrough at tt,
+its primary 261 degrees from its base, with the schematic ways at -32.5 dB to -41.8 dB. The
+attempts trim the unary cells' MIMs in the drawn array and in circuit/array_main.sp. The binary
+cells' MIMs stay at the minimum side. Figures are lo_zero's way1_feedthrough_db and lo_leakage_dbm
+and pa's lo_feedthrough_dbc, way 1 extracted, with the CPU-minutes of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 30
+
+   * - Attempt
+     - Change
+     - lo_zero, way 1 (dB) / leakage (dBm)
+     - pa, lo_feedthrough (dBc)
+   * - 0
+     - dpa_cell's MIMs, 1.145 um and 1.61 um drawn
+     - tt -24.69 / -27.93 (1.9 min), ff_cold -24.83 / -27.62 (2.2 min)
+     - tt_capwcs_hbtbcs -34.61 (CI)
+   * - 1
+     - unary MIMs 1.55 um, 0.3 fF under dpa_cell's, the wiring's share
+     - tt -30.56 / -30.91 (1.7 min), ff_cold -30.21 / -30.35 (1.7 min), ss_hot -31.58 / -32.52
+       (2.3 min)
+     - tt_capwcs_hbtbcs -36.30 (7.5 min), vce_peak 1.378 V, pout_full 13.80 dBm
+   * - 2
+     - unary MIMs 1.485 um, 0.6 fF under dpa_cell's
+     - tt -56.30 / -35.77 (time not kept), ff_cold -39.10 / -34.69 (2.5 min), ss_hot -39.85 /
+       -36.48 (2.1 min), ss_cold -49.38 / -35.41 (2.9 min)
+     - tt_capwcs_hbtbcs -38.25 (5.9 min), vce_peak 1.374 V; tt -49.15 (5.6 min), vce_peak
+       1.381 V, pout_full 13.43 dBm; ff_cold -48.65 (9.0 min), vce_peak 1.557 V,
+       pout_full 14.48 dBm
+
+Attempt 1 left way 1's primary at the same phase with half the swing, so about as much
+over-neutralisation remained, and attempt 2 took it out. Attempt 2 is the design. Way 1 now has
+the least zero-code feedthrough of the four ways at tt. At the crossing the MIMs and C_bc still
+move about 23 % apart on every way, which no MIM size can follow. The drawn array passes DRC, LVS, extraction and its
+planted fault (`signoff run signoff/array_main.toml --only drc,lvs,pex` and `--only faults`,
+0.6 and 0.2 CPU-minutes). The code-step row of array_main was not run.

@@ -383,3 +383,14 @@ LO stopped (idle bench, 2.34 mV at RFOUT against 1 mV, 105 mV of common mode on 
 collectors), while at full code the 2 f0 common mode raised way 1's Vce to 1.67 V. The pair is now
 coupled at -0.995, which keeps 14.1 pH in difference mode and leaves 0.04 pH in common mode.
 
+
+Way 1 over-neutralised by its wiring
+------------------------------------
+The drawn array first carried dpa_cell's neutralising MIMs (1.145 um and 1.61 um square). Its
+extraction adds 3.30 fF from bn to cp and 2.74 fF from bp to cn, against 1.34 fF from bp to cp and
+0.48 fF from bn to cn, so the wiring adds about 2.1 fF a side to the neutralisation. Way 1 read
+-24.7 dB of zero-code feedthrough at tt in lo_zero, where the schematic ways read -32.5 dB to
+-41.8 dB, and the crossing tt_capwcs_hbtbcs, which moves the MIMs up by 10 % and C_bc down by
+13 %, missed lo_feedthrough at -34.61 dBc. The unary cells' MIMs are now 1.485 um square, 0.6 fF
+under dpa_cell's, which takes out the wiring's share and the over-neutralisation that lo_zero
+still showed once it was gone.
