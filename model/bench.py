@@ -15,7 +15,7 @@ def walk_and_model(env):
     """Simulates the code walk and the LO path's noise at the corner, then fits the model."""
     walk = tables.simulate(env)
     tables.write_walk(walk, env["SIGNOFF_DIR"])
-    floor = noise.floor_db(noise.density_v(env), walk.base_swing_v)
+    floor = noise.floor_db(*noise.density_v(env), walk.base_swing_v)
     return walk, amplifier.fit(walk, noise_floor_db=floor)
 
 
@@ -23,24 +23,31 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def emit_held_out(model, walk):
+    errors = amplifier.held_out_errors(model, walk)
+    for number, error in enumerate(errors, start=1):
+        emit(f"held_out{number}_m", error.point.m)
+        emit(f"held_out{number}_pout_dbm", error.point.pout_dbm)
+        emit(f"held_out{number}_error_db", error.pout_db)
+        emit(f"held_out{number}_phase_error_deg", error.phase_deg)
+    emit("pout_error_db", amplifier.pout_error_db(errors))
+    emit("phase_error_deg", amplifier.phase_error_deg(errors))
+
+
 def model_bench(env):
     walk, model = walk_and_model(env)
-    errors = amplifier.held_out_errors_db(model, walk)
-    for number, (point, error) in enumerate(errors, start=1):
-        emit(f"held_out{number}_m", point.m)
-        emit(f"held_out{number}_pout_dbm", point.pout_dbm)
-        emit(f"held_out{number}_error_db", error)
     full = walk.points[-1]
-    phases = [point.phase_deg - full.phase_deg for point in walk.points if point.m >= 0.165]
+    phases = [amplifier.wrapped_deg(point.phase_deg - full.phase_deg) for point in walk.points if point.m >= 0.165]
     emit("pout_full_dbm", full.pout_dbm)
     emit("am_pm_span_deg", max(phases) - min(phases))
     emit("noise_floor_db", model.noise_floor_db)
-    emit("pout_error_db", max(abs(error) for _, error in errors))
+    emit_held_out(model, walk)
 
 
 def evm_bench(env):
     from model import evm_run
     walk, model = walk_and_model(env)
+    emit_held_out(model, walk)
     for name, value in evm_run.figures(model, Path(env["SIGNOFF_DIR"])).items():
         emit(name, value)
 

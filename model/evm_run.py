@@ -1,8 +1,15 @@
+#!/usr/bin/env python3
 """EVM of the OFDM test signal through one corner's model, with codes and pre-rotation from the typical table."""
+
+import argparse
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from model import evm, ofdm, predistortion
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import amplifier, evm, noise, ofdm, predistortion, tables  # noqa: E402
 
 NOISE_SEED = 7
 CONSTELLATION_SYMBOLS = 4
@@ -34,15 +41,16 @@ def transmit(model, waveform, rows):
     return outputs[index] * np.exp(1j * (command + jitter)), index
 
 
-def figures(model, folder):
+def figures(model, folder=None, table=None):
     waveform = ofdm.generate(ofdm.Parameters())
-    rows = predistortion.read_table()
+    rows = predistortion.read_table(*([table] if table else []))
     received, index = transmit(model, waveform, rows)
     result = evm.measure(waveform, received)
-    points = result.constellation[:CONSTELLATION_SYMBOLS].ravel()
-    reference = waveform.constellation[:CONSTELLATION_SYMBOLS].ravel()
-    np.savetxt(folder / "constellation.csv", np.column_stack([points.real, points.imag, reference.real, reference.imag]),
-               delimiter=",", header="i,q,reference_i,reference_q", comments="", fmt="%.5f")
+    if folder is not None:
+        points = result.constellation[:CONSTELLATION_SYMBOLS].ravel()
+        reference = waveform.constellation[:CONSTELLATION_SYMBOLS].ravel()
+        np.savetxt(Path(folder) / "constellation.csv", np.column_stack([points.real, points.imag, reference.real, reference.imag]),
+                   delimiter=",", header="i,q,reference_i,reference_q", comments="", fmt="%.5f")
     return {
         "papr_db": waveform.papr_db,
         "rows_used": len(np.unique(index)),
@@ -51,3 +59,28 @@ def figures(model, folder):
         "evm_pct": result.evm_pct,
         "evm_db": result.evm_db,
     }
+
+
+def recorded_model(folder):
+    """The model of a recorded walk: tables.csv, cells.csv, walk.txt and the noise run's noise.dat."""
+    walk = tables.read_walk(folder)
+    floor = noise.floor_db(*noise.read_density(Path(folder) / "noise.dat"), walk.base_swing_v)
+    return amplifier.fit(walk, noise_floor_db=floor)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="EVM of a recorded walk, as the evm bench computes it")
+    parser.add_argument("walk", help="folder with the walk's tables.csv, cells.csv, walk.txt and noise.dat")
+    parser.add_argument("--table", default=str(predistortion.ROOT / "model" / "predistortion.csv"),
+                        help="typical-corner predistortion table")
+    arguments = parser.parse_args()
+    try:
+        model = recorded_model(arguments.walk)
+        for name, value in figures(model, table=arguments.table).items():
+            print(f"{name} = {value:.6g}")
+    except (tables.TableError, evm.RecordError) as error:
+        sys.exit(f"evm_run: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -57,7 +57,8 @@ def read_table(path=ROOT / "model" / "predistortion.csv"):
             amplitude, phase = float(fields[5]), float(fields[6])
         except (ValueError, IndexError) as error:
             raise tables.TableError(f"{path}:{number}: unparsed line {line!r}") from error
-        if len(fields) != 7 or not all(0 <= code <= code_table.FULL_CODE for code in codes):
+        if (len(fields) != 7 or not all(0 <= code <= code_table.FULL_CODE for code in codes)
+                or not (math.isfinite(amplitude) and math.isfinite(phase))):
             raise tables.TableError(f"{path}:{number}: unparsed line {line!r}")
         rows.append((codes, amplitude, phase))
     if any(later[1] < earlier[1] for earlier, later in zip(rows, rows[1:])):

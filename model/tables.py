@@ -16,16 +16,18 @@ import bench_codes  # noqa: E402
 import code_table  # noqa: E402
 import measure  # noqa: E402
 
-# nine table codes with a node at every way's start, and four held out between them; the walk
-# rises in m so that every step is small and VTAIL is not kicked
-TABLE_M = (0.0, 0.165, 0.33, 0.415, 0.5, 0.625, 0.75, 0.875, 1.0)
+# ten table codes with a node at every way's start and one at code 5, where way 1's phase turns
+# fastest, and four held out between them; the walk rises in m so that every step is small and
+# VTAIL is not kicked
+TABLE_M = (0.0, 0.08, 0.165, 0.33, 0.415, 0.5, 0.625, 0.75, 0.875, 1.0)
 HELD_OUT_M = (0.25, 0.46, 0.6875, 0.9375)
 WALK_M = tuple(sorted(TABLE_M + HELD_OUT_M))
 
-# a code reaches the cells 0.65 ns (tt) to 0.85 ns (ss_hot, way 1) after its edge, through the
-# sequencer and the slope-limited drivers with their lags; the walk's steps are small, so each code
-# gets 34 periods (1.15 ns) and the last 6 are read
-STATE_PERIODS = 34
+# a code reaches the cells 0.55 ns (ff_cold) to 0.85 ns (ss_hot, way 1) after its edge. the state
+# marker lags the code edges by 12 periods, so a 22-period state is read 28 to 34 periods after its
+# edge, before the next code has reached the cells. the last state gets no lag and keeps 34 periods
+STATE_PERIODS = 22
+LAST_PERIODS = 34
 READ_PERIODS = 6
 
 CELLS = ("b0", "b1", "b2", "u0", "u1", "u2", "u3", "u4", "u5", "u6")
@@ -130,13 +132,14 @@ def fixture(netlist):
 
 
 def schedule():
-    lengths = [bench_codes.FIRST_NS] + [bench_codes.lo_periods(STATE_PERIODS)] * (len(WALK_M) - 1)
+    middle = [bench_codes.lo_periods(STATE_PERIODS)] * (len(WALK_M) - 2)
+    lengths = [bench_codes.FIRST_LAGGED_NS, *middle, bench_codes.lo_periods(LAST_PERIODS)]
     return list(zip(WALK_M, lengths))
 
 
 def codes_text():
     """The CODE stimulus of the walk, in the form of the benches' generated code files."""
-    return "\n".join(bench_codes.stimulus_lines(schedule()))
+    return "\n".join(bench_codes.stimulus_lines(schedule(), lag_ns=bench_codes.MARKER_LAG_NS))
 
 
 def deck_text(env, probes):
@@ -256,19 +259,31 @@ def write_walk(walk, folder):
     (folder / "walk.txt").write_text(f"corner = {walk.corner}\nbase_swing_v = {walk.base_swing_v:.6g}\n")
 
 
+def finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not a finite number")
+    return value
+
+
 def read_walk(folder):
     folder = Path(folder)
     try:
         with open(folder / "tables.csv", newline="") as handle:
-            points = tuple(Point(m=float(row["m"]), codes=tuple(int(row[f"code{way}"]) for way in WAYS),
-                                 held_out=row["held_out"] == "1", amplitude_v=float(row["amplitude_v"]),
-                                 phase_deg=float(row["phase_deg"]), collector_mw=float(row["collector_mw"]))
+            points = tuple(Point(m=finite(row["m"]), codes=tuple(int(row[f"code{way}"]) for way in WAYS),
+                                 held_out=bool(int(row["held_out"])), amplitude_v=finite(row["amplitude_v"]),
+                                 phase_deg=finite(row["phase_deg"]), collector_mw=finite(row["collector_mw"]))
                            for row in csv.DictReader(handle))
         with open(folder / "cells.csv", newline="") as handle:
-            currents = {(int(row["way"]), row["cell"]): float(row["current_ma"]) for row in csv.DictReader(handle)}
+            currents = {(int(row["way"]), row["cell"]): finite(row["current_ma"]) for row in csv.DictReader(handle)}
         settings = dict(line.split(" = ") for line in (folder / "walk.txt").read_text().splitlines())
-    except (OSError, KeyError, ValueError) as error:
+        corner, swing = settings["corner"], finite(settings["base_swing_v"])
+    except (OSError, KeyError, ValueError, TypeError) as error:
         raise TableError(f"{folder}: unreadable tables ({error})") from error
-    if len(points) != len(WALK_M) or len(currents) != 4 * len(CELLS):
-        raise TableError(f"{folder}: {len(points)} points and {len(currents)} cells, expected {len(WALK_M)} and {4 * len(CELLS)}")
-    return Walk(settings["corner"], points, currents, float(settings["base_swing_v"]))
+    if [point.m for point in points] != list(WALK_M) or [point.held_out for point in points] != [m in HELD_OUT_M for m in WALK_M]:
+        raise TableError(f"{folder}: the walk's codes {[point.m for point in points]} are not {list(WALK_M)}")
+    if any(point.codes != code_table.code(point.m) for point in points):
+        raise TableError(f"{folder}: a row's codes are not the table's at its m")
+    if set(currents) != {(way, cell) for way in WAYS for cell in CELLS} or not all(current > 0 for current in currents.values()):
+        raise TableError(f"{folder}: cells.csv must give a positive current for each of the {4 * len(CELLS)} cells")
+    return Walk(corner, points, currents, swing)
