@@ -22,9 +22,8 @@ def measured(name):
     return evm.measure(ofdm.generate(parameters), samples)
 
 
-@pytest.mark.parametrize("name", ["evm_gain_phase.txt", "evm_phase_gain.txt"])
-def test_known_gain_and_phase_error(name):
-    result = measured(name)
+def test_known_gain_and_phase_error_on_the_data():
+    result = measured("evm_gain_phase.txt")
     expected = known_evm(GAIN_ERROR, PHASE_ERROR)
     assert abs(result.evm_db - 20 * math.log10(expected)) < TOLERANCE_DB
     assert result.evm_pct == pytest.approx(100 * expected, rel=1e-3)
@@ -33,6 +32,18 @@ def test_known_gain_and_phase_error(name):
     # a measurement with either error doubled or the gain error's sign swapped would fail
     for gain, phase in [(2 * GAIN_ERROR, PHASE_ERROR), (GAIN_ERROR, 2 * PHASE_ERROR), (-GAIN_ERROR, PHASE_ERROR)]:
         assert abs(20 * math.log10(known_evm(gain, phase)) - 20 * math.log10(expected)) > TOLERANCE_DB
+
+
+def test_known_gain_and_phase_error_on_the_preamble():
+    # the preamble's gain g = 1.1 exp(0.3j) divides clean data, so the error is |1/g - 1|, not |g - 1|:
+    # g = 1.050870 + 0.325072j, 1/g = 0.868488 - 0.268654j, |1/g - 1| = 0.29912 (-10.48 dB against -9.66 dB)
+    result = measured("evm_preamble_gain_phase.txt")
+    gain = (1 + GAIN_ERROR) * cmath.exp(1j * PHASE_ERROR)
+    expected = abs(1 / gain - 1)
+    assert expected == pytest.approx(0.29912, abs=1e-5)
+    assert abs(result.evm_db - 20 * math.log10(expected)) < TOLERANCE_DB
+    assert abs(result.gain - gain) < 1e-6
+    assert abs(20 * math.log10(known_evm(GAIN_ERROR, PHASE_ERROR)) - result.evm_db) > 0.5
 
 
 def test_clean_record():

@@ -16,18 +16,26 @@ PHASE_ERROR = 0.3
 SHORT = ofdm.Parameters(sample_rate_hz=320e6, fft_size=256, cyclic_prefix=18, data_symbols=2)
 
 
-def scale(parameters, samples, gain):
+def data_part(parameters):
+    return slice(parameters.symbol_length, None)
+
+
+def preamble_part(parameters):
+    return slice(0, parameters.symbol_length)
+
+
+def scale(parameters, samples, gain, part=data_part):
     result = samples.copy()
-    data = slice(parameters.symbol_length, None)
-    result[data] = np.abs(result[data]) * (1 + gain) * np.exp(1j * np.angle(result[data]))
+    where = part(parameters)
+    result[where] = np.abs(result[where]) * (1 + gain) * np.exp(1j * np.angle(result[where]))
     return result
 
 
-def rotate(parameters, samples, phase):
+def rotate(parameters, samples, phase, part=data_part):
     result = samples.copy()
-    data = slice(parameters.symbol_length, None)
-    real, imaginary = result[data].real, result[data].imag
-    result[data] = (real * np.cos(phase) - imaginary * np.sin(phase)) + 1j * (real * np.sin(phase) + imaginary * np.cos(phase))
+    where = part(parameters)
+    real, imaginary = result[where].real, result[where].imag
+    result[where] = (real * np.cos(phase) - imaginary * np.sin(phase)) + 1j * (real * np.sin(phase) + imaginary * np.cos(phase))
     return result
 
 
@@ -47,8 +55,9 @@ def main():
     evm.write_record(HERE / "evm_clean.txt", SHORT, clean, NOTE)
     gain_phase = rotate(SHORT, scale(SHORT, clean, GAIN_ERROR), PHASE_ERROR)
     evm.write_record(HERE / "evm_gain_phase.txt", SHORT, gain_phase, NOTE)
-    phase_gain = scale(SHORT, rotate(SHORT, clean, PHASE_ERROR), GAIN_ERROR)
-    evm.write_record(HERE / "evm_phase_gain.txt", SHORT, phase_gain, NOTE)
+    # the same errors on the preamble alone, which the equaliser divides out of the data
+    preamble = rotate(SHORT, scale(SHORT, clean, GAIN_ERROR, preamble_part), PHASE_ERROR, preamble_part)
+    evm.write_record(HERE / "evm_preamble_gain_phase.txt", SHORT, preamble, NOTE)
 
     # failures, cut or edited from a clean record
     lines = short_record_lines()
