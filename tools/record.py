@@ -16,6 +16,7 @@ CONFIGURATIONS = ("godohertyarray", "crossed", "array_main")
 LOGS = ("run.log", "post.log", "command.log")
 MODEL_COLUMNS = ["m", "code1", "code2", "code3", "code4", "held_out", "amplitude_v", "phase_deg", "pout_dbm", "collector_mw"]
 EVM_COLUMNS = ["i", "q", "reference_i", "reference_q"]
+WALK_FILES = ("cells.csv", "walk.txt", "noise.dat")
 CONSTELLATION_POINTS = 2000
 
 # a figure line as meas and print write it; ngspice's own messages have several words before '='
@@ -109,6 +110,16 @@ def check(run, names):
             raise RecordError(f"{shown(folder / 'spec' / 'values.csv')} is missing; the run of {name} did not finish")
 
 
+def walk_files(path, into, tables):
+    """A model walk's own files, from which its model, and so its EVM, can be rebuilt (model/evm_run.py)."""
+    files = {f"{into}/tables.csv": tables}
+    for name in WALK_FILES:
+        if not (path / name).is_file():
+            raise RecordError(f"{shown(path / name)} is missing beside the walk's tables.csv")
+        files[f"{into}/{name}"] = (path / name).read_text()
+    return files
+
+
 def collect(run, name):
     """The files of one configuration's record, as {file name: text}."""
     folder = run / name
@@ -124,8 +135,11 @@ def collect(run, name):
             raise RecordError(f"{shown(path)} holds none of {', '.join(LOGS)}")
         for log in logs:
             figures += [[bench, where, key, value] for key, value in parse_figures(log.read_text(errors="replace"), shown(log))]
-        if bench == "model" and (path / "tables.csv").is_file():
-            files[f"model_{where}.csv"] = csv_text(read_csv(path / "tables.csv", MODEL_COLUMNS))
+        if bench in ("model", "evm") and (path / "tables.csv").is_file():
+            tables = csv_text(read_csv(path / "tables.csv", MODEL_COLUMNS))
+            if bench == "model":
+                files[f"model_{where}.csv"] = tables
+            files.update(walk_files(path, f"walks/{bench}_{where}", tables))
         if bench == "evm" and (path / "constellation.csv").is_file():
             files[f"evm_{where}.csv"] = csv_text(thin(read_csv(path / "constellation.csv", EVM_COLUMNS), CONSTELLATION_POINTS))
     files["figures.csv"] = csv_text(figures)
@@ -141,6 +155,7 @@ def write(into, name, files):
     shutil.rmtree(staging, ignore_errors=True)
     staging.mkdir(parents=True)
     for file, text in files.items():
+        (staging / file).parent.mkdir(parents=True, exist_ok=True)
         (staging / file).write_text(text)
     target = into / name
     if target.exists():
@@ -173,8 +188,9 @@ def main():
         write(into, name, files)
         figures = files["figures.csv"].count("\n") - 1
         extra = sorted(file for file in files if file.startswith(("model_", "evm_")))
+        walks = sorted({str(Path(file).parent) for file in files if file.startswith("walks/")})
         print(f"record: {shown(into / name)} from {shown(run / name)}, {figures} figures"
-              + (f", {', '.join(extra)}" if extra else ""))
+              + (f", {', '.join(extra)}" if extra else "") + (f", {', '.join(walks)}" if walks else ""))
 
 
 if __name__ == "__main__":
