@@ -3,68 +3,105 @@
 The error model predicts the complex RF output of godohertyarray for any row of the Doherty code
 table at one corner and mismatch sample. It is built from a short transistor run of the whole
 amplifier, and it plays the amplifier in the EVM run, where a full OFDM record would take far too
-long in ngspice.
+long in ngspice. The model is static: each code row has one output, whatever the rows before it.
 
 ## Tables
 
 `model/tables.py` writes a deck that includes the sign-off netlist of the corner (way 1's drawn
 array from its extraction, every other block from its schematic) with the benches' fixture, LO and
-sequencer, and walks the code table upward through thirteen rows: nine table rows at m = 0, 0.165,
-0.33, 0.415, 0.5, 0.625, 0.75, 0.875 and 1, which put a node at every way's start, and four held-out
-rows at m = 0.25, 0.46, 0.6875 and 0.9375. A code reaches the cells about 0.35 ns after its edge,
-through the sequencer and the slope-limited code drivers, and they settle by 0.55 ns, so each row is
-held for 26 LO periods and the fundamental of RFOUT is read over the last 10. The walk rises in
-small steps, so VTAIL is not kicked as it is by a full-scale step. Each row gives the amplitude and
-phase of the output (AM-AM and AM-PM) and the collector power. Every cell's tail current is read at
-full code from its current source, so the run's own mismatch sample is in the model.
+sequencer, and walks the code table upward through fourteen rows. Ten are table rows, at m = 0,
+0.08, 0.165, 0.33, 0.415, 0.5, 0.625, 0.75, 0.875 and 1, which put a node at every way's start and
+one at way 1's code 5, where its phase turns fastest. Four are held out of the fit, at m = 0.25,
+0.46, 0.6875 and 0.9375. The walk rises in small steps, so VTAIL is not kicked as it is by a
+full-scale step.
+
+A code reaches the cells 0.55 ns (ff_cold) to 0.85 ns (ss_hot, way 1) after its edge, through the
+sequencer and the slope-limited code drivers. The state marker lags the code edges by 12 LO periods
+(`bench_codes.MARKER_LAG_NS`), so each row is held for 22 periods and read over the 6 periods from
+28 to 34 periods after its edge, before the next code has reached the cells. The first row (zero
+code) is held for 27.125 periods and read 33.125 to 39.125 periods into the run, and the last row
+(full code) gets no lag and is held for 34 periods. The run is 325.125 periods (11.02 ns) long.
+
+Each row gives the amplitude and phase of the fundamental of RFOUT (AM-AM and AM-PM) and the
+collector power. Every cell's tail current is read at full code from its current source, so the
+run's own mismatch sample is in the model. The run folder holds the walk as tables.csv (one line a
+row), cells.csv (every cell's tail current), walk.txt (corner and base-bus swing) and noise.dat
+(the noise run's spectrum), which `read_walk` and `noise.read_density` read back. A missing file,
+a missing or unknown column, a number that is not finite, a row whose codes are not the table's
+at its m, or a walk of other rows raises `TableError`.
 
 ## Equations
 
-Way k's code c_k turns on the cells whose bits are set, and its share of the way's full current is
+The symbols are those of the table below. The way index is k and the cell index is j. The
+transformer's coupling factor is K, never k.
+
+| Symbol | Quantity | Unit |
+|---|---|---|
+| c_k | code of way k | |
+| I_kj | tail current of cell j of way k in the run | mA |
+| x_k | share of way k's full tail current that its code turns on | |
+| Lp_k, Ls_k, K_k | primary and secondary inductance and coupling factor of way k's transformer | pH, pH, |
+| r_k | voltage ratio of way k's transformer, K_k sqrt(Ls_k / Lp_k) | |
+| D | drive of a code row | |
+| y | complex output, peak volts into 50 ohm | V |
+
+The voltage ratio r_k is the inverse of the effective turns ratio n_k of the architecture. Way k's
+code turns on the cells whose bits are set, and
 
 ```
 x_k = sum over cells j on at c_k of I_kj / sum over all cells j of I_kj
+D = sum over k of r_k x_k
 ```
 
-with I_kj the tail current of cell j of way k in the run. The drive of a row weights each way by its
-transformer's voltage ratio n_k = k sqrt(Ls/Lp), read from the combiner:
-
-```
-D = sum over ways of n_k x_k
-```
-
-Along the code table the output follows D smoothly between the ways' starts, where its slope
-changes. The model takes the amplitude |y| and the unwrapped phase arg y of the table rows against
-their drives D_i and passes a monotone piecewise cubic (PCHIP, with Fritsch-Carlson slopes) through
-each, so the row's output is
+with r_k read from circuit/combiner.sp. Along the code table the output follows D smoothly between
+the ways' starts, where the slope of its phase changes. The model takes the amplitude |y| and the
+unwrapped phase arg y of the table rows against their drives D_i. The amplitude is one monotone
+piecewise cubic (PCHIP, with Fritsch-Carlson slopes) through every node, and the phase is one such
+cubic for each span between the ways' starts (m = 0.33, 0.5 and 0.75), so the spans meet at a
+start with the slopes of their own sides. A cubic across a start bends the phase of the span below
+it, and way 1's compression below m = 0.33 needs the amplitude slope from beyond it. Beyond the end
+nodes both continue straight with the end slopes. A row's output is
 
 ```
 y(D) = A(D) exp(j phi(D))
 ```
 
-A straight line between the nodes (the first fit) read way 1's compression below m = 0.33 short by
-up to 0.69 dB at ss_hot; the cubic follows it from the slopes on either side.
-
 A cell whose current is off its weight moves D, and with it the output of every row that turns it
-on, which is the per-cell mismatch term. The row model_agreement compares the model's output power
-at the four held-out rows, which the fit never sees, with the transistors' own figures from the same
-run, and the `model` bench prints the largest difference as pout_error_db.
+on, which is the per-cell mismatch term.
+
+## Agreement with the transistors
+
+The four held-out rows, which the fit never sees, are compared with the transistors' own figures
+from the same run. At each one the error is the model's value less the transistors', in output
+power (dB) and in phase (degrees, within +-180). The bench prints every held-out row's errors and
+the largest of each in magnitude.
+
+| Figure | Row | Limit |
+|---|---|---|
+| pout_error_db | model_agreement (locked) | at most 0.5 dB |
+| phase_error_deg | model_phase_agreement (project) | at most 2 deg |
 
 ## Noise floor
 
 ngspice has no periodic noise analysis, so the LO path's noise is an estimate. `model/noise.py`
 runs .noise from the 50 ohm LO source through way 1's lo_buffer and base tank into its cell array,
-biased by the bias mirror at the corner with every tail on, and reads the noise density S_v on the
-base bus at 29.5 GHz. The switching pairs limit the base drive and pass its zero crossings, so the
-noise is taken as phase noise of the output, with a power over the signal bandwidth B of
+biased by the bias mirror at the corner with every tail on. It reads the output noise density e_n(f)
+(V/sqrt(Hz)) of the base bus's differential voltage at 7 frequencies evenly spaced over the signal
+band, f0 - B/2 to f0 + B/2 (f0 = 29.5 GHz, B = 300 MHz). The band's noise power is the integral of
+the density squared (V^2/Hz), taken by the trapezoidal rule:
 
 ```
-sigma^2 = S_v B / A^2
+N = integral from f0 - B/2 to f0 + B/2 of e_n(f)^2 df      (V^2)
+sigma^2 = N / A^2                                           (rad^2)
+noise_floor_db = 10 log10(sigma^2)
 ```
 
-where A is the base bus's differential swing at full code from the walk. The EVM run adds white
-phase noise of that in-band power. Only way 1's path is taken, and its noise at the quiescent point
-stands in for the noise along the LO cycle.
+where A is the base bus's differential peak swing at full code from the walk. The switching pairs
+limit the base drive and pass its zero crossings, so the noise is taken as phase noise of the
+output. Of a narrowband noise of mean square N on a carrier of peak A, the quadrature half (N/2)
+stands against the carrier power A^2/2, which gives sigma^2 = N / A^2. Only way 1's path is taken,
+and its noise at the quiescent point stands in for the noise along the LO cycle. At tt the density
+is 1.40 nV/sqrt(Hz), N is 5.9e-10 V^2 on a swing of 0.257 V, and the floor is -80.5 dB.
 
 ## Predistortion and EVM run
 
@@ -74,15 +111,64 @@ phase, sorted by amplitude. The file model/predistortion.csv is generated by `ma
 walk at tt and committed, and sign-off compares the two.
 
 The `evm` bench walks the code table at its own corner and sample (ss_hot over three mismatch
-samples) and fits that corner's model, which plays the amplifier. Each sample of the test signal
-takes the row whose typical amplitude is nearest its envelope (the record's peak at full code) and
-an ideal phase modulator sets the signal's phase less that row's typical phase. The output is the
-slow corner's complex output of the row, turned by that phase and by the LO path's phase noise, and
-it is measured as described below.
+samples), prints the held-out errors of that walk as the `model` bench does, and fits that corner's
+model, which plays the amplifier. Each sample of the test signal takes the row whose typical
+amplitude is nearest its envelope (the record's peak at full code), and an ideal phase modulator
+sets the signal's phase less that row's typical phase. The output is the slow corner's complex
+output of the row, turned by that phase and by the LO path's phase noise. The phase noise is white
+over the sample rate with a variance of sigma^2 times the sample rate over B, so that its power
+within the signal band is sigma^2. The output is measured as described below.
+
+`make record` keeps each walk of the model and evm benches under
+results/signoff/godohertyarray/walks/BENCH_WHERE/ (tables.csv, cells.csv, walk.txt and noise.dat),
+so a recorded EVM can be computed again from results/ with the predistortion table of the recorded
+commit:
+
+```
+build/venv/bin/python model/evm_run.py results/signoff/godohertyarray/walks/evm_ss_hot_sample_1
+```
+
+### Code quantisation
+
+Each sample holds one row of the code table, so the output carries the code quantisation error,
+which is spread nearly evenly over the model's sample rate of 1.28 GHz. The signal band (300 MHz)
+takes 23 % of it. With the typical model playing its own table without noise, the quantisation
+error is -37.9 dB of the signal in all and the EVM is -44.2 dB. A modulator that runs faster than
+the model's sample rate or filters its codes puts less of this error in band.
+
+### What the static model leaves out
+
+The tables are static, so two dynamic effects are not in the model. Both are estimated by
+`model/dynamics.py` from the typical walk and the `make steps` record (results/steps/):
+
+```
+build/venv/bin/python model/dynamics.py --walk build/signoff/model_tt/spec/model/tt
+```
+
+The enable offsets between the ways are designed into the code drivers: way 1 turns on about
+0.1 ns after ways 3 and 4 (145 ps at tt) and off 43 ps after them, and way 2 turns on 39 ps after
+them, against a code sample of 0.78 ns. The steps record shows that these steps act as delays of the
+ways, not as excursions: at tt and ff_cold, the peak Vce of every rising step's state stays within
+8 mV of the level that the new row holds before a falling step. The estimate therefore plays the
+typical model at 64 points a code sample, with each way taking its new code after its own offset,
+and compares the band's content with the same output without offsets after one complex gain. The
+in-band error is -32.9 dB with the phase path aligned to ways 3 and 4 and -36.7 dB with the phase
+path at its best alignment (one sixty-fourth of a sample at a time).
+
+VTAIL's memory shows in the steps record as a row held after a step up reading higher than the same
+row held after a step down. Way 1's codes 8 and 16 are held after a one-code step up in steps_carry
+and after a four-code step down in steps_down at tt, and their peak Vce differs by 14.8 mV and
+16.8 mV on 0.53 V and 0.73 V of swing above the zero-code Vce (at most 2.8 %). The estimate gives
+every sample's output 1.4 % more amplitude after a step up and 1.4 % less after a step down, which
+puts an error of -40.9 dB in band. The readings are peaks of 23-period states that end on a falling
+step, so the figure is a peak-swing difference and stands in for the amplitude.
+
+Added in power to the model's own EVM, these two estimates are the part of the EVM that the model
+does not see.
 
 ## Test signal and EVM
 
-The amplifier is driven with a 64-QAM OFDM signal of 300 MHz occupied bandwidth, built by `model/ofdm.py` from the parameters below. The sample rate is far above the occupied band, so the images of the amplifier's code quantisation fall outside it.
+The amplifier is driven with a 64-QAM OFDM signal of 300 MHz occupied bandwidth, built by `model/ofdm.py` from the parameters below.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -110,7 +196,7 @@ g = sum(conj(P) * R0) / sum(|P|^2)
 EVM = sqrt( sum |Rk / g - Xk|^2 / sum |Xk|^2 )
 ```
 
-Here P is the reference preamble, R0 the received preamble, Rk and Xk the received and reference data bins, and the sums in EVM run over every data bin of every data symbol. The error is therefore normalised to the mean power of the reference constellation, not to its peak. A record of the wrong length, or with NaN or infinite samples, raises `RecordError`.
+Here P is the reference preamble, R0 the received preamble, Rk and Xk the received and reference data bins, and the sums in EVM run over every data bin of every data symbol. The error is therefore normalised to the mean power of the reference constellation, not to its peak. An error of the data alone by a complex factor g reads |g - 1|, and the same error of the preamble alone reads |1/g - 1|. A record of the wrong length, or with NaN or infinite samples, raises `RecordError`.
 
 | Result | Meaning |
 |---|---|
