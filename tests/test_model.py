@@ -248,3 +248,57 @@ def test_a_table_without_a_node_at_a_start_fails():
     walk = replace(walk, points=tuple(point for point in walk.points if point.m != 0.5))
     with pytest.raises(tables.TableError, match="node at every way's start"):
         amplifier.fit(walk, ratios=RATIOS)
+
+
+# records
+
+def evm_run_folder(tmp_path):
+    """A finished run of the evm bench whose sample folder holds the test walk."""
+    import shutil
+    run = tmp_path / "run"
+    folder = run / "godohertyarray" / "spec" / "evm" / "ss_hot_sample_1"
+    shutil.copytree(CASES / "model_walk", folder)
+    (folder / "command.log").write_text("evm_db = -32.5\n")
+    (run / "godohertyarray" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    return run, folder
+
+
+def test_record_keeps_each_walk(tmp_path, monkeypatch):
+    import record
+    monkeypatch.setattr(record, "provenance", lambda folder: ("0" * 40, "clean"))
+    run, _ = evm_run_folder(tmp_path)
+    files = record.collect(run, "godohertyarray")
+    walk = {name.split("/")[-1] for name in files if name.startswith("walks/evm_ss_hot_sample_1/")}
+    assert walk == {"tables.csv", "cells.csv", "walk.txt", "noise.dat"}
+    assert files["walks/evm_ss_hot_sample_1/noise.dat"] == (CASES / "model_walk" / "noise.dat").read_text()
+
+
+def test_record_of_a_walk_without_its_noise_fails(tmp_path):
+    import record
+    run, folder = evm_run_folder(tmp_path)
+    (folder / "noise.dat").unlink()
+    with pytest.raises(record.RecordError, match="noise.dat is missing"):
+        record.collect(run, "godohertyarray")
+
+
+# step memory from the steps record
+
+def steps_file(path, rows):
+    lines = []
+    for state, (codes, peak) in enumerate(rows):
+        lines.append(f"vce_state{state:02d}_v = {peak}")
+        lines += [f"code{way}_state{state:02d} = {code}" for way, code in zip(tables.WAYS, codes)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_rows_held_after_steps_up_and_down(tmp_path):
+    from model import dynamics
+    row = lambda code: (code, 0, 0, 0)  # noqa: E731
+    steps_file(tmp_path / "steps_carry_tt.txt", [(row(0), 0.5), (row(7), 0.9), (row(8), 1.0), (row(7), 1.03), (row(15), 1.1)])
+    steps_file(tmp_path / "steps_down_tt.txt", [(row(16), 1.3), (row(12), 1.25), (row(8), 1.2), (row(4), 1.01), (row(0), 0.9)])
+    steps_file(tmp_path / "steps_up_tt.txt", [(row(0), 0.5), (row(4), 0.8)])
+    # the span of a state holds the row before it: code 8 after 7 (up) peaks at 1.03, after 12 (down) at 1.01
+    assert dynamics.memory_v(tmp_path) == {row(8): pytest.approx((1.03, 1.01, 0.53))}
+    (tmp_path / "steps_up_tt.txt").write_text("vce_peak_v = 1.4\n")
+    with pytest.raises(tables.TableError, match="no states"):
+        dynamics.memory_v(tmp_path)
