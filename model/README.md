@@ -164,7 +164,9 @@ puts an error of -40.9 dB in band. The readings are peaks of 23-period states th
 step, so the figure is a peak-swing difference and stands in for the amplitude.
 
 Added in power to the model's own EVM, these two estimates are the part of the EVM that the model
-does not see.
+does not see. Both were made at tt. Added to the worst of the three ss_hot samples of the `evm`
+bench on this walk (-29.1 dB), they give -28.1 dB with the phase path at its best alignment and
+-27.4 dB with it aligned to ways 3 and 4.
 
 ## Test signal and EVM
 
