@@ -155,8 +155,8 @@ and compares the band's content with the same output without offsets after one c
 in-band error is -32.9 dB with the phase path aligned to ways 3 and 4 and -36.7 dB with the phase
 path at its best alignment (one sixty-fourth of a sample at a time).
 
-VTAIL's memory shows in the steps record as a row held after a step up reading higher than the same
-row held after a step down. Way 1's codes 8 and 16 are held after a one-code step up in steps_carry
+VTAIL's memory, with any other memory of the last step, shows in the steps record as a row held
+after a step up reading higher than the same row held after a step down. Way 1's codes 8 and 16 are held after a one-code step up in steps_carry
 and after a four-code step down in steps_down at tt, and their peak Vce differs by 14.8 mV and
 16.8 mV on 0.53 V and 0.73 V of swing above the zero-code Vce (at most 2.8 %). The estimate gives
 every sample's output 1.4 % more amplitude after a step up and 1.4 % less after a step down, which
