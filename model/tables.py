@@ -165,6 +165,8 @@ ctout tout 0 1p
 .control
 save v(rfout) v(state) v(vcc) i(vvcc) v(xdut.xcore.b1p) v(xdut.xcore.b1n)
 {saves}
+* trapezoidal at reltol 1e-3, as in the pa bench, at half the time of gear at 1e-4
+option method=trap reltol=1e-3
 tran 1p {stop_ns:.4f}n 0 1p
 let rf = v(rfout)
 let pcc = -v(vcc)*i(vvcc)

@@ -41,11 +41,14 @@ SCHEDULES = {
 # output is steady from about 0.9 ns, once the mission clock's burst has cleared the code flag
 SCHEDULES["lo_zero"] = [(0.0, lo_periods(44.125))]
 
-# a state marker may lag the code edges by at most 4 periods (0.14 ns). the gates of the next
-# code's tail switches and dummies start to move within 0.2 ns of its edge, long before its current
-# reaches the output, and in pa a 12-period lag read the full state's VCC power 4 % low at tt and
-# its VDD power, which the drivers' switching raises for 0.6 ns after an edge, 13 % high
-MARKER_LAG_LIMIT_NS = lo_periods(4)
+# the model walk's state marker lags its code edges by 12 periods (0.41 ns), so each code is read
+# 28 to 34 periods after its edge while its state lasts 22. the next code's gates start to move
+# within 0.2 ns of its edge, so the lag suits only small steps: the walk read within 0.03 dB and
+# 0.23 deg of an unlagged one at tt (0.13 dB at m = 0.165, which now follows a smaller step), while in pa, whose steps run from zero to full, it read the
+# full state's VCC power 4 % low and its VDD power, which the drivers raise for 0.6 ns after an
+# edge, 13 % high, and pa's states are not lagged
+MARKER_LAG_NS = lo_periods(12)
+FIRST_LAGGED_NS = lo_periods(27.125)
 
 # code steps recorded by make steps: every table row up and down, way 1's binary carries both
 # ways, and a seeded stream of table codes. a state lasts 23 lo periods, the modulator's code
@@ -143,8 +146,6 @@ def smooth(levels, lengths, scale=None):
 def stimulus_lines(schedule, starts=code_table.STARTS, rows=None, lag_ns=0.0):
     """Subcircuit bench_codes holding each (m, length) of the schedule, with its state marker lagging
     the code edges by lag_ns; rows replace the table's codes where a state is not a table row."""
-    if not 0.0 <= lag_ns <= MARKER_LAG_LIMIT_NS + 1e-9:
-        raise ValueError(f"a marker lag of {lag_ns:.4f} ns reads the next code's disturbance; at most {MARKER_LAG_LIMIT_NS:.4f} ns")
     lengths = [length for _, length in schedule]
     marker_lengths = [lengths[0] + lag_ns, *lengths[1:]]
     rows = rows or [code_table.code(m, starts) for m, _ in schedule]
