@@ -1,4 +1,4 @@
-.subckt detector inp inn out vdet vdd vss
+.subckt detector inp inn out vdet vdd vss params: couple=1.2u
 
 * offset replica, the same pair without rf
 * W/L 8, from L 0.5u at W/L 8: gm/ID 7.7, 4.9 uA/um
@@ -11,8 +11,8 @@ xcrep rep vss cap_cmim w=4u l=4u
 
 * squaring pair
 * 2 fF couplers load the primary with about 1.5 fF a side
-xccouple1 inp base1 cap_cmim w=1.2u l=1.2u
-xccouple2 inn base2 cap_cmim w=1.2u l=1.2u
+xccouple1 inp base1 cap_cmim w={couple} l={couple}
+xccouple2 inn base2 cap_cmim w={couple} l={couple}
 xrbase1 rep base1 vss rppd w=0.5u l=10u
 xrbase2 rep base2 vss rppd w=0.5u l=10u
 xqsquare1 raw base1 esquare vss npn13G2 Nx=1 selft=0

@@ -152,7 +152,9 @@ xterm rfout term vdd vss rfout_term
 
 * detectors and test path
 xdet1 f1p f1n det1 vdet vdd vss detector
-xdet2 c2p c2n det2 vdet vdd vss detector
+* way 2 swings least in test mode, at ss_hot, so its couplers are larger: at 1.2 um it read 47 mV
+* of full-code change there, against the 50 mV that a tester needs
+xdet2 c2p c2n det2 vdet vdd vss detector couple=1.5u
 xdet3 c3p c3n det3 vdet vdd vss detector
 xdet4 c4p c4n det4 vdet vdd vss detector
 xmux det1 det2 det3 det4 sel1 sel2 sel3 sel4 tmux vdd vss test_mux

@@ -394,3 +394,10 @@ extraction adds 3.30 fF from bn to cp and 2.74 fF from bp to cn, against 1.34 fF
 13 %, missed lo_feedthrough at -34.61 dBc. The unary cells' MIMs are now 1.485 um square, 0.6 fF
 under dpa_cell's, which takes out the wiring's share and the over-neutralisation that lo_zero
 still showed once it was gone.
+
+Way 2's detector below 50 mV at ss_hot
+--------------------------------------
+With the termination's wells (its on-resistance fell from 47.3 ohm to 45.7 ohm at ss_hot) and way 1's
+neutralisation trimmed, way 2's detector read 47.2 mV of full-code change at ss_hot (testmode
+bench), against detector_delta's 50 mV. The detectors read square-law, so the couplers of way 2, the
+way with the smallest test-mode reading, went from 1.2 um to 1.5 um a side (61.7 mV, now way 4's, is the least at ss_hot).

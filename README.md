@@ -104,10 +104,11 @@ sequencer steps (code_step_turnoff, which crossed does not judge, reads 102.9 % 
 
 The EVM of a 64-QAM OFDM record can't be simulated on transistors in a CI run, so it comes from the
 error model under model/ (its manual is model/README.md). The `model` bench walks the whole
-amplifier up the Doherty code table through nine table rows and four held-out rows at the corner,
-reads every cell's tail current at full code, and runs .noise on way 1's LO path. The model
-interpolates amplitude and phase against each row's drive, in which each cell's own current counts,
-and the held-out rows, which the fit never sees, give model_agreement. The `evm` bench walks the
+amplifier up the Doherty code table through ten table rows, one of them at way 1's code 5, and
+four held-out rows at the corner, reads every cell's tail current at full code, and runs .noise on
+way 1's LO path. The model interpolates amplitude and phase against each row's drive, in which each
+cell's own current counts, and the held-out rows, which the fit never sees, give model_agreement
+(output power) and model_phase_agreement (AM-PM, at most 2 deg). The `evm` bench walks the
 slow corner for each of three mismatch samples and lets its model play the amplifier. Codes and
 phase pre-rotation come from the typical corner's table, model/predistortion.csv, which `make`
 generates from a model walk at tt on the extracted array and sign-off compares with the committed
@@ -144,7 +145,11 @@ current.
 
 A code reaches the cells 0.65 ns (tt) to 0.85 ns (ss_hot, way 1) after its edge, through the
 sequencer, the drivers and their lags, and the benches read each state after that: pa's states
-last 40 LO periods and are read over their last 6, the sweep's 32, the model walk's 34.
+last 40 LO periods and are read over their last 6, and the sweep's 32. The model walk's states
+last 22 periods with its state marker 12 periods behind the code edges, so each code is read 28 to
+34 periods after its edge; that suits only its small steps, because the next code's switch gates
+start to move within 0.2 ns of their edge (in pa the same lag read the full state's VCC power 4 %
+low).
 
 `make steps` runs every step of the code table up and down (17 rows), way 1's binary carries up
 and back, and a seeded stream of 30 table codes at tt and ff_cold, with the code skew flipped
@@ -254,9 +259,19 @@ bus is a ladder of four coupled sections a half from the centre feed (tools/bus_
 values estimated from the strip's geometry: 40.5 pH and K = 0.607 a section, from the flat-strip
 self and mutual inductance of 2.2 um TopMetal1 6.6 um apart. signoff takes only kit devices,
 resistors and capacitors in an extraction, so the benches cannot simulate that ladder, and the top
-level carries its equivalent at way 1's feed instead: 35.7 pH a side with K = 0.607, the share of
-the ladder that the cells see weighted by their tail width. Fed from one end, the same estimate
-gives 119 pH a side. The item stays pending with a reason starting 'tool:'.
+level carries its difference mode at way 1's feed instead: 14.1 pH a side (35.7 pH less 21.6 pH of
+mutual, the share of the ladder that the cells see weighted by their tail width), as a pair coupled
+at -0.995, which leaves 0.04 pH in common mode. Fed from one end, the same estimate gives 119 pH a
+side. The common mode returns through VSS under the array, which the strip estimate leaves out, and
+it must stay small: left at 14.1 pH a side it resonated with the collectors at 57.6 GHz, near
+2 f0, which raised way 1's steady Vce to 1.67 V at ff_cold and made the array oscillate there once
+the LO stopped (doc/failures.rst). The item stays pending with a reason starting 'tool:'.
+
+The drawn wiring couples each base to the opposite collector by about 2.1 fF a side, which acts as
+neutralisation, so the unary cells' neutralising MIMs are 1.485 um a side against the schematic
+cells' 1.61 um (the binary cells' are at the 1.145 um minimum). Before the trim way 1 was
+over-neutralised and set the zero-code leakage: -34.6 dBc at the crossing tt_capwcs_hbtbcs, where
+the MIMs run large and C_bc small, and -38.3 dBc after it (pa bench, signoff sim).
 
 ## Use
 
@@ -268,8 +283,11 @@ The tests, as CI runs them:
 
     make check
 
-`make typ` runs the whole amplifier at tt through the Doherty code table and prints output power
-and collector efficiency per code. Every target runs its benches through `signoff sim`, and typ,
+`make typ` builds the logic, the bench codes and way 1's extraction, runs the whole amplifier at tt
+through the Doherty code table (one ngspice run of about 10 minutes, with the elapsed time printed
+every minute), and prints a table of each row's amplitude, its four way codes, output power and
+collector efficiency, which it also keeps in results/typ.txt. `make check` runs the tests without
+simulating; in a fresh clone with an empty HOME it took 28 s, most of it making the venv. Every target runs its benches through `signoff sim`, and typ,
 corners, mismatch, blocks, crossed and testmode copy the rows' values into results/:
 
 | Target | Runs |
