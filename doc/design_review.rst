@@ -314,8 +314,11 @@ plan's review; the fixes below are those built here.
    * - 35
      - The termination's top drain swings 3.0 V above the substrate at ff_cold.
      - medium
-     - Not built here (isolated p-wells); pending under term_vdb.
-     - rfout_term
+     - Each stack device sits in an isolated p-well of its own, tied to its drain and source by
+       MIMs and biased half a VDD below the stack off and at VSS on, with each deep n-well at VDD
+       through 20 kohm; the bench drives 14.97 dBm, 0.56 dB above the highest corner's output.
+     - rfout_term (term_vds, term_vgd, term_vgs, term_vgb, term_vdb, term_forward, term_iso_well,
+       term_iso_sub, term_off_loss)
    * - 36
      - VTAIL was shared by all four ways, so a step of one way moved the others' currents.
      - medium
@@ -330,25 +333,32 @@ plan's review; the fixes below are those built here.
    * - 38
      - The model compared power only, with no transistor point below m = 0.165.
      - medium
-     - Not built here; pending for the model's own rework.
-     - model bench
+     - A table node at m = 0.08 (way 1's code 5), the phase fitted span by span between the
+       ways' starts, and the held-out phase error printed as a row of its own (at most 2 deg).
+     - model bench (model_agreement, model_phase_agreement)
    * - 39
      - The model's own measurements had no tests.
      - medium
-     - Not built here; pending for the model's own rework.
-     - make check
+     - Tests with answers worked by hand for the held-out errors in both orders, the phase wrap,
+       the PCHIP slopes, the noise integral, the nearest-row look-up, bad tables, and an error on
+       the preamble alone, which does not commute with the equaliser.
+     - make check (tests/test_model.py, tests/test_evm.py)
    * - 40
      - The way-2 LO fault's catch crashed, and the dead-way fault ran the whole test sequence.
      - medium
      - The dead-way fault now aims at the vcc_step bench (each way raised to code 8 in normal
        mode, 5.7 ns). The way-2 LO fault and the neutralisation fault aim at the lo_zero bench
        (zero code, 1.5 ns), and their figures are in results/faults.txt.
-     - vcc_step (way_vcc_step); lo_zero (lo_quadrature, lo_leakage); sign-off's fault stage
+     - vcc_step (way_vcc_step); lo_zero (lo_quadrature for the LO fault, lo_neutralisation for
+       the neutralisation fault); sign-off's fault stage
    * - 41
      - CI took 444 CPU-minutes.
      - medium
-     - The dead-way fault's four testmode runs became vcc_step runs, and crossed pa runs only at
-       the six crossings that came near a limit; the rest is left for the CI rework.
+     - The faults run short benches, the whole-amplifier benches and array_main's code-step runs
+       integrate trapezoidally at reltol 1e-3 (half the time of gear at 1e-4, within 0.02 dB and
+       4 mV of it), the model walk is 11 ns instead of 16, and crossed runs pa at the one crossing
+       that binds and its block rows at their two worst crossings. The total stays above 200
+       CPU-minutes; the README's table says where it goes.
      - the README's run-time table
    * - 42
      - A fixed stagger of the cells cannot hold Vce; the combiner's own build-up is the largest
@@ -370,12 +380,12 @@ plan's review; the fixes below are those built here.
      - A swing trade in every way breaks detector_delta, because the detectors read
        square-law.
      - high
-     - Only ways 3 and 4 may trade load for current; way 2 keeps its swing. Not built in this
-       landing: the VTAIL replicas on the base buses hold every way's current within 5 % of
-       nominal at ff_cold, and the trade itself is open under vce_peak.
+     - Only ways 3 and 4 may trade load for current; way 2 keeps its swing. Not built: with the
+       common mode of way 1's collector buses taken out, vce_peak is met without it (1.56 V at
+       ff_cold), and way 2's detector couplers were enlarged where its reading fell.
      - detector_delta, pout_sat at ss_hot, power_full
    * - 45
      - 200 CPU-minutes cannot be reached by aiming faults alone.
      - medium
-     - Left for the CI rework; this landing does not grow the total.
+     - Not reached; see finding 41 and the README's run-time table.
      - the README's run-time table
