@@ -15,6 +15,8 @@ ctout tout 0 1p
 
 .control
 .include $ROOT/benches/lib/save.inc
+* trapezoidal at reltol 1e-3, as in pa
+option method=trap reltol=1e-3
 tran 1p $&run_stop 0 1p
 .include $ROOT/benches/lib/vce.inc
 set wr_singlescale
