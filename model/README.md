@@ -18,9 +18,12 @@ full-scale step.
 A code reaches the cells 0.55 ns (ff_cold) to 0.85 ns (ss_hot, way 1) after its edge, through the
 sequencer and the slope-limited code drivers. The state marker lags the code edges by 12 LO periods
 (`bench_codes.MARKER_LAG_NS`), so each row is held for 22 periods and read over the 6 periods from
-28 to 34 periods after its edge, before the next code has reached the cells. The first row (zero
-code) is held for 27.125 periods and read 33.125 to 39.125 periods into the run, and the last row
-(full code) gets no lag and is held for 34 periods. The run is 325.125 periods (11.02 ns) long.
+28 to 34 periods after its edge. The next code's switch gates start to move within 0.2 ns of its
+edge, inside that window, but the walk's steps are small, and the lagged walk read within 0.03 dB
+and 0.23 deg of an unlagged one at tt. The first row (zero code) is held for 27.125 periods and
+read 33.125 to 39.125 periods into the run, and the last row (full code) gets no lag and is held
+for 34 periods. The run is 325.125 periods (11.02 ns) long, integrated trapezoidally at reltol
+1e-3 with a 1 ps step bound, as the pa bench.
 
 Each row gives the amplitude and phase of the fundamental of RFOUT (AM-AM and AM-PM) and the
 collector power. Every cell's tail current is read at full code from its current source, so the
