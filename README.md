@@ -23,82 +23,62 @@ drawn, and every whole-amplifier bench simulates its extraction.
 
 ## Results
 
-This landing moves the cause of the Vce peaks from the code steps to the steady swing. The code
-drivers turn the ways on from the far end of the series chain and turn way 1 off last, the
-sequencer's enables are registered with 17 ps to 25 ps of routed skew, each way has its own VTAIL
-loop with its replica on its base bus, each cell a dummy switch on its emitter node, and way 1's
-collector buses are fed at their centre (see Code steps, Test sequencer and Layout below).
+The figures below come from the clean-clone CI run of d4b0c3e (`bash .ci/run` in a fresh clone
+beside ../shared with an empty HOME, 8 cores): godohertyarray ended SIGNOFF OPEN with
+code_step_turnoff its only failure, on the pending list, and crossed and array_main ended SIGNOFF
+PASS. Every whole-amplifier bench simulates way 1 from its extraction; sign-off's reports call
+every row of the kind models configuration schematic all the same. The model and evm rows come
+from the error model, the rest from transistors. lo_neutralisation's bound was -18 dB in that run
+and was tightened to -22 dB after it, which its figures meet as well. Rows that are not met stand
+in signoff/pending with their reasons, and their attempts are in doc/attempts.rst.
 
-The figures below come from `signoff sim` runs of the design at commit c024fad while it was built
-(pa at tt, ss_hot and ff_cold; the block benches at tt and ff_cold; the sequencer's bench and
-flow), way 1 from its extraction with the buses' estimated inductance. No clean-clone CI run of
-this design had finished when this was written (the first, of c024fad, stopped in array_main, see
-Bench run times); results/signoff/ and doc/datasheet.md still hold the recorded run of eaf3fdd,
-the design before this landing. Sign-off's reports call every row of the kind models configuration
-schematic, also where way 1's extraction is simulated. Rows that are not met stand in
-signoff/pending with their reasons, and their attempts are in doc/attempts.rst.
-
-| Row | Limit | tt | ss_hot | ff_cold | Met | Before (tt, ss_hot, ff_cold) |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|
-| Saturated output power (pout_sat) | at least 11 dBm | 13.43 | 11.28 | 14.41 | yes | 13.50, 11.29, 14.96 |
-| Collector efficiency, 11.5 dB back-off (eff_backoff) | at least 10 % | 20.0 | 14.0 | 21.5 | yes | 18.9, 13.4, 23.3 |
-| Peak Vce of any cell, code steps and both skew orders (vce_peak) | at most 1.6 V | 1.430 | 1.187 | 1.674 | no, listed | 1.61, 1.40, 1.79 |
-| LO feedthrough, zero code (lo_feedthrough) | at most -35 dBc | -41.1 | -40.4 | -41.5 | yes | -41.5, -40.8, -42.0 |
-| Power from both supplies, full code (power_full) | at most 180 mW (tt) | 159.3 | | | yes | 161.2 |
-| Smallest rise between the pa codes (doherty_order) | at least 1 dB | 1.50 | 1.58 | 1.61 | yes | 1.84, 1.95, 1.65 |
-| Tail-current overshoot on a code step (code_step_overshoot) | at most 5 % | 0.27 | | 1.66 | yes | 0.9, 1.4, 3.8 |
-| Current peak after the step to zero (code_step_turnoff) | at most 105 % | 104.7 | | 107.3 | no, listed | 127, 116, 142 |
-| Way 1's current error while ways 2 to 4 step (way_isolation) | at most 5 % | 0.96 | | 1.47 | yes | new |
-| Tail current against LO amplitude, 100 mV to 190 mV (tail_current_lo) | at most 5 % | 2.2 | | 1.9 | yes | 3.3 to 4.3 over 70 mV to 130 mV |
-| VTAIL loop ringing after a kick (bias_loop_stability_vtail) | at most 20 % | 9.7 | | 11.0 | yes | 7.9, 7.3, 9.8 |
-| VBASE loop ringing after a kick (bias_loop_stability_vbase) | at most 20 % | 15.3 | | 18.2 | yes | 31.1, 21.8, 44.2 |
-| VTAIL and VBASE loop phase margins, .ac (bias_loop_margin_vtail, _vbase) | at least 45 deg | 69.1, 66.0 | | 67.9, 62.5 | yes | new |
-| Bias start-up after VDD ramps (bias_startup) | at most 300 ns | 110 | | 95 | yes | 209, 230, 188 |
-| Driver offsets: way 2 on, way 1 on, way 1 off (driver_offset rows) | 35, 70, 35 to 75 ps | 39, 145, 43 | 37, 170, 41 | 38, 122, 38 | yes | new |
-| Routed skew, CODE, row and TRSTN events (seq_code_skew, seq_row_skew, seq_reset_skew) | at most 35 ps | 19.6, 25.4, 25.0 (slow corner) | | | yes | new |
-| Routed skew of the enables, worst event (seq_enable_skew) | at most 50 ps | 25.4 (slow corner) | | | yes | 680 |
-| Sequencer testbench, failed checks (seq_failures) | 0 | 0 | | | yes | 0 |
-| Termination drain or source to well, off and on (term_vdb) | at most 1.6 V | 1.08 | 1.00 | 1.19 | yes | 2.68, 2.45, 3.02 to the substrate, off |
-| Termination junctions' largest forward bias, off and on (term_forward) | at most 0.3 V | 0.213 | 0.234 | 0.226 | yes | new |
+| Saturated output power (pout_sat) | at least 11 dBm | 13.43 | 11.15 | 12.14 | 14.47 | yes |
+| Collector efficiency, 11.5 dB back-off (eff_backoff) | at least 10 % | 19.7 | 13.5 | 16.5 | 21.5 | yes |
+| Peak Vce of any cell, code steps and both skew orders (vce_peak) | at most 1.6 V | 1.38 | 1.18 | 1.28 | 1.56 | yes |
+| Peak Vce over the test-mode states (vce_peak_testmode) | at most 1.6 V | 1.39 | 1.25 | 1.26 | 1.59 | yes |
+| Peak Vce after TEST falls and after TRSTN falls (test_exit_vce) | at most 1.6 V | 1.36 | 1.23 | 1.25 | 1.59 | yes |
+| LO feedthrough, zero code (lo_feedthrough) | at most -35 dBc | -49.1 | -47.7 | -47.5 | -48.6 | yes |
+| LO feedthrough, five mismatch samples at tt (lo_feedthrough_mismatch) | at most -35 dBc | -46.1 to -50.9 | | | | yes |
+| Power from both supplies, full code (power_full) | at most 180 mW (tt) | 159.5 | | | | yes |
+| Smallest detector reading, full less zero code (detector_delta) | at least 50 mV | 111.9 | 61.7 | 91.8 | 149.9 | yes |
+| EVM, three mismatch samples at ss_hot (evm, model) | at most -25 dB | | -33.6, -32.5, -29.7 | | | yes |
+| Model against transistors, power (model_agreement) | at most 0.5 dB | 0.20 | 0.29 | 0.30 | 0.12 | yes |
+| Model against transistors, phase (model_phase_agreement) | at most 2 deg | 0.92 | 0.19 | 0.77 | 1.62 | yes |
+| Smallest rise between the pa codes (doherty_order) | at least 1 dB | 1.67 | 1.70 | 1.67 | 1.68 | yes |
+| Smallest rise over the code sweep (doherty_sweep) | at least 0.2 dB (tt) | 0.57 | | | | yes |
+| RFOUT swing after an LO burst stops, full code (array_stability) | at most 1 mV | 0.030 | 0.006 | 0.009 | 0.331 | yes |
+| Current peak after the step to zero (code_step_turnoff) | at most 105 % | 104.8 | 103.4 | 107.4 | 107.5 | no, listed |
+| Tail-current overshoot on a code step (code_step_overshoot) | at most 5 % | 0.21 | 0.30 | 0.04 | 1.49 | yes |
+| Way 1's current error while ways 2 to 4 step (way_isolation) | at most 5 % | 0.93 | 0.48 | 0.72 | 1.46 | yes |
+| Zero-code LO at RFOUT (lo_leakage) | at most -24 dBm | -35.8 | -36.5 | -35.4 | -34.7 | yes |
+| Worst way's zero-code primary against its base swing (lo_neutralisation) | at most -22 dB | -36.5 | -37.9 | -36.4 | -35.3 | yes |
+| LO phase error of ways 2 to 4 (lo_quadrature) | at most 25 deg | 9.3 | 11.7 | 12.2 | 7.3 | yes |
+| Termination, drain or source to well, off and on (term_vdb) | at most 1.6 V | 1.08 | 1.00 | 1.00 | 1.19 | yes |
+| Termination junctions' largest forward bias (term_forward) | at most 0.3 V | 0.213 | 0.234 | 0.216 | 0.226 | yes |
+| Termination's loss when off (term_off_loss) | at most 0.3 dB | 0.064 | 0.075 | 0.076 | 0.052 | yes |
+| Way 4's VCC step at code 8, normal mode (way_vcc_step) | at least 1 mA | 1.75 | 1.83 | 1.70 | 1.69 | yes |
+| Smallest VCC step at code 8, test mode (way_current_step) | at least 1 mA | 1.10 | 1.17 | 1.02 | 1.25 | yes |
 
-The two termination rows come from a later rfout_term bench run (signoff sim, schematic, tt,
-ss_hot, ss_cold and ff_cold). The termination is a stack of three sg13_lv_nmos between two DC
-blocks, each device in an isolated p-well of its own. Two MIMs tie each well to its drain and
-source so that it follows its channel at 29.5 GHz, and each deep n-well is held at VDD through
-20 kohm. Off, the stack sits at VDD and the wells 0.6 V lower, and on both sit at VSS. With the
-ways at 1.27 times their full-code currents (14.97 dBm into 50 ohm at ff_cold, 0.56 dB above the
-pa bench's 14.41 dBm), every terminal pair of a stack device stays within the kit's 1.6 V (the
-largest is 1.47 V, gate to drain on at ff_cold), and the isolation junctions reach at most 1.60 V
-and 2.27 V of reverse bias. The wells raise the off capacitance at RFOUT from 19.3 fF to 33.7 fF
-(tt), so xc1 grew from 111.0 fF to 115.5 fF, which holds the output with the termination off at
-its earlier 13.49 dBm at tt (at 1.26 times the currents). The off loss is at most 0.076 dB (ss_cold), and on, the termination
-reads 36 ohm at tt and 46 ohm at ss_hot.
+The other rows of signoff/godohertyarray.toml were met as well: the termination's other ratings
+(term_vds, term_vgd, term_vgs, term_vgb at most 1.47 V, the isolation junctions at most 1.60 V and
+2.27 V of reverse bias), the bias loops' ringing (at most 18.2 %), phase margins (at least 62.5
+deg) and start-up (at most 126 ns), tail_current_lo (at most 2.3 %), the driver offsets, the
+sequencer's rows (no failures, 25.4 ps of routed skew at worst, 0.157 ns of hold slack), the test
+buffer's phase margin (at least 74.8 deg) and settling, and the detector's settling (at most
+0.85 ns). All six planted faults were caught.
 
-ss_cold, testmode, test_exit, idle, sweep, the model and the EVM were not run on this design
-outside the CI run. testmode and test_exit read 1.363 V and 1.364 V at tt on an earlier step of it
-(way 1 from its schematic, before the per-way VTAIL and the buses), with detector_delta at
-65.9 mV. At ff_cold the steps add 0.013 V to way 1's steady full-code Vce of 1.661 V, so the peak
-is now set by the steady swing: ways 3 and 4 deliver 113 % and 131 % of 2/pi of their tails at
-ff_cold and way 1's primary stands 38 degrees off resistive with the buses ahead of it. The swing
-trade of ways 3 and 4 was not built in this landing.
+At ff_cold way 1's steady full-code Vce is 1.52 V and the largest state reads 1.557 V (the step to
+zero with ways 1 and 2 ahead by the skew). vce_peak_testmode and test_exit_vce read 1.586 V and
+1.591 V there, 9 mV to 14 mV inside the limit, in way 1's full row with RFOUT open and the
+termination on.
 
-The typical-corner model walk that built model/predistortion.csv for this design reads a
-model_agreement of 0.058 dB at tt.
-
-The crossings of signoff/crossed.toml, from the clean-clone CI run of b84cbcc (crossed's sign-off
-finished; the run as a whole did not before this was written):
-
-| Row | Limit | tt_capwcs_hbtbcs | ss_hot_capbcs | ff_cold_capwcs |
-|---|---|---|---|---|
-| pout_sat | at least 11 dBm | 13.74 | 11.39 | 13.85 |
-| eff_backoff | at least 10 % | 22.0 | 13.8 | 20.7 |
-| vce_peak | at most 1.6 V | 1.460 | 1.284 | 1.570 |
-| lo_feedthrough | at most -35 dBc | -34.6 (listed) | -45.8 | -35.1 |
-
-The block benches held every crossed row at all seven crossings: tail_current_lo 1.5 % to 3.0 %,
-code_step_overshoot at most 1.5 %, VTAIL ringing at most 14.3 %, start-up at most 135 ns, buffer
-phase margin at least 76 deg, TOUT settling error at most 0.034 mV, and all 16 co-simulated
-sequencer steps (code_step_turnoff, which crossed does not judge, reads 102.9 % to 107.4 %).
+The crossings of signoff/crossed.toml, from the same run: pa at tt_capwcs_hbtbcs read 13.82 dBm,
+21.8 %, 1.374 V and -38.25 dBc; the block rows held at their two worst crossings
+(tail_current_lo at most 3.0 %, code_step_overshoot at most 1.35 %, VTAIL ringing at most 14.3 %,
+start-up at most 135 ns, seq_cosim 16 of 16), and the buffer, TOUT, detector and termination rows
+at all seven. array_main's own code-step row read at most 3.35 % overshoot (ff_cold) on Magic's extraction.
 
 ## Error model and EVM
 
@@ -200,36 +180,53 @@ offset.
 
 ## Bench run times
 
-The run times of this design were not measured in a clean-clone CI run when this was written. In
-the runs that built it, with up to ten runs sharing eight cores, a pa run took 600 s to 730 s at a
-1 ps step bound (731 s to 890 s at 0.5 ps), and the typical-corner model walk about 26 minutes. array_main's code-step row takes about
-5 minutes a corner on Magic's finger-by-finger extraction at tt, ss_hot and ss_cold, and went past
-30 minutes at ff_cold in the first clean-clone CI run of this landing (c024fad), so the bench now
-has 90 minutes; on the merged extraction all four corners take 161 s. The make steps runs took 15
-minutes to over 30.
+The clean-clone CI run of d4b0c3e took 58.4 minutes on 8 cores and 351 CPU-minutes (349.4 user and
+1.9 system, from `time bash .ci/run`), against 444 CPU-minutes and 85 minutes for 55cf082. The
+200 CPU-minutes of the plan were not reached. The table gives each bench's runs and the sum of
+their wall times in that run, with 8 to 12 runs sharing the 8 cores, so the minutes run a little
+above CPU time and add up to more than the measured total.
 
-The pa bench is about twice as long per run as before this landing (9.6 ns against 6.5 ns, with
-more devices), the dead-way fault now runs vcc_step (5.7 ns) instead of testmode (16.6 ns), and
-crossed runs pa at three crossings instead of seven. The clean-clone CI run of 55cf082 took 444
-CPU-minutes and 85 minutes on 8 cores; this landing's total is expected to be higher, and CI now
-runs the crossings' and array_main's sign-off beside the model walk, to keep the wall time down. The counted budget
-and the cuts toward 200 CPU-minutes are left for the CI rework.
+| Configuration and bench | Runs | Minutes, summed | Longest run | Simulated |
+|---|---|---|---|---|
+| godohertyarray pa (4 corners, 5 mismatch samples at tt) | 9 | 64.9 | 9.1 | 9.6 ns |
+| godohertyarray testmode | 4 | 54.3 | 15.6 | 16.6 ns |
+| godohertyarray model (4 corners) and the build's tt walk | 5 | 41.6 | 9.5 | 11.0 ns |
+| godohertyarray evm (3 samples at ss_hot) | 3 | 21.9 | 7.6 | 11.0 ns |
+| array_main code_step, Magic's extraction | 4 | 26.0 | 6.8 | 3.4 ns |
+| godohertyarray test_exit | 4 | 19.5 | 5.8 | 8.3 ns |
+| godohertyarray way_isolation | 4 | 19.0 | 5.3 | 6.5 ns |
+| godohertyarray idle | 4 | 16.2 | 4.3 | 4 ns |
+| godohertyarray vcc_step | 4 | 11.7 | 3.6 | 5.7 ns |
+| godohertyarray sweep (tt) | 1 | 10.9 | 10.9 | 18.5 ns |
+| godohertyarray lo_zero | 4 | 7.1 | 2.2 | 1.5 ns |
+| godohertyarray block benches (code_step, cell_tail, seq_cosim, bias loops, driver_lag, detector, termination, buffer, seq_flow) | 46 | 19.8 | 2.3 | |
+| godohertyarray faults (dead_way4 on vcc_step, two LO faults on lo_zero, three on seq_bench) | 15 | 30.7 | 4.9 | |
+| crossed pa (tt_capwcs_hbtbcs) | 1 | 8.1 | 8.1 | 9.6 ns |
+| crossed block benches | 43 | 24.7 | 3.1 | |
+| array_main DRC, LVS, extraction, fault | | 1.0 | | |
 
-The lo_zero bench holds zero code for 1.5 ns (44 LO periods) and reads its last 6. Its runs took
-the CPU-minutes below while it was built, one thread a run with at most two runs at once, timed
-around `signoff sim` at one corner each.
+The rest of the 351 is the build (venv, layout, extraction, tables) and the tests. testmode
+exceeds the plan's 10 minutes a run at every corner (11.9 at tt to 15.6 at ss_cold), and the sweep
+reaches 10.9. What the remaining minutes buy: the five mismatch samples on pa (about 36 minutes)
+would take about 9 on the zero-code bench, but the locked row names pa; testmode's start steps for
+ways 2 to 4 still hold 15 TCLK quarters for VTAIL's settling from the step down (about 7 minutes
+if they were cut to 10); the eight model walks (about 64 minutes) follow from the rows that the
+model and EVM carry at four corners and three samples; and array_main's code-step row would take
+about a fifth of its 26 minutes on the merged extraction (5.5 minutes for the four
+corners in godohertyarray), which its configuration cannot name
+(signoff extract checks the named view against its own extraction).
 
-| Corner | CPU-minutes |
-|---|---|
-| tt | 1.7 |
-| ss_hot | 1.7 |
-| ss_cold | 2.4 |
-| ff_cold | 1.5 |
+The whole-amplifier benches, the model walk, array_main's code-step runs and the steps benches
+integrate trapezoidally at reltol 1e-3 with a 1 ps step bound (0.5 ps in idle and way_isolation),
+in half the time of gear at reltol 1e-4. On pa that read within 0.02 dB and 4 mV of gear at all
+four corners, and gear at 1 ps reads within 0.02 dB and 4 mV of gear at 0.5 ps; trap at a 0.5 ps
+bound stopped at tt with a time step too small in way 1's VTAIL replica, so the half-bound check
+of the trapezoidal setting itself could not be made. Gear at reltol 1e-3 damped pa's output by
+0.16 dB and was not used. The model walk's state marker lags its code edges by 12 periods, which
+took the walk from 15 ns to 11 ns; pa's states are not lagged (see Code steps).
 
-With each way's primary saved as well, the four corners took 8.5 CPU-minutes in one run, and 8.6
-with either LO fault planted. The rows lo_leakage and lo_quadrature share those four runs, and the
-neutralisation and way-2 LO faults take four runs each, in place of pa at four corners (10 to 15
-CPU-minutes a run) and three EVM model walks (about 25 CPU-minutes each).
+`make typ` took about 11 minutes of sweep in the runs that built this design, and `make check`
+28 s in a fresh clone with an empty HOME, most of it making the venv.
 
 ## Layout
 
