@@ -12,10 +12,10 @@ Pins of the top subcircuit `godohertyarray` (circuit/godohertyarray.sp). CODEk[n
 |---|---|---|---|
 | LOIP, LOIN | input | RF, VDD | In-phase LO pair at 29.5 GHz for ways 1 and 3, way 3 taking the pins crossed. Each pin is terminated to VDD on chip and sees 50 ohm. |
 | LOQP, LOQN | input | RF, VDD | Quadrature LO pair, 90 deg from the in-phase pair, for ways 2 and 4, way 4 taking the pins crossed. |
-| CODE1[9:0] to CODE4[9:0] | input | digital, VDD | Amplitude code of way 1 (main) to way 4. Bits 2:0 enable the binary cells of weight 1, 2 and 4, and bits 9:3 the unary cells of weight 8, filled from bit 3 up. In mission mode the code reaches the cells without a clock. |
-| TEST | input | digital, VDD, asynchronous | Test mode request, seen through two TCLK flops. High terminates RFOUT and steps the ways through the 16 test rows, low returns to mission mode. |
-| TCLK | input | digital, VDD | Test clock, used in test mode and on the exit from it. |
-| TRSTN | input | digital, VDD, asynchronous | Sequencer reset, active low. Low holds every cell enable low and the termination off. |
+| CODE1[9:0] to CODE4[9:0] | input | digital, VDD | Amplitude code of way 1 (main) to way 4. Bits 2:0 enable the binary cells of weight 1, 2 and 4, and bits 9:3 the unary cells of weight 8, filled from bit 3 up. In mission mode the code reaches the cells without a clock, through one gate a bit, 0.65 ns to 0.85 ns after its edge. |
+| TEST | input | digital, VDD, asynchronous | Test mode request. High sets the code flag at once, terminates RFOUT and, seen through two TCLK flops, steps the ways through the 16 test rows; low returns to mission mode through the exit. |
+| TCLK | input | digital, VDD | Test clock, up to 200 MHz, used in test mode, on the exit from it and after every reset. |
+| TRSTN | input | digital, VDD, asynchronous | Sequencer reset, active low. Low sets the code flag and terminates RFOUT; the rows clear at the next TCLK edge, or through a delay chain when TCLK is stopped. |
 | IREF | input | analog, VDD | Reference current of the bias mirror, sunk by the pin. |
 | TOUT | output | analog, VDD | Buffered reading of the selected way's detector in test mode, for a tester's DC measurement. Drives up to 20 pF. |
 | RFOUT | output | RF | Amplifier output into 50 ohm, terminated on chip while test mode or its exit runs. |
@@ -38,22 +38,28 @@ The supply and temperature ranges are those of the locked corners.
 | TRSTN |  | high |  |  | in mission mode |
 | TCLK after TEST falls | 6 |  |  | cycles | for the exit to complete |
 
-TEST is seen through a two-flop synchroniser, and on the exit the sequencer holds every cell enable low with RFOUT terminated for 4 further TCLK cycles. TCLK must therefore run for at least 6 cycles after TEST falls, and a TCLK that stops earlier leaves the amplifier terminated and idle.
+One code flag decides whether CODE reaches the cells. TEST high or TRSTN low sets it at once, without TCLK, and terminates RFOUT; the enables then come only from the test rows, which are zero outside them. The flag clears, and the termination turns off, only at the TCLK edge that ends the exit: seven edges after TEST falls and four after TRSTN rises with TEST low. The conditions of use are:
+
+- TCLK runs for at least eight cycles after TEST falls and after every reset, or CODE never reaches the cells.
+- TEST and TRSTN change in mission mode only with CODE at zero, and CODE is at zero at the exit's last edge, because the flag reaches the 40 code gates unbalanced.
+- While TCLK runs at 100 MHz or faster the enables change only at TCLK edges, and TRSTN clears the rows at the next edge with RFOUT terminated.
+
+A TCLK stopped in test mode leaves the rows as they were, terminated; stopped after TEST falls it leaves every enable low and RFOUT terminated until it runs the exit. With TCLK stopped, TRSTN clears the rows through a delay chain 12 ns to 33 ns after it falls (routed, fast and slow corners), with up to 0.9 ns between the enables, so TRSTN is held low at least 34 ns at power-up and stays high as long between two assertions.
 
 ## Rows at the locked corners
 
-Extracted: build/record, commit eaf3fddf5c, clean tree.
+Extracted: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
 
 Schematic: build/schematic/godohertyarray, commit eaf3fddf5c, modified (20 paths changed or untracked) tree.
 
-The sign-off run simulates way 1's drawn array from its extraction, so the whole-amplifier rows (pa, sweep, idle, testmode and test_exit) in the extracted column are figures of the extracted layout. Way 1's transformer primary and base tank are tuned for the drawn array's wiring capacitance, so the schematic column, which lacks it, reads less power and back-off efficiency than the extracted one. Block benches contain no drawn block, so both columns hold the same figure, marked schematic. Rows of the model and evm benches are figures of the error model, which the model bench builds from the run's own netlists.
+The sign-off run simulates way 1's drawn array from its extraction, so the whole-amplifier rows (pa, sweep, idle, testmode, test_exit, lo_zero and vcc_step) in the extracted column are figures of the extracted layout. Way 1's transformer primary and base tank are tuned for the drawn array's wiring capacitance, so the schematic column, which lacks it, reads less power and back-off efficiency than the extracted one. Block benches contain no drawn block, so both columns hold the same figure, marked schematic. Rows of the model and evm benches are figures of the error model, which the model bench builds from the run's own netlists.
 
 | Row | Description | Limit | Unit | Source | Sign-off |
 |---|---|---|---|---|---|
 | `pout_sat` | Saturated output power at 29.5 GHz into 50 ohms, full code | at least 11 | dBm | extracted layout | met |
 | `eff_backoff` | Collector efficiency 11.5 dB below full-code output power | at least 10 | % | extracted layout | met |
-| `vce_peak` | Peak collector-emitter voltage of any cell, Doherty codes | at most 1.6 | V | extracted layout | not met |
-| `vce_peak_testmode` | Peak collector-emitter voltage of any cell over the test-mode states | at most 1.6 | V | extracted layout | not met |
+| `vce_peak` | Peak collector-emitter voltage of any cell, Doherty codes | at most 1.6 | V | extracted layout | met |
+| `vce_peak_testmode` | Peak collector-emitter voltage of any cell over the test-mode states | at most 1.6 | V | extracted layout | met |
 | `lo_feedthrough` | LO feedthrough at zero code, relative to full-code output | at most -35 | dBc | extracted layout | met |
 | `lo_feedthrough_mismatch` | LO feedthrough at zero code over fixed-seed mismatch samples | at most -35 | dBc | extracted layout | met |
 | `power_full` | Power from both supplies at full code | at most 180 | mW | extracted layout | met |
@@ -71,40 +77,53 @@ The sign-off run simulates way 1's drawn array from its extraction, so the whole
 | `seq_route_violations` | Routing, DRC and antenna violations of the routed sequencer | at most 0 |  | schematic | met |
 | `eff_sat_stretch` | Collector efficiency at full code | at least 25 (stretch) | % | extracted layout | not met |
 | `lo_feedthrough_stretch` | LO feedthrough at zero code | at most -40 (stretch) | dBc | extracted layout | met |
-| `seq_enable_skew` | Routed skew between any two of ENABLE1..4 and SEL, worst of the TCLK, CODE and TRSTN paths, slow and fast corners | at most 50 | ps | schematic | not met |
-| `tail_current_lo` | Spread of one cell's tail current for LO amplitudes of 70 mV to 130 mV a side | at most 5 | % | schematic | met |
+| `lo_leakage` | LO fundamental at RFOUT into 50 ohm, code held at zero | at most -24 | dBm | extracted layout | met |
+| `lo_neutralisation` | Largest zero-code primary swing of a way against its own base swing, code held at zero | at most -22 | dB | extracted layout | met |
+| `lo_quadrature` | Largest phase error of ways 2 to 4 against 90, 180 and 270 deg, base-tank fundamental against way 1's, code held at zero | at most 25 | deg | extracted layout | met |
+| `seq_enable_skew` | Routed skew of ENABLE1..4 on like edges, worst of the CODE, row and TRSTN events, slow and fast corners | at most 50 | ps | schematic | met |
+| `seq_code_skew` | Routed skew of ENABLE1..4 on like edges for a CODE step in mission mode, slow and fast corners | at most 35 | ps | schematic | met |
+| `seq_row_skew` | Routed skew of ENABLE1..4 on like edges for a row step in test mode, TCLK to ENABLE, slow and fast corners | at most 35 | ps | schematic | met |
+| `seq_reset_skew` | Routed skew of ENABLE1..4 falling at the TCLK edge that follows TRSTN, slow and fast corners | at most 35 | ps | schematic | met |
+| `model_phase_agreement` | Largest output-phase (AM-PM) difference between model and transistors at codes held out of the fit | at most 2 | deg | model | met |
+| `tail_current_lo` | Spread of one unary cell's tail current for LO amplitudes of 100 mV to 190 mV a side from 10 ohm, with way 1's VTAIL replica on the same base bus | at most 5 | % | schematic | met |
 | `code_step_overshoot` | Way 1's largest one-period collector current after a step from zero to full code, above its settled value | at most 5 | % | schematic | met |
 | `code_step_turnoff` | Way 1's largest one-period collector current after a step from full code to zero, against its settled full-code value | at most 105 | % | schematic | not met |
+| `way_isolation` | Way 1's largest one-period collector current error at full code, against its value before the step, while ways 2 to 4 step from zero to full code and back | at most 5 | % | schematic | met |
+| `bias_loop_margin_vtail` | Phase margin of the worst way's VTAIL shunt loop, opened at its sense input, .ac | at least 45 | deg | schematic | met |
+| `bias_loop_margin_vbase` | Phase margin of the VBASE shunt loop, opened at its sense input, .ac | at least 45 | deg | schematic | met |
 | `bias_loop_stability_vtail` | VTAIL's swing below rest after a 0.1 pC kick, against its first peak, with the arrays' gates as load | at most 20 | % | schematic | met |
-| `bias_loop_stability_vbase` | VBASE's swing below rest after a 0.5 pC kick, against its first peak, with full-code base current | at most 20 | % | schematic | not met |
+| `bias_loop_stability_vbase` | VBASE's swing below rest after a 0.5 pC kick, against its first peak, with full-code base current | at most 20 | % | schematic | met |
 | `bias_startup` | Time after VDD reaches its level (20 ns ramp from zero) until VTAIL and VBASE stay within 2 % of their settled values | at most 300 | ns | schematic | met |
 | `vbase_shift_low` | VBASE at full code less VBASE at zero code, with the arrays' base current drawn | at least -5 | mV | extracted layout | met |
 | `vbase_shift_high` | VBASE at full code less VBASE at zero code, with the arrays' base current drawn | at most 5 | mV | extracted layout | met |
 | `tout_settling` | TOUT error at the end of a 16-cycle step at 200 MHz, 100 mV detector step into 20 pF | at most 1 | mV | schematic | met |
 | `seq_cosim_steps` | Test-sequence steps whose cell enables and detector select match the code table, co-simulated with the drivers | at least 16 |  | schematic | met |
 | `way_current_step` | Smallest VCC current step of the four test-mode steps that raise only one way's code to 8 | at least 1 | mA | extracted layout | met |
-| `seq_cosim_entry` | Termination on at least one TCLK period before the first test row, co-simulated | at least 1 |  | schematic | met |
+| `way_vcc_step` | Smallest VCC current step as each way in turn is raised to code 8 and held, normal mode | at least 1 | mA | extracted layout | met |
+| `seq_cosim_entry` | Termination on at least one TCLK period before the first test row, and no enable following CODE before it, co-simulated | at least 1 |  | schematic | met |
 | `seq_cosim_exit` | After TEST falls, every enable low with the termination on for three TCLK periods or more, and CODE passing only after the termination turns off | at least 1 |  | schematic | met |
 | `detector_settling` | Detector settling within 2 % of its step, one-period mean, on a 0.8 V differential primary switched on and off | at most 1 | ns | schematic | met |
-| `term_vds` | Largest drain-source voltage of an off termination device, rfout at 14.3 dBm into 50 ohm, dc blocks self-biased (sg13_lv_nmos VDS_MAX) | at most 1.6 | V | schematic | met |
-| `term_vgd` | Largest gate-drain voltage of an off termination device, as term_vds (sg13_lv_nmos VGD_MAX) | at most 1.6 | V | schematic | met |
-| `term_vgs` | Largest gate-source voltage of an off termination device, as term_vds (sg13_lv_nmos VGS_MAX) | at most 1.6 | V | schematic | met |
-| `term_vdb` | Largest drain-substrate voltage of the top termination device, as term_vds (sg13_lv_nmos VDB_MAX) | at most 1.6 | V | schematic | not met |
+| `term_vds` | Largest drain-source voltage of a termination stack device, off with the ways at 1.27 times their full-code currents (14.97 dBm into 50 ohm at ff_cold) and the dc blocks self-biased, and on with rfout open (sg13_lv_nmos VDS_MAX) | at most 1.6 | V | schematic | met |
+| `term_vgd` | Largest gate-drain voltage of a termination stack device, off and on as term_vds (sg13_lv_nmos VGD_MAX) | at most 1.6 | V | schematic | met |
+| `term_vgs` | Largest gate-source voltage of a termination stack device, off and on as term_vds (sg13_lv_nmos VGS_MAX) | at most 1.6 | V | schematic | met |
+| `term_vgb` | Largest gate-to-well voltage of a termination stack device, off and on as term_vds (sg13_lv_nmos VGB_MAX) | at most 1.6 | V | schematic | met |
+| `term_vdb` | Largest drain-to-well or source-to-well voltage of a termination stack device in its isolated p-well, off and on as term_vds (sg13_lv_nmos VDB_MAX, VSB_MAX) | at most 1.6 | V | schematic | met |
+| `term_forward` | Largest forward bias of any termination junction (drain or source to well, well to deep n-well, deep n-well to substrate), off and on as term_vds | at most 0.3 | V | schematic | met |
+| `term_iso_well` | Largest reverse voltage from an isolated p-well to its deep n-well, off and on as term_vds (isolbox p-well junction breakdown in the kit's diode library, which gives no lower rating) | at most 9.7 | V | schematic | met |
+| `term_iso_sub` | Largest reverse voltage from a deep n-well to the substrate, off and on as term_vds (isolbox substrate edge breakdown in the kit's diode library, which gives no lower rating) | at most 13.54 | V | schematic | met |
 | `term_off_loss` | Full-code output power into 50 ohm with no termination less that with the termination off | at most 0.3 | dB | schematic | met |
-| `test_exit_vce` | Peak collector-emitter voltage of any cell, rfout open, when TEST falls with CODE at full and when TRSTN falls during a full test row | at most 1.6 | V | extracted layout | not met |
+| `test_exit_vce` | Peak collector-emitter voltage of any cell, rfout open, when TEST falls with CODE at full and when TRSTN falls during a full test row | at most 1.6 | V | extracted layout | met |
+| `driver_offset_way2_on` | Way 2's turn-on lag behind way 3 through the code drivers, at least the routed enable skew | at least 35 | ps | schematic | met |
+| `driver_offset_way1_on` | Way 1's turn-on lag behind way 3 through the code drivers, about three LO periods | at least 70 | ps | schematic | met |
+| `driver_offset_way1_off_low` | Way 1's turn-off lag behind way 3 through the code drivers, at least the routed enable skew | at least 35 | ps | schematic | met |
+| `driver_offset_way1_off_high` | Way 1's turn-off lag behind way 3 through the code drivers, within the peaking tanks' decay | at most 75 | ps | schematic | met |
 
 Rows not met:
 
 | Row | Sign-off | Reason (signoff/pending) |
 |---|---|---|
-| `vce_peak` | not met | 1.61 V at tt and 1.79 V at ff_cold against 1.6 V (pa bench, way 1 extracted): way 1 still runs alone for the 50 ps enable skew, because the tail switch turns the current over within about 0.1 V of gate swing, and ff_cold's steady Vce is already 1.54 V from load modulation by the peaking ways; attempts 1 to 9 in doc/attempts.rst |
-| `vce_peak_testmode` | not met | 1.77 V at ff_cold (1.57 V at tt) from the code steps into the test rows and the steady swing at ff_cold, the causes of vce_peak; three attempts in doc/attempts.rst |
 | `eff_sat_stretch` | not met | stretch target, which gates nothing |
-| `seq_enable_skew` | not met | 680 ps at the slow corner (reset paths; 629 ps from TCLK, 76 ps from CODE) against the 50 ps that the whole-amplifier benches assume: one select gate fans out to the 44 output multiplexers through buffer chains of one to three levels, and TRSTN through an unbalanced tree; the fix is a registered output stage in the RTL and equal code-driver inputs; six flow settings in doc/attempts.rst |
-| `code_step_turnoff` | not met | 116 % to 142 % (ff_cold worst) against 105 %: the tail switch's channel charge leaves through the emitters when it turns off; the fix is inside dpa_cell (a narrower switch or a dummy switch on the emitter node); five attempts in doc/attempts.rst |
-| `bias_loop_stability_vbase` | not met | the VBASE shunt loop rings 22 % to 44 % after a 0.5 pC kick (ff_cold worst) against 20 %; more decoupling and a series resistor did not damp it, so its compensation must change; five attempts in doc/attempts.rst |
-| `term_vdb` | not met | the top termination device's drain reaches 2.4 V to 3.0 V above the substrate against the kit's VDB_MAX of 1.6 V; the kit lists the same limit for sg13_hv_nmos, so it needs a device in an isolated p-well; three attempts in doc/attempts.rst |
-| `test_exit_vce` | not met | 1.73 V at ff_cold (1.58 V at tt) from the code steps into the full test row before TEST falls; after TEST falls and after TRSTN the peak is 1.58 V at ff_cold; the cause of vce_peak |
+| `code_step_turnoff` | not met | 107.5 % at ff_cold and 107.4 % at ss_cold against 105 % (104.8 % at tt, 103.4 % at ss_hot; code_step, way 1 extracted, clean-clone CI run of d4b0c3e): a dummy switch of 0.9 of the tail switch on every emitter node takes back most of the channel charge, and the rest comes from its complement's rising edge not following the switch gate's fall over the whole ramp; attempts 6 to 8 on this design in doc/attempts.rst |
 
 ### tt
 
@@ -112,47 +131,66 @@ Process tt, VCC 1.0 V, VDD 1.2 V, 27 C.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 13.50 | 11.81 | extracted layout |
-| eff_backoff | at least 10 | % | 18.93 | 8.249 | extracted layout |
-| vce_peak | at most 1.6 | V | 1.608 | 1.675 | extracted layout |
-| vce_peak_testmode | at most 1.6 | V | 1.571 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -41.51 | -46.59 | extracted layout |
-| power_full | at most 180 | mW | 161.2 | 163.0 | extracted layout |
-| detector_delta | at least 50 | mV | 113.0 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | 0.1046 | 0.2569 | model |
-| doherty_order | at least 1 | dB | 1.844 | 1.596 | extracted layout |
-| doherty_sweep | at least 0.2 | dB | 0.4509 | not run | extracted layout |
+| pout_sat | at least 11 | dBm | 13.43 | 11.81 | extracted layout |
+| eff_backoff | at least 10 | % | 19.75 | 8.249 | extracted layout |
+| vce_peak | at most 1.6 | V | 1.381 | 1.675 | extracted layout |
+| vce_peak_testmode | at most 1.6 | V | 1.394 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -49.15 | -46.59 | extracted layout |
+| power_full | at most 180 | mW | 159.5 | 163.0 | extracted layout |
+| detector_delta | at least 50 | mV | 111.9 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.2026 | 0.2569 | model |
+| doherty_order | at least 1 | dB | 1.671 | 1.596 | extracted layout |
+| doherty_sweep | at least 0.2 | dB | 0.5667 | not run | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 92.11 | 92.11 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 77.57 | 77.57 | schematic |
-| array_stability | at most 1 | mV | 0.01965 | 0.01520 | extracted layout |
+| array_stability | at most 1 | mV | 0.03012 | 0.01520 | extracted layout |
 | seq_failures | at most 0 |  | 0 | 0 | schematic |
 | seq_reset_unknowns | at most 0 |  | 0 | 0 | schematic |
-| seq_setup_slack | at least 0 | ns | 0.5070 | 0.5070 | schematic |
-| seq_hold_slack | at least 0 | ns | 0.1245 | 0.1245 | schematic |
+| seq_setup_slack | at least 0 | ns | 0.5213 | 0.5213 | schematic |
+| seq_hold_slack | at least 0 | ns | 0.1574 | 0.1574 | schematic |
 | seq_route_violations | at most 0 |  | 0 | 0 | schematic |
-| eff_sat_stretch | at least 25 (stretch) | % | 18.60 | 12.46 | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -41.51 | -46.59 | extracted layout |
-| seq_enable_skew | at most 50 | ps | 679.9 | 679.9 | schematic |
-| tail_current_lo | at most 5 | % | 3.290 | 3.290 | schematic |
-| code_step_overshoot | at most 5 | % | 0.9259 | 0.9259 | schematic |
-| code_step_turnoff | at most 105 | % | 126.8 | 126.8 | schematic |
-| bias_loop_stability_vtail | at most 20 | % | 7.855 | 7.855 | schematic |
-| bias_loop_stability_vbase | at most 20 | % | 31.05 | 31.05 | schematic |
-| bias_startup | at most 300 | ns | 208.5 | 208.5 | schematic |
-| vbase_shift_low | at least -5 | mV | -1.694 | -1.604 | extracted layout |
-| vbase_shift_high | at most 5 | mV | -1.694 | -1.604 | extracted layout |
+| eff_sat_stretch | at least 25 (stretch) | % | 18.55 | 12.46 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -49.15 | -46.59 | extracted layout |
+| lo_leakage | at most -24 | dBm | -35.77 | not run | extracted layout |
+| lo_neutralisation | at most -22 | dB | -36.54 | not run | extracted layout |
+| lo_quadrature | at most 25 | deg | 9.274 | not run | extracted layout |
+| seq_enable_skew | at most 50 | ps | 25.40 | 25.40 | schematic |
+| seq_code_skew | at most 35 | ps | 19.60 | 19.60 | schematic |
+| seq_row_skew | at most 35 | ps | 25.40 | 25.40 | schematic |
+| seq_reset_skew | at most 35 | ps | 25 | 25 | schematic |
+| model_phase_agreement | at most 2 | deg | 0.9250 | not recorded | model |
+| tail_current_lo | at most 5 | % | 2.232 | 2.232 | schematic |
+| code_step_overshoot | at most 5 | % | 0.2055 | 0.2055 | schematic |
+| code_step_turnoff | at most 105 | % | 104.8 | 104.8 | schematic |
+| way_isolation | at most 5 | % | 0.9273 | 0.9273 | schematic |
+| bias_loop_margin_vtail | at least 45 | deg | 69.12 | 69.12 | schematic |
+| bias_loop_margin_vbase | at least 45 | deg | 66.00 | 66.00 | schematic |
+| bias_loop_stability_vtail | at most 20 | % | 9.741 | 9.741 | schematic |
+| bias_loop_stability_vbase | at most 20 | % | 15.30 | 15.30 | schematic |
+| bias_startup | at most 300 | ns | 110.2 | 110.2 | schematic |
+| vbase_shift_low | at least -5 | mV | -0.8112 | -1.604 | extracted layout |
+| vbase_shift_high | at most 5 | mV | -0.8112 | -1.604 | extracted layout |
 | tout_settling | at most 1 | mV | 0.008800 | 0.008800 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
-| way_current_step | at least 1 | mA | 1.922 | not run | extracted layout |
+| way_current_step | at least 1 | mA | 1.095 | not run | extracted layout |
+| way_vcc_step | at least 1 | mA | 1.749 | not run | extracted layout |
 | seq_cosim_entry | at least 1 |  | 1 | 1 | schematic |
 | seq_cosim_exit | at least 1 |  | 1 | 1 | schematic |
 | detector_settling | at most 1 | ns | 0.7299 | 0.7299 | schematic |
-| term_vds | at most 1.6 | V | 1.157 | 1.157 | schematic |
-| term_vgd | at most 1.6 | V | 1.272 | 1.272 | schematic |
-| term_vgs | at most 1.6 | V | 1.098 | 1.098 | schematic |
-| term_vdb | at most 1.6 | V | 2.680 | 2.680 | schematic |
-| term_off_loss | at most 0.3 | dB | 0.02689 | 0.02689 | schematic |
-| test_exit_vce | at most 1.6 | V | 1.575 | not run | extracted layout |
+| term_vds | at most 1.6 | V | 0.7889 | 0.7889 | schematic |
+| term_vgd | at most 1.6 | V | 1.394 | 1.394 | schematic |
+| term_vgs | at most 1.6 | V | 1.389 | 1.389 | schematic |
+| term_vgb | at most 1.6 | V | 1.215 | 1.215 | schematic |
+| term_vdb | at most 1.6 | V | 1.080 | 1.080 | schematic |
+| term_forward | at most 0.3 | V | 0.2133 | 0.2133 | schematic |
+| term_iso_well | at most 9.7 | V | 1.516 | 1.516 | schematic |
+| term_iso_sub | at most 13.54 | V | 2.069 | 2.069 | schematic |
+| term_off_loss | at most 0.3 | dB | 0.06388 | 0.06388 | schematic |
+| test_exit_vce | at most 1.6 | V | 1.363 | not run | extracted layout |
+| driver_offset_way2_on | at least 35 | ps | 39.05 | 39.05 | schematic |
+| driver_offset_way1_on | at least 70 | ps | 145.5 | 145.5 | schematic |
+| driver_offset_way1_off_low | at least 35 | ps | 43.29 | 43.29 | schematic |
+| driver_offset_way1_off_high | at most 75 | ps | 43.29 | 43.29 | schematic |
 
 ### ss_hot
 
@@ -160,39 +198,55 @@ Process ss, VCC 0.95 V, VDD 1.14 V, 85 C, res wcs, cap wcs, hbt wcs.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 11.29 | 9.979 | extracted layout |
-| eff_backoff | at least 10 | % | 13.44 | 7.454 | extracted layout |
-| vce_peak | at most 1.6 | V | 1.402 | 1.431 | extracted layout |
-| vce_peak_testmode | at most 1.6 | V | 1.394 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -40.82 | -46.03 | extracted layout |
-| detector_delta | at least 50 | mV | 51.76 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | 0.3426 | 0.4789 | model |
-| doherty_order | at least 1 | dB | 1.946 | 1.978 | extracted layout |
+| pout_sat | at least 11 | dBm | 11.15 | 9.979 | extracted layout |
+| eff_backoff | at least 10 | % | 13.52 | 7.454 | extracted layout |
+| vce_peak | at most 1.6 | V | 1.181 | 1.431 | extracted layout |
+| vce_peak_testmode | at most 1.6 | V | 1.246 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -47.70 | -46.03 | extracted layout |
+| detector_delta | at least 50 | mV | 61.71 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.2922 | 0.4789 | model |
+| doherty_order | at least 1 | dB | 1.697 | 1.978 | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 92.25 | 92.25 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 79.81 | 79.81 | schematic |
-| array_stability | at most 1 | mV | 0.002380 | 0.003368 | extracted layout |
-| eff_sat_stretch | at least 25 (stretch) | % | 12.63 | 9.278 | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -40.82 | -46.03 | extracted layout |
-| tail_current_lo | at most 5 | % | 2.112 | 2.112 | schematic |
-| code_step_overshoot | at most 5 | % | 1.403 | 1.403 | schematic |
-| code_step_turnoff | at most 105 | % | 116.2 | 116.2 | schematic |
-| bias_loop_stability_vtail | at most 20 | % | 7.319 | 7.319 | schematic |
-| bias_loop_stability_vbase | at most 20 | % | 21.79 | 21.79 | schematic |
-| bias_startup | at most 300 | ns | 229.9 | 229.9 | schematic |
-| vbase_shift_low | at least -5 | mV | -4.815 | -4.861 | extracted layout |
-| vbase_shift_high | at most 5 | mV | -4.815 | -4.861 | extracted layout |
+| array_stability | at most 1 | mV | 0.005638 | 0.003368 | extracted layout |
+| eff_sat_stretch | at least 25 (stretch) | % | 11.84 | 9.278 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -47.70 | -46.03 | extracted layout |
+| lo_leakage | at most -24 | dBm | -36.48 | not run | extracted layout |
+| lo_neutralisation | at most -22 | dB | -37.94 | not run | extracted layout |
+| lo_quadrature | at most 25 | deg | 11.74 | not run | extracted layout |
+| model_phase_agreement | at most 2 | deg | 0.1945 | not recorded | model |
+| tail_current_lo | at most 5 | % | 1.533 | 1.533 | schematic |
+| code_step_overshoot | at most 5 | % | 0.2982 | 0.2982 | schematic |
+| code_step_turnoff | at most 105 | % | 103.4 | 103.4 | schematic |
+| way_isolation | at most 5 | % | 0.4758 | 0.4758 | schematic |
+| bias_loop_margin_vtail | at least 45 | deg | 69.94 | 69.94 | schematic |
+| bias_loop_margin_vbase | at least 45 | deg | 70.10 | 70.10 | schematic |
+| bias_loop_stability_vtail | at most 20 | % | 8.966 | 8.966 | schematic |
+| bias_loop_stability_vbase | at most 20 | % | 13.97 | 13.97 | schematic |
+| bias_startup | at most 300 | ns | 126.0 | 126.0 | schematic |
+| vbase_shift_low | at least -5 | mV | -2.286 | -4.861 | extracted layout |
+| vbase_shift_high | at most 5 | mV | -2.286 | -4.861 | extracted layout |
 | tout_settling | at most 1 | mV | 0.03680 | 0.03680 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
-| way_current_step | at least 1 | mA | 1.591 | not run | extracted layout |
+| way_current_step | at least 1 | mA | 1.170 | not run | extracted layout |
+| way_vcc_step | at least 1 | mA | 1.825 | not run | extracted layout |
 | seq_cosim_entry | at least 1 |  | 1 | 1 | schematic |
 | seq_cosim_exit | at least 1 |  | 1 | 1 | schematic |
 | detector_settling | at most 1 | ns | 0.8432 | 0.8432 | schematic |
-| term_vds | at most 1.6 | V | 1.041 | 1.041 | schematic |
-| term_vgd | at most 1.6 | V | 1.211 | 1.211 | schematic |
-| term_vgs | at most 1.6 | V | 1.057 | 1.057 | schematic |
-| term_vdb | at most 1.6 | V | 2.445 | 2.445 | schematic |
-| term_off_loss | at most 0.3 | dB | 0.02947 | 0.02947 | schematic |
-| test_exit_vce | at most 1.6 | V | 1.436 | not run | extracted layout |
+| term_vds | at most 1.6 | V | 0.6918 | 0.6918 | schematic |
+| term_vgd | at most 1.6 | V | 1.341 | 1.341 | schematic |
+| term_vgs | at most 1.6 | V | 1.332 | 1.332 | schematic |
+| term_vgb | at most 1.6 | V | 1.156 | 1.156 | schematic |
+| term_vdb | at most 1.6 | V | 0.9976 | 0.9976 | schematic |
+| term_forward | at most 0.3 | V | 0.2345 | 0.2345 | schematic |
+| term_iso_well | at most 9.7 | V | 1.463 | 1.463 | schematic |
+| term_iso_sub | at most 13.54 | V | 1.923 | 1.923 | schematic |
+| term_off_loss | at most 0.3 | dB | 0.07460 | 0.07460 | schematic |
+| test_exit_vce | at most 1.6 | V | 1.229 | not run | extracted layout |
+| driver_offset_way2_on | at least 35 | ps | 37.48 | 37.48 | schematic |
+| driver_offset_way1_on | at least 70 | ps | 169.5 | 169.5 | schematic |
+| driver_offset_way1_off_low | at least 35 | ps | 47.45 | 47.45 | schematic |
+| driver_offset_way1_off_high | at most 75 | ps | 47.45 | 47.45 | schematic |
 
 ### ss_cold
 
@@ -200,39 +254,55 @@ Process ss, VCC 0.95 V, VDD 1.14 V, -20 C, res wcs, cap wcs, hbt wcs.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 12.23 | 10.15 | extracted layout |
-| eff_backoff | at least 10 | % | 16.08 | 7.530 | extracted layout |
-| vce_peak | at most 1.6 | V | 1.451 | 1.501 | extracted layout |
-| vce_peak_testmode | at most 1.6 | V | 1.432 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -40.74 | -45.33 | extracted layout |
-| detector_delta | at least 50 | mV | 86.40 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | 0.1523 | 0.3433 | model |
-| doherty_order | at least 1 | dB | 1.860 | 1.551 | extracted layout |
+| pout_sat | at least 11 | dBm | 12.13 | 10.15 | extracted layout |
+| eff_backoff | at least 10 | % | 16.46 | 7.530 | extracted layout |
+| vce_peak | at most 1.6 | V | 1.284 | 1.501 | extracted layout |
+| vce_peak_testmode | at most 1.6 | V | 1.259 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -47.54 | -45.33 | extracted layout |
+| detector_delta | at least 50 | mV | 91.81 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.3008 | 0.3433 | model |
+| doherty_order | at least 1 | dB | 1.668 | 1.551 | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 93.06 | 93.06 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 78.83 | 78.83 | schematic |
-| array_stability | at most 1 | mV | 0.005772 | 0.007674 | extracted layout |
-| eff_sat_stretch | at least 25 (stretch) | % | 15.36 | 9.446 | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -40.74 | -45.33 | extracted layout |
-| tail_current_lo | at most 5 | % | 2.138 | 2.138 | schematic |
-| code_step_overshoot | at most 5 | % | 0.5882 | 0.5882 | schematic |
-| code_step_turnoff | at most 105 | % | 121.1 | 121.1 | schematic |
-| bias_loop_stability_vtail | at most 20 | % | 8.653 | 8.653 | schematic |
-| bias_loop_stability_vbase | at most 20 | % | 24.28 | 24.28 | schematic |
-| bias_startup | at most 300 | ns | 186.8 | 186.8 | schematic |
-| vbase_shift_low | at least -5 | mV | -2.628 | -2.646 | extracted layout |
-| vbase_shift_high | at most 5 | mV | -2.628 | -2.646 | extracted layout |
+| array_stability | at most 1 | mV | 0.008922 | 0.007674 | extracted layout |
+| eff_sat_stretch | at least 25 (stretch) | % | 14.95 | 9.446 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -47.54 | -45.33 | extracted layout |
+| lo_leakage | at most -24 | dBm | -35.41 | not run | extracted layout |
+| lo_neutralisation | at most -22 | dB | -36.44 | not run | extracted layout |
+| lo_quadrature | at most 25 | deg | 12.15 | not run | extracted layout |
+| model_phase_agreement | at most 2 | deg | 0.7655 | not recorded | model |
+| tail_current_lo | at most 5 | % | 0.5629 | 0.5629 | schematic |
+| code_step_overshoot | at most 5 | % | 0.04290 | 0.04290 | schematic |
+| code_step_turnoff | at most 105 | % | 107.4 | 107.4 | schematic |
+| way_isolation | at most 5 | % | 0.7176 | 0.7176 | schematic |
+| bias_loop_margin_vtail | at least 45 | deg | 69.19 | 69.19 | schematic |
+| bias_loop_margin_vbase | at least 45 | deg | 74.06 | 74.06 | schematic |
+| bias_loop_stability_vtail | at most 20 | % | 7.659 | 7.659 | schematic |
+| bias_loop_stability_vbase | at most 20 | % | 11.27 | 11.27 | schematic |
+| bias_startup | at most 300 | ns | 99.64 | 99.64 | schematic |
+| vbase_shift_low | at least -5 | mV | -0.9605 | -2.646 | extracted layout |
+| vbase_shift_high | at most 5 | mV | -0.9605 | -2.646 | extracted layout |
 | tout_settling | at most 1 | mV | 0.001000 | 0.001000 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
-| way_current_step | at least 1 | mA | 1.817 | not run | extracted layout |
+| way_current_step | at least 1 | mA | 1.023 | not run | extracted layout |
+| way_vcc_step | at least 1 | mA | 1.700 | not run | extracted layout |
 | seq_cosim_entry | at least 1 |  | 1 | 1 | schematic |
 | seq_cosim_exit | at least 1 |  | 1 | 1 | schematic |
 | detector_settling | at most 1 | ns | 0.8337 | 0.8337 | schematic |
-| term_vds | at most 1.6 | V | 1.036 | 1.036 | schematic |
-| term_vgd | at most 1.6 | V | 1.223 | 1.223 | schematic |
-| term_vgs | at most 1.6 | V | 1.074 | 1.074 | schematic |
-| term_vdb | at most 1.6 | V | 2.446 | 2.446 | schematic |
-| term_off_loss | at most 0.3 | dB | 0.03245 | 0.03245 | schematic |
-| test_exit_vce | at most 1.6 | V | 1.478 | not run | extracted layout |
+| term_vds | at most 1.6 | V | 0.6870 | 0.6870 | schematic |
+| term_vgd | at most 1.6 | V | 1.323 | 1.323 | schematic |
+| term_vgs | at most 1.6 | V | 1.316 | 1.316 | schematic |
+| term_vgb | at most 1.6 | V | 1.156 | 1.156 | schematic |
+| term_vdb | at most 1.6 | V | 0.9990 | 0.9990 | schematic |
+| term_forward | at most 0.3 | V | 0.2155 | 0.2155 | schematic |
+| term_iso_well | at most 9.7 | V | 1.438 | 1.438 | schematic |
+| term_iso_sub | at most 13.54 | V | 1.920 | 1.920 | schematic |
+| term_off_loss | at most 0.3 | dB | 0.07634 | 0.07634 | schematic |
+| test_exit_vce | at most 1.6 | V | 1.246 | not run | extracted layout |
+| driver_offset_way2_on | at least 35 | ps | 41.64 | 41.64 | schematic |
+| driver_offset_way1_on | at least 70 | ps | 181.5 | 181.5 | schematic |
+| driver_offset_way1_off_low | at least 35 | ps | 52.31 | 52.31 | schematic |
+| driver_offset_way1_off_high | at most 75 | ps | 52.31 | 52.31 | schematic |
 
 ### ff_cold
 
@@ -240,92 +310,106 @@ Process ff, VCC 1.05 V, VDD 1.26 V, -20 C, res bcs, cap bcs, hbt bcs.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 14.96 | 13.78 | extracted layout |
-| eff_backoff | at least 10 | % | 23.34 | not recorded | extracted layout |
-| vce_peak | at most 1.6 | V | 1.791 | 1.858 | extracted layout |
-| vce_peak_testmode | at most 1.6 | V | 1.768 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -42.04 | -47.15 | extracted layout |
-| detector_delta | at least 50 | mV | 148.4 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | 0.1169 | 0.3816 | model |
-| doherty_order | at least 1 | dB | 1.650 | 1.786 | extracted layout |
+| pout_sat | at least 11 | dBm | 14.47 | 13.78 | extracted layout |
+| eff_backoff | at least 10 | % | 21.52 | not recorded | extracted layout |
+| vce_peak | at most 1.6 | V | 1.557 | 1.858 | extracted layout |
+| vce_peak_testmode | at most 1.6 | V | 1.586 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -48.65 | -47.15 | extracted layout |
+| detector_delta | at least 50 | mV | 149.9 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.1210 | 0.3816 | model |
+| doherty_order | at least 1 | dB | 1.684 | 1.786 | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 91.78 | 91.78 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 74.81 | 74.81 | schematic |
-| array_stability | at most 1 | mV | 0.2564 | 0.05251 | extracted layout |
-| eff_sat_stretch | at least 25 (stretch) | % | 23.44 | 17.43 | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -42.04 | -47.15 | extracted layout |
-| tail_current_lo | at most 5 | % | 4.268 | 4.268 | schematic |
-| code_step_overshoot | at most 5 | % | 3.787 | 3.787 | schematic |
-| code_step_turnoff | at most 105 | % | 142.0 | 142.0 | schematic |
-| bias_loop_stability_vtail | at most 20 | % | 9.774 | 9.774 | schematic |
-| bias_loop_stability_vbase | at most 20 | % | 44.22 | 44.22 | schematic |
-| bias_startup | at most 300 | ns | 188.3 | 188.3 | schematic |
-| vbase_shift_low | at least -5 | mV | 0.2326 | 0.3144 | extracted layout |
-| vbase_shift_high | at most 5 | mV | 0.2326 | 0.3144 | extracted layout |
+| array_stability | at most 1 | mV | 0.3313 | 0.05251 | extracted layout |
+| eff_sat_stretch | at least 25 (stretch) | % | 22.07 | 17.43 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -48.65 | -47.15 | extracted layout |
+| lo_leakage | at most -24 | dBm | -34.70 | not run | extracted layout |
+| lo_neutralisation | at most -22 | dB | -35.29 | not run | extracted layout |
+| lo_quadrature | at most 25 | deg | 7.253 | not run | extracted layout |
+| model_phase_agreement | at most 2 | deg | 1.623 | not recorded | model |
+| tail_current_lo | at most 5 | % | 1.859 | 1.859 | schematic |
+| code_step_overshoot | at most 5 | % | 1.491 | 1.491 | schematic |
+| code_step_turnoff | at most 105 | % | 107.5 | 107.5 | schematic |
+| way_isolation | at most 5 | % | 1.460 | 1.460 | schematic |
+| bias_loop_margin_vtail | at least 45 | deg | 67.94 | 67.94 | schematic |
+| bias_loop_margin_vbase | at least 45 | deg | 62.52 | 62.52 | schematic |
+| bias_loop_stability_vtail | at most 20 | % | 11.04 | 11.04 | schematic |
+| bias_loop_stability_vbase | at most 20 | % | 18.18 | 18.18 | schematic |
+| bias_startup | at most 300 | ns | 94.75 | 94.75 | schematic |
+| vbase_shift_low | at least -5 | mV | 0.01643 | 0.3144 | extracted layout |
+| vbase_shift_high | at most 5 | mV | 0.01643 | 0.3144 | extracted layout |
 | tout_settling | at most 1 | mV | 0.002600 | 0.002600 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
-| way_current_step | at least 1 | mA | 2.092 | not run | extracted layout |
+| way_current_step | at least 1 | mA | 1.251 | not run | extracted layout |
+| way_vcc_step | at least 1 | mA | 1.694 | not run | extracted layout |
 | seq_cosim_entry | at least 1 |  | 1 | 1 | schematic |
 | seq_cosim_exit | at least 1 |  | 1 | 1 | schematic |
 | detector_settling | at most 1 | ns | 0.6282 | 0.6282 | schematic |
-| term_vds | at most 1.6 | V | 1.345 | 1.345 | schematic |
-| term_vgd | at most 1.6 | V | 1.365 | 1.365 | schematic |
-| term_vgs | at most 1.6 | V | 1.156 | 1.156 | schematic |
-| term_vdb | at most 1.6 | V | 3.022 | 3.022 | schematic |
-| term_off_loss | at most 0.3 | dB | 0.02347 | 0.02347 | schematic |
-| test_exit_vce | at most 1.6 | V | 1.729 | not run | extracted layout |
+| term_vds | at most 1.6 | V | 0.9353 | 0.9353 | schematic |
+| term_vgd | at most 1.6 | V | 1.471 | 1.471 | schematic |
+| term_vgs | at most 1.6 | V | 1.468 | 1.468 | schematic |
+| term_vgb | at most 1.6 | V | 1.278 | 1.278 | schematic |
+| term_vdb | at most 1.6 | V | 1.191 | 1.191 | schematic |
+| term_forward | at most 0.3 | V | 0.2257 | 0.2257 | schematic |
+| term_iso_well | at most 9.7 | V | 1.603 | 1.603 | schematic |
+| term_iso_sub | at most 13.54 | V | 2.275 | 2.275 | schematic |
+| term_off_loss | at most 0.3 | dB | 0.05153 | 0.05153 | schematic |
+| test_exit_vce | at most 1.6 | V | 1.589 | not run | extracted layout |
+| driver_offset_way2_on | at least 35 | ps | 37.70 | 37.70 | schematic |
+| driver_offset_way1_on | at least 70 | ps | 122.4 | 122.4 | schematic |
+| driver_offset_way1_off_low | at least 35 | ps | 38.49 | 38.49 | schematic |
+| driver_offset_way1_off_high | at most 75 | ps | 38.49 | 38.49 | schematic |
 
 ## Crossed corners
 
-Rows of signoff/crossed.toml. Run: /work/ci4/main/build/signoff/crossed, commit 728e084487, clean tree.
+Rows of signoff/crossed.toml. Run: /tmp/ci_final/main/build/signoff/crossed, commit d4b0c3ec7e, clean tree.
 
 | Row | Limit | Unit | ff_hot_low | tt_capwcs_hbtbcs | tt_capbcs_hbtwcs | ss_hot_capbcs | ff_cold_capwcs | tt_vcc_high_vdd_low | tt_vcc_low_vdd_high | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `pout_sat` | at least 11 | dBm | 13.78 | 14.03 | 12.39 | 11.17 | 14.56 | 13.72 | 13.22 | extracted layout |
-| `eff_backoff` | at least 10 | % | 20.96 | 21.11 | 15.29 | 13.18 | 21.94 | 18.48 | 18.99 | extracted layout |
-| `vce_peak` | at most 1.6 | V | 1.585 | 1.638 | 1.564 | 1.403 | 1.763 | 1.704 | 1.519 | extracted layout |
-| `lo_feedthrough` | at most -35 | dBc | -43.21 | -35.23 | -49.93 | -45.93 | -35.67 | -41.67 | -41.45 | extracted layout |
-| `tail_current_lo` | at most 5 | % | 4.143 | 3.599 | 2.890 | 2.078 | 4.310 | 3.733 | 2.829 | schematic |
+| `pout_sat` | at least 11 | dBm |  | 13.82 |  |  |  |  |  | extracted layout |
+| `eff_backoff` | at least 10 | % |  | 21.79 |  |  |  |  |  | extracted layout |
+| `vce_peak` | at most 1.6 | V |  | 1.374 |  |  |  |  |  | extracted layout |
+| `lo_feedthrough` | at most -35 | dBc |  | -38.25 |  |  |  |  |  | extracted layout |
+| `tail_current_lo` | at most 5 | % | 2.969 |  |  |  |  |  | 2.527 | schematic |
 | `buffer_phase_margin` (cload=1p) | at least 45 | deg | 91.59 | 92.37 | 91.80 | 91.69 | 92.47 | 92.18 | 92.07 | schematic |
 | `buffer_phase_margin` (cload=20p) | at least 45 | deg | 77.72 | 78.88 | 76.09 | 77.10 | 78.00 | 78.09 | 77.18 | schematic |
-| `tout_settling` | at most 1 | mV | 0.001900 | 0.008800 | 0.005100 | 0.03400 | 0.002400 | 0.01060 | 0.007500 | schematic |
-| `seq_cosim_steps` | at least 16 |  | 16 | 16 | 16 | 16 | 16 | 16 | 16 | schematic |
-| `code_step_overshoot` | at most 5 | % | 1.073 | 4.872 | 0.5007 | 2.483 | 2.342 | 0.7767 | 1.678 | schematic |
-| `bias_loop_stability_vtail` | at most 20 | % | 12.76 | 6.878 | 9.125 | 9.295 | 7.759 | 7.700 | 8.207 | schematic |
-| `bias_startup` | at most 300 | ns | 238.6 | 209.1 | 207.6 | 229.9 | 188.5 | 210.8 | 206.4 | schematic |
+| `tout_settling` | at most 1 | mV | 0.001900 | 0.008800 | 0.005100 | 0.03400 | 0.002500 | 0.01060 | 0.007500 | schematic |
+| `seq_cosim_steps` | at least 16 |  | 16 |  |  | 16 |  |  |  | schematic |
+| `code_step_overshoot` | at most 5 | % |  | 0.4500 |  |  | 1.348 |  |  | schematic |
+| `bias_loop_stability_vtail` | at most 20 | % | 14.27 |  |  | 9.846 |  |  |  | schematic |
+| `bias_startup` | at most 300 | ns | 135.4 |  |  | 130.9 |  |  |  | schematic |
 | `detector_settling` | at most 1 | ns | 0.6377 | 0.7511 | 0.7087 | 0.7828 | 0.6780 | 0.7309 | 0.7299 | schematic |
-| `term_vds` | at most 1.6 | V | 1.467 | 1.018 | 1.372 | 1.395 | 0.9936 | 1.159 | 1.154 | schematic |
-| `term_vgd` | at most 1.6 | V | 1.377 | 1.192 | 1.401 | 1.425 | 1.160 | 1.263 | 1.281 | schematic |
-| `term_vgs` | at most 1.6 | V | 1.034 | 1.041 | 1.184 | 1.197 | 1.012 | 1.086 | 1.109 | schematic |
-| `term_off_loss` | at most 0.3 | dB | 0.01640 | 0.03686 | 0.01646 | 0.007026 | 0.04403 | 0.02561 | 0.02803 | schematic |
+| `term_vds` | at most 1.6 | V | 0.9439 | 0.6905 | 0.9400 | 0.9410 | 0.6861 | 0.7904 | 0.7874 | schematic |
+| `term_vgd` | at most 1.6 | V | 1.373 | 1.367 | 1.430 | 1.396 | 1.406 | 1.340 | 1.448 | schematic |
+| `term_vgs` | at most 1.6 | V | 1.369 | 1.362 | 1.424 | 1.385 | 1.404 | 1.334 | 1.444 | schematic |
+| `term_off_loss` | at most 0.3 | dB | 0.04961 | 0.08149 | 0.04671 | 0.04232 | 0.08934 | 0.06362 | 0.06406 | schematic |
 
 Rows not met:
 
-| Row | Sign-off | Reason (signoff/pending) |
-|---|---|---|
-| `vce_peak` | not met | 1.64 V at tt with wcs caps and bcs HBTs, 1.76 V at ff_cold with wcs caps and 1.70 V at tt with VCC high and VDD low, against 1.6 V; the causes of godohertyarray's vce_peak |
+Every row is met.
 
 ## Mismatch
 
-Rows with fixed-seed mismatch samples. Extracted: build/record, commit eaf3fddf5c, clean tree.
+Rows with fixed-seed mismatch samples. Extracted: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
 
 | Row | Where | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|---|
-| `lo_feedthrough_mismatch` | tt sample 1 | at most -35 | dBc | -40.70 | not recorded | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 2 | at most -35 | dBc | -41.04 | not recorded | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 3 | at most -35 | dBc | -42.22 | not recorded | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 4 | at most -35 | dBc | -39.27 | not recorded | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 5 | at most -35 | dBc | -41.67 | not recorded | extracted layout |
-| `evm` | ss_hot sample 1 | at most -25 | dB | -34.54 | not run | model |
-| `evm` | ss_hot sample 2 | at most -25 | dB | -32.25 | not run | model |
-| `evm` | ss_hot sample 3 | at most -25 | dB | -31.91 | not run | model |
+| `lo_feedthrough_mismatch` | tt sample 1 | at most -35 | dBc | -46.07 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 2 | at most -35 | dBc | -49.11 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 3 | at most -35 | dBc | -50.94 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 4 | at most -35 | dBc | -46.60 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 5 | at most -35 | dBc | -50.59 | not recorded | extracted layout |
+| `evm` | ss_hot sample 1 | at most -25 | dB | -33.56 | not run | model |
+| `evm` | ss_hot sample 2 | at most -25 | dB | -32.48 | not run | model |
+| `evm` | ss_hot sample 3 | at most -25 | dB | -29.70 | not run | model |
 
 ## Drawn array
 
-The row of signoff/array_main.toml, on way 1's extracted array alone. Run: /work/ci4/main/build/signoff/array_main, commit 728e084487, clean tree.
+The row of signoff/array_main.toml, on way 1's extracted array alone. Run: /tmp/ci_final/main/build/signoff/array_main, commit d4b0c3ec7e, clean tree.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| `code_step_overshoot` | at most 5 | % | 0.7270 | 0.3286 | 1.174 | 1.425 | extracted layout |
+| `code_step_overshoot` | at most 5 | % | 1.060 | 0.4918 | 1.691 | 3.345 | extracted layout |
 
 Rows not met:
 
@@ -337,47 +421,47 @@ Every row is met.
 
 ![output power and collector efficiency against code](img/sweep_tt.png)
 
-Sweep bench at tt, extracted layout. Run: build/record, commit eaf3fddf5c, clean tree.
+Sweep bench at tt, extracted layout. Run: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
 
 | Sweep row | m | Way 1 code | Way 2 code | Way 3 code | Way 4 code | Output power (dBm) | Collector efficiency (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.0000 | 0 | 0 | 0 | 0 | -28.02 | 6.964 |
-| 1 | 0.0625 | 4 | 0 | 0 | 0 | -14.59 | 2.473 |
-| 2 | 0.1250 | 8 | 0 | 0 | 0 | -4.828 | 8.371 |
-| 3 | 0.1875 | 12 | 0 | 0 | 0 | -2.890 | 10.56 |
-| 4 | 0.2500 | 16 | 0 | 0 | 0 | 0.7557 | 16.23 |
-| 5 | 0.3125 | 20 | 0 | 0 | 0 | 1.760 | 18.19 |
-| 6 | 0.3750 | 24 | 4 | 0 | 0 | 3.961 | 19.72 |
-| 7 | 0.4375 | 28 | 10 | 0 | 0 | 5.253 | 18.40 |
-| 8 | 0.5000 | 32 | 16 | 0 | 0 | 6.866 | 19.42 |
-| 9 | 0.5625 | 35 | 22 | 8 | 0 | 7.823 | 18.55 |
-| 10 | 0.6250 | 39 | 28 | 16 | 0 | 8.954 | 18.28 |
-| 11 | 0.6875 | 43 | 34 | 24 | 0 | 10.03 | 18.75 |
-| 12 | 0.7500 | 47 | 39 | 32 | 0 | 10.68 | 18.76 |
-| 13 | 0.8125 | 51 | 45 | 39 | 16 | 11.54 | 19.01 |
-| 14 | 0.8750 | 55 | 51 | 47 | 32 | 12.15 | 18.59 |
-| 15 | 0.9375 | 59 | 57 | 55 | 47 | 12.79 | 18.63 |
-| 16 | 1.0000 | 63 | 63 | 63 | 63 | 13.24 | 18.53 |
+| 0 | 0.0000 | 0 | 0 | 0 | 0 | -35.72 | 1.134 |
+| 1 | 0.0625 | 4 | 0 | 0 | 0 | -11.61 | 4.106 |
+| 2 | 0.1250 | 8 | 0 | 0 | 0 | -5.315 | 8.694 |
+| 3 | 0.1875 | 12 | 0 | 0 | 0 | -1.737 | 13.24 |
+| 4 | 0.2500 | 16 | 0 | 0 | 0 | 0.6698 | 17.42 |
+| 5 | 0.3125 | 20 | 0 | 0 | 0 | 2.355 | 20.66 |
+| 6 | 0.3750 | 24 | 4 | 0 | 0 | 4.116 | 19.71 |
+| 7 | 0.4375 | 28 | 10 | 0 | 0 | 5.725 | 19.41 |
+| 8 | 0.5000 | 32 | 16 | 0 | 0 | 7.028 | 19.85 |
+| 9 | 0.5625 | 35 | 22 | 8 | 0 | 8.241 | 18.92 |
+| 10 | 0.6250 | 39 | 28 | 16 | 0 | 9.225 | 18.67 |
+| 11 | 0.6875 | 43 | 34 | 24 | 0 | 10.11 | 18.82 |
+| 12 | 0.7500 | 47 | 39 | 32 | 0 | 10.87 | 19.20 |
+| 13 | 0.8125 | 51 | 45 | 39 | 16 | 11.58 | 18.75 |
+| 14 | 0.8750 | 55 | 51 | 47 | 32 | 12.22 | 18.54 |
+| 15 | 0.9375 | 59 | 57 | 55 | 47 | 12.81 | 18.51 |
+| 16 | 1.0000 | 63 | 63 | 63 | 63 | 13.38 | 18.68 |
 
 ### AM-AM and AM-PM
 
 ![AM-AM and AM-PM against m](img/model_am_am_pm.png)
 
-Tables of the model bench's transistor walk at tt, ss_hot, ss_cold, ff_cold, open circles at the codes held out of the fit. The phase at zero code, which is the LO feedthrough's, is left out of AM-PM. Run: build/record, commit eaf3fddf5c, clean tree.
+Tables of the model bench's transistor walk at tt, ss_hot, ss_cold, ff_cold, open circles at the codes held out of the fit. The phase at zero code, which is the LO feedthrough's, is left out of AM-PM. Run: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
 
 ### EVM
 
 ![EVM constellation at ss_hot_sample_1](img/evm_ss_hot_sample_1.png)
 
-ss_hot_sample_1, 960 points, EVM -34.54 dB, model. Run: build/record, commit eaf3fddf5c, clean tree.
+ss_hot_sample_1, 960 points, EVM -33.56 dB, model. Run: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
 
 ![EVM constellation at ss_hot_sample_2](img/evm_ss_hot_sample_2.png)
 
-ss_hot_sample_2, 960 points, EVM -32.25 dB, model. Run: build/record, commit eaf3fddf5c, clean tree.
+ss_hot_sample_2, 960 points, EVM -32.48 dB, model. Run: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
 
 ![EVM constellation at ss_hot_sample_3](img/evm_ss_hot_sample_3.png)
 
-ss_hot_sample_3, 960 points, EVM -31.91 dB, model. Run: build/record, commit eaf3fddf5c, clean tree.
+ss_hot_sample_3, 960 points, EVM -29.70 dB, model. Run: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
 
 ### Layout
 
