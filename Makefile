@@ -42,10 +42,10 @@ codes: $(PY)
 	$(PY) tools/bench_codes.py --out build/codes
 
 # the code sweep at tt needs the logic, the bench codes and way 1's extraction, not the model. the
-# run is one ngspice job of about ten minutes with no output of its own, so the elapsed time is
+# run is one ngspice job of about seven minutes with no output of its own, so the elapsed time is
 # printed every minute, and the figures come out as a table
 typ: logic codes $(EXTRACTED)
-	@echo "typ: the Doherty code sweep at tt, one ngspice run (about 10 minutes on one core)"
+	@echo "typ: the Doherty code sweep at tt, one ngspice run (about 7 minutes on one core)"
 	@signoff sim $(CONFIG) sweep --corner tt --samples 0 --out build/signoff/typ > build/typ.log 2>&1 & run=$$!; \
 	  start=$$(date +%s); \
 	  while kill -0 $$run 2>/dev/null; do sleep 5; elapsed=$$(( $$(date +%s) - start )); \

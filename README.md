@@ -225,8 +225,9 @@ of the trapezoidal setting itself could not be made. Gear at reltol 1e-3 damped 
 0.16 dB and was not used. The model walk's state marker lags its code edges by 12 periods, which
 took the walk from 15 ns to 11 ns; pa's states are not lagged (see Code steps).
 
-`make typ` took about 11 minutes of sweep in the runs that built this design, and `make check`
-28 s in a fresh clone with an empty HOME, most of it making the venv.
+In a fresh clone with an empty HOME, `make typ` took 8.2 minutes (7.7 CPU-minutes, the venv, the
+layout, its extraction and the sweep), and `make check` 28 s, most of it making the venv. Its
+table is in results/typ.txt.
 
 ## Layout
 
@@ -281,8 +282,8 @@ The tests, as CI runs them:
     make check
 
 `make typ` builds the logic, the bench codes and way 1's extraction, runs the whole amplifier at tt
-through the Doherty code table (one ngspice run of about 10 minutes, with the elapsed time printed
-every minute), and prints a table of each row's amplitude, its four way codes, output power and
+through the Doherty code table (one ngspice run, about 8 minutes in all from a fresh clone, with
+the elapsed time printed every minute), and prints a table of each row's amplitude, its four way codes, output power and
 collector efficiency, which it also keeps in results/typ.txt. `make check` runs the tests without
 simulating; in a fresh clone with an empty HOME it took 28 s, most of it making the venv. Every target runs its benches through `signoff sim`, and typ,
 corners, mismatch, blocks, crossed and testmode copy the rows' values into results/:
