@@ -401,3 +401,12 @@ With the termination's wells (its on-resistance fell from 47.3 ohm to 45.7 ohm a
 neutralisation trimmed, way 2's detector read 47.2 mV of full-code change at ss_hot (testmode
 bench), against detector_delta's 50 mV. The detectors read square-law, so the couplers of way 2, the
 way with the smallest test-mode reading, went from 1.2 um to 1.5 um a side (61.7 mV, now way 4's, is the least at ss_hot).
+
+Code stream runs
+----------------
+On the design of the CI run of d4b0c3e, `make steps` ran every step up and down and way 1's carries
+at tt and ff_cold, but not the code stream. At tt the stream stopped at 11.7 ns with a time step too
+small in way 1's VTAIL replica (xtail1.xqtailn), the device where pa stopped with trapezoidal
+integration at a 0.5 ps bound and test_exit at ss_cold with gear in the CI run of b84cbcc. At
+ff_cold the run finished, but its record held two samples at one printed time, which the post
+scripts refuse. Neither was repaired in this landing; no CI bench has hit either in its last run.

@@ -135,19 +135,18 @@ low).
 and back, and a seeded stream of 30 table codes at tt and ff_cold, with the code skew flipped
 halfway, and keeps sign-off's summary in results/steps.txt and each finished run's figures
 (every state's codes and largest Vce) in results/steps/, failures included. It is not a CI bench.
-Recorded on commit c024fad:
+Recorded on commit aa86245, the design of the CI run:
 
 | Run | tt | ff_cold |
 |---|---|---|
-| steps_up, zero to full | 1.419 V, no state over 1.6 V | 1.661 V, 4 states over (m 13/16 to 1) |
-| steps_down, full to zero | 1.446 V (the first, full state) | 1.714 V, 5 states over (the first, full state and m 15/16 to 3/4) |
-| steps_carry, way 1's carries | 1.411 V, none over | did not finish within sign-off's 30 minutes |
-| steps_stream, 30 table codes | did not finish within 30 minutes | did not finish within 30 minutes |
+| steps_up, zero to full | 1.366 V, no state over 1.6 V | 1.559 V, none over |
+| steps_down, full to zero | 1.451 V (the first, full state) | 1.570 V (the first, full state), none over |
+| steps_carry, way 1's carries | 1.370 V, none over | 1.562 V, none over |
+| steps_stream, 30 table codes | stopped at 11.7 ns with a time step too small in way 1's VTAIL replica | finished, but its record has two samples at one time, which the post refuses |
 
-At ff_cold every state over 1.6 V is a high code, and each reads within 0.05 V of the state
-before it: the peak follows the steady swing, not the steps. The three runs that did not finish
-shared the machine's eight cores with the typical-corner model walk; the benches now have 60
-minutes each.
+Every recorded step stays within 1.6 V, and at ff_cold the largest states are the high codes,
+within 0.05 V of way 1's steady full-code Vce (1.52 V in pa): the peak follows the steady swing,
+not the steps. The code stream has no figures on this design (doc/failures.rst).
 
 ## Test sequencer
 
