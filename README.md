@@ -135,7 +135,7 @@ low).
 and back, and a seeded stream of 30 table codes at tt and ff_cold, with the code skew flipped
 halfway, and keeps sign-off's summary in results/steps.txt and each finished run's figures
 (every state's codes and largest Vce) in results/steps/, failures included. It is not a CI bench.
-Recorded on commit aa86245, the design of the CI run:
+Recorded on commit 9c0cc0e, whose circuits are those of the CI run of d4b0c3e:
 
 | Run | tt | ff_cold |
 |---|---|---|
