@@ -23,6 +23,13 @@ drawn, and every whole-amplifier bench simulates its extraction.
 
 ## Results
 
+Way 1's collector buses carry their difference mode alone (see Layout), which took way 1's steady
+full-code Vce at ff_cold from 1.66 V to 1.52 V and stopped a 57.6 GHz oscillation of the array
+after the LO stops, so vce_peak, vce_peak_testmode and test_exit_vce are met at every corner with
+the routed skew in both orders. The termination's devices sit in isolated p-wells, way 1's unary
+neutralising MIMs are trimmed for the drawn wiring's own coupling, way 2's detector couplers are
+larger, and the model has a node at way 1's code 5 and a phase-agreement row.
+
 The figures below come from the clean-clone CI run of d4b0c3e (`bash .ci/run` in a fresh clone
 beside ../shared with an empty HOME, 8 cores): godohertyarray ended SIGNOFF OPEN with
 code_step_turnoff its only failure, on the pending list, and crossed and array_main ended SIGNOFF
