@@ -25,7 +25,8 @@ WALK_M = tuple(sorted(TABLE_M + HELD_OUT_M))
 
 # a code reaches the cells 0.55 ns (ff_cold) to 0.85 ns (ss_hot, way 1) after its edge. the state
 # marker lags the code edges by 12 periods, so a 22-period state is read 28 to 34 periods after its
-# edge, before the next code has reached the cells. the last state gets no lag and keeps 34 periods
+# edge, while the next code's gates have begun to move (see bench_codes.MARKER_LAG_NS). the last
+# state gets no lag and keeps 34 periods
 STATE_PERIODS = 22
 LAST_PERIODS = 34
 READ_PERIODS = 6

@@ -43,10 +43,10 @@ SCHEDULES["lo_zero"] = [(0.0, lo_periods(44.125))]
 
 # the model walk's state marker lags its code edges by 12 periods (0.41 ns), so each code is read
 # 28 to 34 periods after its edge while its state lasts 22. the next code's gates start to move
-# within 0.2 ns of its edge, so the lag suits only small steps: the walk read within 0.03 dB and
-# 0.23 deg of an unlagged one at tt (0.13 dB at m = 0.165, which now follows a smaller step), while in pa, whose steps run from zero to full, it read the
-# full state's VCC power 4 % low and its VDD power, which the drivers raise for 0.6 ns after an
-# edge, 13 % high, and pa's states are not lagged
+# within 0.2 ns of its edge, so the lag suits only small steps. the walk read within 0.03 dB and
+# 0.23 deg of an unlagged one at tt (0.13 dB at m = 0.165, which now follows a smaller step), while
+# in pa, whose steps run from zero to full, it read the full state's VCC power 4 % low and its VDD
+# power, which the drivers raise for 0.6 ns after an edge, 13 % high, so pa's states are not lagged
 MARKER_LAG_NS = lo_periods(12)
 FIRST_LAGGED_NS = lo_periods(27.125)
 
