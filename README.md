@@ -187,8 +187,10 @@ offset.
 ## Bench run times
 
 The clean-clone CI run of d4b0c3e took 58.4 minutes on 8 cores and 351 CPU-minutes (349.4 user and
-1.9 system, from `time bash .ci/run`), against 444 CPU-minutes and 85 minutes for 55cf082. The
-200 CPU-minutes of the plan were not reached. The table gives each bench's runs and the sum of
+1.9 system, from `time bash .ci/run`), against 444 CPU-minutes and 85 minutes for 55cf082. A
+second clean-clone run, of fe8cc1d (the same circuits and benches, with later docs and records),
+took 45.8 minutes and 261.5 CPU-minutes with nothing else on the machine, and ended with the same
+verdicts. The 200 CPU-minutes of the plan were not reached. The table gives each bench's runs and the sum of
 their wall times in that run, with 8 to 12 runs sharing the 8 cores, so the minutes run a little
 above CPU time and add up to more than the measured total.
 
