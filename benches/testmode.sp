@@ -1,4 +1,4 @@
-godohertyarray testmode bench: the sequencer's test rows on the whole amplifier, rfout open, detectors read at their outputs
+godohertyarray testmode bench: the sequencer's test rows on the whole amplifier, rfout open at its pad, detectors read at their outputs
 .include $ROOT/benches/lib/fixture.inc
 .include $ROOT/benches/lib/lo.inc
 .include $ROOT/benches/codes/testmode.sp
@@ -6,7 +6,7 @@ godohertyarray testmode bench: the sequencer's test rows on the whole amplifier,
 
 * code_skew is seq_flow's routed row skew (25.4 ps, slow corner), in one order up to the middle of step 6
 * (way 2 at code 8) and in the other after it, at a stimulus grid point midway between lo edges
-.param alo=0.45 code_skew=26p skew_flip=8.05508n
+.param alo=0.45 code_skew=26p skew_flip=8.05508n cpad=30f
 
 * test mode
 * TEST rises after TRSTN and before the first TCLK edge at 0.4 ns. the third edge turns the rfout
@@ -18,7 +18,8 @@ rtest test_source test 50
 * that a figure is read in are long, and the others pass in 0.3 ns
 xclock tclk 0 test_clock
 
-* loads: rfout open, because the tester has no rf probe there, and the tester's 20 pF at TOUT
+* loads: rfout open at its pad, because the tester has no rf probe there, and the tester's 20 pF at TOUT
+cpad rfout 0 {cpad}
 ctout tout 0 20p
 
 .control
