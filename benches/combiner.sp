@@ -7,6 +7,7 @@ combiner block bench with current-source ways
 .param rload = 50
 .param test = 0
 .param attach = 1m
+.param cpad = 1a
 .param start2 = 0.30 start3 = 0.58 start4 = 0.73
 .param tail1 = 26m tail2 = 48m tail3 = 29m tail4 = 14.5m
 .param f0 = 29.5g
@@ -52,16 +53,19 @@ cw3n w3n vss 90f
 cw4p w4p vss 50f
 cw4n w4n vss 50f
 
-xcombiner w1p w1n w2p w2n w3p w3n w4p w4n vcc rfout vss combiner
+xcombiner w1p w1n w2p w2n w3p w3n w4p w4n vcc rfout arm1 vss combiner
 
 * load and termination
-* attach = 1T takes the termination off rfout to show its off-state loading
+* attach = 1T takes the termination off rfout and the first arm to show its off-state loading. in
+* test mode rfout is open at its pad
 rload rfout vss {rload}
+cpad rfout vss {cpad}
 rattach rfout terminal {attach}
+rattacharm arm1 armterminal {attach}
 vtest testsource vss {test}
 rtest testsource test 200
 vvdd vdd vss {vdd12}
-xterm terminal test vdd vss rfout_term
+xterm terminal armterminal test vdd vss rfout_term
 
 .control
 save v(rfout) v(w1p) v(w1n) v(w2p) v(w2n) v(w3p) v(w3n) v(w4p) v(w4n) v(vcc) i(vcc)
@@ -104,9 +108,10 @@ foreach amplitude 1 0.75 0.5 0.375 0.3 0.25
   echo "collector_pct_$tag = $&collector"
 end
 
-* test mode, full code, rfout open, termination on
+* test mode, full code, rfout open at its pad, termination on
 alterparam m = 1
 alterparam rload = 1e12
+alterparam cpad = 30f
 alterparam test = 1.2
 reset
 tran 0.25p 1.5n 0 0.25p
@@ -124,6 +129,7 @@ echo "rfout_v_test = $&swing"
 
 * off-state loading, full code into 50 ohm with the termination detached
 alterparam rload = 50
+alterparam cpad = 1a
 alterparam test = 0
 alterparam attach = 1e12
 reset

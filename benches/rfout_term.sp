@@ -1,4 +1,4 @@
-rfout termination at full-code swing through the combiner, off with its dc blocks at their self-biased level and on with rfout open
+rfout termination at full-code swing through the combiner, off with its dc blocks at their self-biased level and on with rfout open at its pad
 .include $ROOT/circuit/combiner.sp
 
 * drive and state
@@ -11,6 +11,8 @@ rfout termination at full-code swing through the combiner, off with its dc block
 .param on = 0
 .param attach = 1m
 .param cnone = 1a
+.param cnonearm = 1a
+.param cpad = 1a
 .param tail1 = {26m*drive} tail2 = {48m*drive} tail3 = {29m*drive} tail4 = {14.5m*drive}
 .param f0 = 29.5g
 .param fundamental = {2/3.14159265}
@@ -40,23 +42,28 @@ cw3n w3n vss 90f
 cw4p w4p vss 50f
 cw4n w4n vss 50f
 
-xcombiner w1p w1n w2p w2n w3p w3n w4p w4n vcc rfout vss combiner
+xcombiner w1p w1n w2p w2n w3p w3n w4p w4n vcc rfout arm1 vss combiner
 
 * load and termination
-* attach = 1T takes the termination off rfout, for the output power with none. cnone then stands
-* for the off termination's capacitance, which the combiner absorbs, so that the two powers differ
-* by the termination's loss alone
+* attach = 1T takes the termination off rfout and the first arm, for the output power with none.
+* cnone and cnonearm then stand for the off termination's capacitances, which the combiner absorbs,
+* so that the two powers differ by the termination's loss alone. on, rfout is open at its pad
 rload rfout vss {rload}
 cnone rfout vss {cnone}
+cnonearm arm1 vss {cnonearm}
+cpad rfout vss {cpad}
 rattach rfout sense {attach}
 vsense sense terminal 0
+rattacharm arm1 armterminal {attach}
 venable enablesource vss {on*vdd12}
 renable enablesource enable 50
-xterm terminal enable vdd vss rfout_term
+xterm terminal armterminal enable vdd vss rfout_term
 
-* a second termination, off, for its small-signal capacitance
+* two more terminations, off, for the small-signal capacitance at rfout and at the arm
 vprobe probe vss dc 0 ac 1
-xprobe probe vss vdd vss rfout_term
+xprobe probe vss vss vdd vss rfout_term
+vprobearm probearm vss dc 0 ac 1
+xprobearm vss probearm vss vdd vss rfout_term
 
 * off, the bias resistors hold the stack at VDD and the blocks charge to it; the rf then pumps
 * them only where a junction conducts, which the deck checks from the block current. the operating
@@ -64,9 +71,10 @@ xprobe probe vss vdd vss rfout_term
 .ic v(xterm.d1)={(1-on)*vdd12} v(xterm.n2)={(1-on)*vdd12} v(xterm.n3)={(1-on)*vdd12} v(xterm.bottom)={(1-on)*vdd12}
 
 .control
-save v(rfout) v(terminal) i(vsense) i(vprobe)
+save v(rfout) v(terminal) i(vsense) i(vprobe) i(vprobearm)
 save v(xterm.d1) v(xterm.n2) v(xterm.n3) v(xterm.bottom) v(xterm.g1) v(xterm.g2) v(xterm.g3)
 save v(xterm.w1) v(xterm.w2) v(xterm.w3) v(xterm.nw1) v(xterm.nw2) v(xterm.nw3)
+save v(xterm.armtrim) v(xterm.clampgate) v(vss) v(arm1)
 let period = 1/29.5e9
 let stop = 1.5e-9
 let begin = stop - 20*period
@@ -76,13 +84,18 @@ ac lin 1 29.5g 29.5g
 let capacitance = imag(-i(vprobe))/(2*pi*29.5e9)
 let term_off_ff = capacitance*1e15
 let term_off_us = real(-i(vprobe))*1e6
+let armcapacitance = imag(-i(vprobearm))/(2*pi*29.5e9)
+let term_arm_off_ff = armcapacitance*1e15
 echo "term_off_ff = $&term_off_ff"
 echo "term_off_us = $&term_off_us"
+echo "term_arm_off_ff = $&term_arm_off_ff"
 set coff = $&capacitance
+set carmoff = $&armcapacitance
 
 * none
 alterparam attach = 1e12
 alterparam cnone = $coff
+alterparam cnonearm = $carmoff
 reset
 tran 0.25p 1.5n 0 0.25p
 let loadpower = v(rfout)^2/50
@@ -99,11 +112,13 @@ echo "rfout_peak_v = $&rfout_peak_v"
 * off into 50 ohm, then on with rfout open
 alterparam attach = 1m
 alterparam cnone = 1a
+alterparam cnonearm = 1a
 foreach state 0 1
   set name = off
   if $state eq 1
     set name = on
     alterparam rload = 1e12
+    alterparam cpad = 30f
     alterparam on = 1
     alterparam drive = 1
   end
@@ -148,7 +163,7 @@ foreach state 0 1
   let forward = -10
   let wellreverse = 0
   let subreverse = 0
-  foreach device 1 2 3
+  foreach device 1 2 3 4
     if $device eq 1
       let drain = v(xterm.d1)
       let source = v(xterm.n2)
@@ -161,9 +176,18 @@ foreach state 0 1
       let drain = v(xterm.n3)
       let source = v(xterm.bottom)
     end
-    let gate = v(xterm.g{$device})
-    let well = v(xterm.w{$device})
-    let nwell = v(xterm.nw{$device})
+    if $device lt 4
+      let gate = v(xterm.g{$device})
+      let well = v(xterm.w{$device})
+      let nwell = v(xterm.nw{$device})
+    end
+    * the first-arm trim switch, whose bulk is the substrate
+    if $device eq 4
+      let drain = v(xterm.armtrim)
+      let source = v(vss)
+      let gate = v(xterm.clampgate)
+      let well = v(vss)
+    end
     let value = vecmax(abs(drain - source)*window)
     let vds = value gt vds ? value : vds
     let value = vecmax(abs(gate - drain)*window)
@@ -180,14 +204,16 @@ foreach state 0 1
     let forward = value gt forward ? value : forward
     let value = vecmax((well - source)*window - 10*(1 - window))
     let forward = value gt forward ? value : forward
-    let value = vecmax((well - nwell)*window - 10*(1 - window))
-    let forward = value gt forward ? value : forward
-    let value = vecmax(-nwell*window - 10*(1 - window))
-    let forward = value gt forward ? value : forward
-    let value = vecmax((nwell - well)*window)
-    let wellreverse = value gt wellreverse ? value : wellreverse
-    let value = vecmax(nwell*window)
-    let subreverse = value gt subreverse ? value : subreverse
+    if $device lt 4
+      let value = vecmax((well - nwell)*window - 10*(1 - window))
+      let forward = value gt forward ? value : forward
+      let value = vecmax(-nwell*window - 10*(1 - window))
+      let forward = value gt forward ? value : forward
+      let value = vecmax((nwell - well)*window)
+      let wellreverse = value gt wellreverse ? value : wellreverse
+      let value = vecmax(nwell*window)
+      let subreverse = value gt subreverse ? value : subreverse
+    end
   end
   echo "term_vds_{$name}_v = $&vds"
   echo "term_vgd_{$name}_v = $&vgd"

@@ -1,4 +1,4 @@
-.subckt combiner w1p w1n w2p w2n w3p w3n w4p w4n vcc rfout vss
+.subckt combiner w1p w1n w2p w2n w3p w3n w4p w4n vcc rfout arm1 vss
 * every winding is dotted alike, at wkp and at the secondary end toward rfout. with the
 * collector current at wkp of each way leading the way before it by 90 degrees (way 1 at 0,
 * way 2 at 90, way 3 at 180, way 4 at 270) the ways add in phase at rfout and way 1's load
@@ -10,19 +10,17 @@
 * xt1's lp is 252 pH, down from 445 pH, because the drawn array carries about 40 fF more
 * differential capacitance on its collectors than the wire estimate and its collector buses add
 * 28 pH in difference mode ahead of the primary; ls and k moved with it to keep n and the 270 pH arm
-xt1 w1p w1n vcc rfout a transformer lp=252p ls=360p k=0.501
-xt2 w2p w2n vcc a b transformer lp=125p ls=735p k=0.52
+xt1 w1p w1n vcc rfout arm1 transformer lp=252p ls=360p k=0.501
+xt2 w2p w2n vcc arm1 b transformer lp=125p ls=735p k=0.52
 xt3 w3p w3n vcc b c transformer lp=160p ls=960p k=0.66
 xt4 w4p w4n vcc c vss transformer lp=275p ls=745p k=0.80
 
 * shunt arms
-* xc1 is a little above the 108 fF arm to absorb the off rfout_term at rfout, and xc2 and
-* xc3 are lowered to balance the swings of ways 3 and 4 against the winding loss.
-* xc1 went from 111.0 fF to 115.5 fF when the termination's wells raised its off capacitance
-* from 19.3 fF to 33.7 fF (term_off_ff, tt), which holds the output with the termination off at
-* its earlier 13.49 dBm (rfout_term bench, drive 1.26, tt). capacitance at rfout acts against
-* that at xc1, so the two do not trade one for one
-xc1 a vss cap_cmim w=8.72u l=8.72u
+* the first arm is 115.5 fF at tt, a little above the 108 fF arm to absorb the off rfout_term at
+* rfout: xc1 and the termination's off trim pair (97.9 fF, term_arm_off_ff). xc2 and xc3 are
+* lowered to balance the swings of ways 3 and 4 against the winding loss. capacitance at rfout
+* acts against that at the first arm, so the two do not trade one for one
+xc1 arm1 vss cap_cmim w=3.36u l=3.36u
 xc2 b vss cap_cmim w=7.3u l=7.3u
 xc3 c vss cap_cmim w=6.27u l=6.27u
 

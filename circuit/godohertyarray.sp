@@ -147,8 +147,8 @@ vcol4p c4p k4p 0
 vcol4n c4n k4n 0
 
 * series Doherty combiner and the test-mode termination, on with the sequencer's TERM
-xcomb k1p k1n k2p k2n k3p k3n k4p k4n vcc rfout vss combiner
-xterm rfout term vdd vss rfout_term
+xcomb k1p k1n k2p k2n k3p k3n k4p k4n vcc rfout arm1 vss combiner
+xterm rfout arm1 term vdd vss rfout_term
 
 * detectors and test path
 xdet1 f1p f1n det1 vdet vdd vss detector

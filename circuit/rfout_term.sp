@@ -1,4 +1,4 @@
-.subckt rfout_term rfout enable vdd vss params: wsw=56u
+.subckt rfout_term rfout arm enable vdd vss params: wsw=56u
 .param fingers={2*max(1, floor(wsw/8u+0.5))}
 
 * control, enable high turns the termination on
@@ -69,6 +69,17 @@ xrbottom wellbias vss vss rppd w=0.5u l=90u
 xrn1 vdd nw1 vss rppd w=0.5u l=40u
 xrn2 vdd nw2 vss rppd w=0.5u l=40u
 xrn3 vdd nw3 vss rppd w=0.5u l=40u
+
+* first-arm trim
+* on, the stack's own capacitance (61 fF against 34 fF off, tt) and the pad's sit at rfout, where
+* the combiner is tuned for the off termination, and ways 1 and 2 swing higher. capacitance at the
+* first shunt arm acts against that at rfout, so a mim is switched onto the arm with the stack,
+* 32 fF more than off at tt. off, the lower mim holds the switch's drain to 0.3 of the arm's swing
+* around half of VDD, and the series pair is part of the arm with xc1
+xcarm arm armtrim cap_cmim w=9.6u l=9.6u
+xcarmfloor armtrim vss cap_cmim w=13.2u l=13.2u
+xmarm armtrim clampgate vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=18.24p as=19.44p pd=105.12u ps=113.72u
+xrarm wellbias armtrim vss rppd w=0.5u l=40u
 
 * stack bias, VDD off and VSS on
 xrc1 enableb d1 vss rppd w=0.5u l=20u

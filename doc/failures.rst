@@ -410,3 +410,26 @@ small in way 1's VTAIL replica (xtail1.xqtailn), the device where pa stopped wit
 integration at a 0.5 ps bound and test_exit at ss_cold with gear in the CI run of b84cbcc. At
 ff_cold the run finished, but its record held two samples at one printed time, which the post
 scripts refuse. Neither was repaired in this landing; no CI bench has hit either in its last run.
+
+Test mode over 1.6 V with an open pad at RFOUT
+-----------------------------------------------
+With RFOUT open on the tester the termination is the combiner's only load. On, it is 36 ohm in
+parallel with 61 fF at tt (38 ohm and 59 fF at ff_hot_high), against the 50 ohm and
+34 fF of the off termination that the first shunt arm was tuned for, and an open pad adds its own
+capacitance at RFOUT. Capacitance there raises the swing of ways 1 and 2. With 30 fF at RFOUT and
+a full row held 3 ns, test_exit read 1.630 V at ff_hot_high (1.625 V already in the held row) and
+1.604 V at ff_cold, where clearing every enable drove way 2's current to about 138 % of its held
+value for three LO periods while its load stayed high.
+
+On a short scratch bench (a full row from its own operating point, every enable falling at one
+edge, 30 fF at RFOUT, not kept) the stack's width alone could not mend it: 40 um, 56 um and 80 um
+read 1.655 V, 1.602 V and 1.631 V at ff_cold and 1.710 V, 1.623 V and 1.592 V at 85 C, because a
+lower resistance moves the stress from way 1 to way 2. An ideal capacitor switched onto the first
+arm in test mode read 1.526 V and 1.516 V with 15 fF, 1.547 V and 1.492 V with 25 fF.
+
+The termination now switches a MIM onto the first arm with its stack. Off, a second MIM below it
+holds the switch's drain to a third of the arm's swing, and the series pair replaces most of xc1,
+so the arm is unchanged at small signal. Three sizes were run in test_exit (ff_cold and
+ff_hot_high, 30 fF): 17 fF more on than off read 1.545 V and 1.591 V (1.624 V with 60 fF at
+ff_hot_high), 23 fF read 1.520 V and 1.582 V, and the 32 fF kept (7.6, 9.2 and 9.6 um upper MIMs)
+reads 1.553 V and 1.537 V, and 1.547 V and 1.535 V with 60 fF.
