@@ -26,7 +26,8 @@ PINS = [
      "In-phase LO pair at 29.5 GHz for ways 1 and 3, way 3 taking the pins crossed. Each pin is terminated "
      "to VDD on chip and sees 50 ohm."),
     ("LOQP, LOQN", "input", "RF, VDD",
-     "Quadrature LO pair, 90 deg from the in-phase pair, for ways 2 and 4, way 4 taking the pins crossed."),
+     "Quadrature LO pair, leading the in-phase pair by 90 deg (LOQP a quarter period ahead of LOIP), "
+     "for ways 2 and 4, way 4 taking the pins crossed."),
     ("CODE1[9:0] to CODE4[9:0]", "input", "digital, VDD",
      "Amplitude code of way 1 (main) to way 4. Bits 2:0 enable the binary cells of weight 1, 2 and 4, and bits "
      "9:3 the unary cells of weight 8, filled from bit 3 up. In mission mode the code reaches the cells without a "
@@ -411,8 +412,11 @@ def operating_conditions(corners):
         ["VDD (corner vdd12)", min(logic), typical["params"]["vdd12"], max(logic), "V",
          "LO buffers, bias, detectors, test path and logic"],
         ["Temperature", min(temperature), typical["temp"], max(temperature), "C", ""],
-        ["LO amplitude, each pin", "", 0.45, "", "V", "from 50 ohm, 0 dBm available differential, 29.5 GHz"],
-        ["IREF", "", 100, "", "uA", "into the pin"],
+        ["LO amplitude, each pin", "", 0.45, "", "V",
+         "29.5 GHz square wave with 8 ps 10-90 edges, from 50 ohm. Its fundamental is 0.50 V a side, "
+         "1.0 dBm available differential (computed from the benches' waveform). Saturated output "
+         "power at ss_hot is met only with this drive, and a sine of 0 dBm available misses it"],
+        ["IREF", "", 100, "", "uA", "into the pin, on before VDD rises"],
         ["TCLK", "", 200, "", "MHz", ""],
         ["TRSTN", "", "high", "", "", "in mission mode"],
         ["TCLK after TEST falls", 6, "", "", "cycles", "for the exit to complete"],
@@ -599,6 +603,9 @@ def datasheet(root, images):
         "The supply and temperature ranges are those of the locked corners.",
         "",
         operating_conditions(corners),
+        "The bias start-up time is for IREF on before VDD rises. A reference that rises with VDD makes start-up "
+        "longer.",
+        "",
         "One code flag decides whether CODE reaches the cells. TEST high or TRSTN low sets it at once, without TCLK, "
         "and terminates RFOUT; the enables then come only from the test rows, which are zero outside them. The flag "
         "clears, and the termination turns off, only at the TCLK edge that ends the exit: seven edges after TEST "

@@ -1,4 +1,5 @@
-* lo from 50 ohm sources of alo volts a side, 0.45 V being 0 dBm of available power differential.
+* lo from 50 ohm sources of alo volts a side. at 0.45 V the squares' fundamental is 0.50 V a side,
+* 1.0 dBm of available power differential
 * tanh-shaped squares with 8 ps 10-90 edges, which have no corners for the time step to stop at.
 * q leads i by a quarter period, as the combiner's dots need. after lo_stop the burst dies within
 * about 10 ps and the pins rest lo_rest apart

@@ -18,8 +18,11 @@ way with DC readings.
  way k primary ─► detector k ─► test_mux ─► test_buffer ─► TOUT
 ```
 
-The LO is driven at 0.45 V a side from 50 ohm (0 dBm available, differential). Way 1's array is
-drawn, and every whole-amplifier bench simulates its extraction.
+The LO is driven with a square wave of 0.45 V a side from 50 ohm, with 8 ps 10-90 edges, LOQP a
+quarter period ahead of LOIP. Its fundamental is 0.50 V a side, 1.0 dBm available differential
+(computed from the waveform of benches/lib/lo.inc). Saturated output power at ss_hot is met only
+with this drive, and a sine of 0 dBm available misses it. Way 1's array is drawn, and every
+whole-amplifier bench simulates its extraction.
 
 ## Results
 

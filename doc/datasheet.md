@@ -11,7 +11,7 @@ Pins of the top subcircuit `godohertyarray` (circuit/godohertyarray.sp). CODEk[n
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | LOIP, LOIN | input | RF, VDD | In-phase LO pair at 29.5 GHz for ways 1 and 3, way 3 taking the pins crossed. Each pin is terminated to VDD on chip and sees 50 ohm. |
-| LOQP, LOQN | input | RF, VDD | Quadrature LO pair, 90 deg from the in-phase pair, for ways 2 and 4, way 4 taking the pins crossed. |
+| LOQP, LOQN | input | RF, VDD | Quadrature LO pair, leading the in-phase pair by 90 deg (LOQP a quarter period ahead of LOIP), for ways 2 and 4, way 4 taking the pins crossed. |
 | CODE1[9:0] to CODE4[9:0] | input | digital, VDD | Amplitude code of way 1 (main) to way 4. Bits 2:0 enable the binary cells of weight 1, 2 and 4, and bits 9:3 the unary cells of weight 8, filled from bit 3 up. In mission mode the code reaches the cells without a clock, through one gate a bit, 0.65 ns to 0.85 ns after its edge. |
 | TEST | input | digital, VDD, asynchronous | Test mode request. High sets the code flag at once, terminates RFOUT and, seen through two TCLK flops, steps the ways through the 16 test rows; low returns to mission mode through the exit. |
 | TCLK | input | digital, VDD | Test clock, up to 200 MHz, used in test mode, on the exit from it and after every reset. |
@@ -32,11 +32,13 @@ The supply and temperature ranges are those of the locked corners.
 | VCC (corner vdd) | 0.95 | 1.0 | 1.05 | V | collectors of the cell arrays |
 | VDD (corner vdd12) | 1.14 | 1.2 | 1.26 | V | LO buffers, bias, detectors, test path and logic |
 | Temperature | -20 | 27 | 85 | C |  |
-| LO amplitude, each pin |  | 0.45 |  | V | from 50 ohm, 0 dBm available differential, 29.5 GHz |
-| IREF |  | 100 |  | uA | into the pin |
+| LO amplitude, each pin |  | 0.45 |  | V | 29.5 GHz square wave with 8 ps 10-90 edges, from 50 ohm. Its fundamental is 0.50 V a side, 1.0 dBm available differential (computed from the benches' waveform). Saturated output power at ss_hot is met only with this drive, and a sine of 0 dBm available misses it |
+| IREF |  | 100 |  | uA | into the pin, on before VDD rises |
 | TCLK |  | 200 |  | MHz |  |
 | TRSTN |  | high |  |  | in mission mode |
 | TCLK after TEST falls | 6 |  |  | cycles | for the exit to complete |
+
+The bias start-up time is for IREF on before VDD rises. A reference that rises with VDD makes start-up longer.
 
 One code flag decides whether CODE reaches the cells. TEST high or TRSTN low sets it at once, without TCLK, and terminates RFOUT; the enables then come only from the test rows, which are zero outside them. The flag clears, and the termination turns off, only at the TCLK edge that ends the exit: seven edges after TEST falls and four after TRSTN rises with TEST low. The conditions of use are:
 
@@ -93,7 +95,7 @@ The sign-off run simulates way 1's drawn array from its extraction, so the whole
 | `bias_loop_margin_vbase` | Phase margin of the VBASE shunt loop, opened at its sense input, .ac | at least 45 | deg | schematic | met |
 | `bias_loop_stability_vtail` | VTAIL's swing below rest after a 0.1 pC kick, against its first peak, with the arrays' gates as load | at most 20 | % | schematic | met |
 | `bias_loop_stability_vbase` | VBASE's swing below rest after a 0.5 pC kick, against its first peak, with full-code base current | at most 20 | % | schematic | met |
-| `bias_startup` | Time after VDD reaches its level (20 ns ramp from zero) until VTAIL and VBASE stay within 2 % of their settled values | at most 300 | ns | schematic | met |
+| `bias_startup` | Time after VDD reaches its level (20 ns ramp from zero), with IREF on before VDD rises, until VTAIL and VBASE stay within 2 % of their settled values | at most 300 | ns | schematic | not recorded |
 | `vbase_shift_low` | VBASE at full code less VBASE at zero code, with the arrays' base current drawn | at least -5 | mV | extracted layout | met |
 | `vbase_shift_high` | VBASE at full code less VBASE at zero code, with the arrays' base current drawn | at most 5 | mV | extracted layout | met |
 | `tout_settling` | TOUT error at the end of a 16-cycle step at 200 MHz, 100 mV detector step into 20 pF | at most 1 | mV | schematic | met |
@@ -103,12 +105,12 @@ The sign-off run simulates way 1's drawn array from its extraction, so the whole
 | `seq_cosim_entry` | Termination on at least one TCLK period before the first test row, and no enable following CODE before it, co-simulated | at least 1 |  | schematic | met |
 | `seq_cosim_exit` | After TEST falls, every enable low with the termination on for three TCLK periods or more, and CODE passing only after the termination turns off | at least 1 |  | schematic | met |
 | `detector_settling` | Detector settling within 2 % of its step, one-period mean, on a 0.8 V differential primary switched on and off | at most 1 | ns | schematic | met |
-| `term_vds` | Largest drain-source voltage of a termination stack device, off with the ways at 1.27 times their full-code currents (14.97 dBm into 50 ohm at ff_cold) and the dc blocks self-biased, and on with rfout open (sg13_lv_nmos VDS_MAX) | at most 1.6 | V | schematic | met |
-| `term_vgd` | Largest gate-drain voltage of a termination stack device, off and on as term_vds (sg13_lv_nmos VGD_MAX) | at most 1.6 | V | schematic | met |
-| `term_vgs` | Largest gate-source voltage of a termination stack device, off and on as term_vds (sg13_lv_nmos VGS_MAX) | at most 1.6 | V | schematic | met |
-| `term_vgb` | Largest gate-to-well voltage of a termination stack device, off and on as term_vds (sg13_lv_nmos VGB_MAX) | at most 1.6 | V | schematic | met |
-| `term_vdb` | Largest drain-to-well or source-to-well voltage of a termination stack device in its isolated p-well, off and on as term_vds (sg13_lv_nmos VDB_MAX, VSB_MAX) | at most 1.6 | V | schematic | met |
-| `term_forward` | Largest forward bias of any termination junction (drain or source to well, well to deep n-well, deep n-well to substrate), off and on as term_vds | at most 0.3 | V | schematic | met |
+| `term_vds` | Largest drain-source voltage of a termination stack device or of its first-arm trim switch, off with the ways at 1.27 times their full-code currents (14.97 dBm into 50 ohm at ff_cold) and the dc blocks self-biased, and on with rfout open at a 30 fF pad (sg13_lv_nmos VDS_MAX) | at most 1.6 | V | schematic | not recorded |
+| `term_vgd` | Largest gate-drain voltage of a termination stack device or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VGD_MAX) | at most 1.6 | V | schematic | not recorded |
+| `term_vgs` | Largest gate-source voltage of a termination stack device or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VGS_MAX) | at most 1.6 | V | schematic | not recorded |
+| `term_vgb` | Largest gate-to-bulk voltage of a termination stack device or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VGB_MAX) | at most 1.6 | V | schematic | not recorded |
+| `term_vdb` | Largest drain-to-bulk or source-to-bulk voltage of a termination stack device in its isolated p-well or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VDB_MAX, VSB_MAX) | at most 1.6 | V | schematic | not recorded |
+| `term_forward` | Largest forward bias of any termination junction (drain or source to well or substrate, well to deep n-well, deep n-well to substrate), off and on as term_vds | at most 0.3 | V | schematic | not recorded |
 | `term_iso_well` | Largest reverse voltage from an isolated p-well to its deep n-well, off and on as term_vds (isolbox p-well junction breakdown in the kit's diode library, which gives no lower rating) | at most 9.7 | V | schematic | met |
 | `term_iso_sub` | Largest reverse voltage from a deep n-well to the substrate, off and on as term_vds (isolbox substrate edge breakdown in the kit's diode library, which gives no lower rating) | at most 13.54 | V | schematic | met |
 | `term_off_loss` | Full-code output power into 50 ohm with no termination less that with the termination off | at most 0.3 | dB | schematic | met |
@@ -124,6 +126,13 @@ Rows not met:
 |---|---|---|
 | `eff_sat_stretch` | not met | stretch target, which gates nothing |
 | `code_step_turnoff` | not met | 107.5 % at ff_cold and 107.4 % at ss_cold against 105 % (104.8 % at tt, 103.4 % at ss_hot; code_step, way 1 extracted, clean-clone CI run of d4b0c3e): a dummy switch of 0.9 of the tail switch on every emitter node takes back most of the channel charge, and the rest comes from its complement's rising edge not following the switch gate's fall over the whole ramp; attempts 6 to 8 on this design in doc/attempts.rst |
+| `bias_startup` | not recorded | not listed in signoff/pending |
+| `term_vds` | not recorded | not listed in signoff/pending |
+| `term_vgd` | not recorded | not listed in signoff/pending |
+| `term_vgs` | not recorded | not listed in signoff/pending |
+| `term_vgb` | not recorded | not listed in signoff/pending |
+| `term_vdb` | not recorded | not listed in signoff/pending |
+| `term_forward` | not recorded | not listed in signoff/pending |
 
 ### tt
 
@@ -364,29 +373,38 @@ Process ff, VCC 1.05 V, VDD 1.26 V, -20 C, res bcs, cap bcs, hbt bcs.
 
 Rows of signoff/crossed.toml. Run: /tmp/ci_final/main/build/signoff/crossed, commit d4b0c3ec7e, clean tree.
 
-| Row | Limit | Unit | ff_hot_low | tt_capwcs_hbtbcs | tt_capbcs_hbtwcs | ss_hot_capbcs | ff_cold_capwcs | tt_vcc_high_vdd_low | tt_vcc_low_vdd_high | Source |
-|---|---|---|---|---|---|---|---|---|---|---|
-| `pout_sat` | at least 11 | dBm |  | 13.82 |  |  |  |  |  | extracted layout |
-| `eff_backoff` | at least 10 | % |  | 21.79 |  |  |  |  |  | extracted layout |
-| `vce_peak` | at most 1.6 | V |  | 1.374 |  |  |  |  |  | extracted layout |
-| `lo_feedthrough` | at most -35 | dBc |  | -38.25 |  |  |  |  |  | extracted layout |
-| `tail_current_lo` | at most 5 | % | 2.969 |  |  |  |  |  | 2.527 | schematic |
-| `buffer_phase_margin` (cload=1p) | at least 45 | deg | 91.59 | 92.37 | 91.80 | 91.69 | 92.47 | 92.18 | 92.07 | schematic |
-| `buffer_phase_margin` (cload=20p) | at least 45 | deg | 77.72 | 78.88 | 76.09 | 77.10 | 78.00 | 78.09 | 77.18 | schematic |
-| `tout_settling` | at most 1 | mV | 0.001900 | 0.008800 | 0.005100 | 0.03400 | 0.002500 | 0.01060 | 0.007500 | schematic |
-| `seq_cosim_steps` | at least 16 |  | 16 |  |  | 16 |  |  |  | schematic |
-| `code_step_overshoot` | at most 5 | % |  | 0.4500 |  |  | 1.348 |  |  | schematic |
-| `bias_loop_stability_vtail` | at most 20 | % | 14.27 |  |  | 9.846 |  |  |  | schematic |
-| `bias_startup` | at most 300 | ns | 135.4 |  |  | 130.9 |  |  |  | schematic |
-| `detector_settling` | at most 1 | ns | 0.6377 | 0.7511 | 0.7087 | 0.7828 | 0.6780 | 0.7309 | 0.7299 | schematic |
-| `term_vds` | at most 1.6 | V | 0.9439 | 0.6905 | 0.9400 | 0.9410 | 0.6861 | 0.7904 | 0.7874 | schematic |
-| `term_vgd` | at most 1.6 | V | 1.373 | 1.367 | 1.430 | 1.396 | 1.406 | 1.340 | 1.448 | schematic |
-| `term_vgs` | at most 1.6 | V | 1.369 | 1.362 | 1.424 | 1.385 | 1.404 | 1.334 | 1.444 | schematic |
-| `term_off_loss` | at most 0.3 | dB | 0.04961 | 0.08149 | 0.04671 | 0.04232 | 0.08934 | 0.06362 | 0.06406 | schematic |
+| Row | Limit | Unit | ff_hot_low | ff_hot_high | tt_capwcs_hbtbcs | tt_capbcs_hbtwcs | ss_hot_capbcs | ff_cold_capwcs | tt_vcc_high_vdd_low | tt_vcc_low_vdd_high | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `pout_sat` | at least 11 | dBm |  |  | 13.82 |  |  |  |  |  | extracted layout |
+| `eff_backoff` | at least 10 | % |  |  | 21.79 |  |  |  |  |  | extracted layout |
+| `vce_peak` | at most 1.6 | V |  |  | 1.374 |  |  |  |  |  | extracted layout |
+| `lo_feedthrough` | at most -35 | dBc |  |  | -38.25 |  |  |  |  |  | extracted layout |
+| `tail_current_lo` | at most 5 | % | 2.969 |  |  |  |  |  |  | 2.527 | schematic |
+| `buffer_phase_margin` (cload=1p) | at least 45 | deg | 91.59 | not recorded | 92.37 | 91.80 | 91.69 | 92.47 | 92.18 | 92.07 | schematic |
+| `buffer_phase_margin` (cload=20p) | at least 45 | deg | 77.72 | not recorded | 78.88 | 76.09 | 77.10 | 78.00 | 78.09 | 77.18 | schematic |
+| `tout_settling` | at most 1 | mV | 0.001900 | not recorded | 0.008800 | 0.005100 | 0.03400 | 0.002500 | 0.01060 | 0.007500 | schematic |
+| `seq_cosim_steps` | at least 16 |  | 16 |  |  |  | 16 |  |  |  | schematic |
+| `code_step_overshoot` | at most 5 | % |  |  | 0.4500 |  |  | 1.348 |  |  | schematic |
+| `bias_loop_stability_vtail` | at most 20 | % | 14.27 |  |  |  | 9.846 |  |  |  | schematic |
+| `bias_startup` | at most 300 | ns | 135.4 |  |  |  | 130.9 |  |  |  | schematic |
+| `detector_settling` | at most 1 | ns | 0.6377 | not recorded | 0.7511 | 0.7087 | 0.7828 | 0.6780 | 0.7309 | 0.7299 | schematic |
+| `term_vds` | at most 1.6 | V | 0.9439 | not recorded | 0.6905 | 0.9400 | 0.9410 | 0.6861 | 0.7904 | 0.7874 | schematic |
+| `term_vgd` | at most 1.6 | V | 1.373 | not recorded | 1.367 | 1.430 | 1.396 | 1.406 | 1.340 | 1.448 | schematic |
+| `term_vgs` | at most 1.6 | V | 1.369 | not recorded | 1.362 | 1.424 | 1.385 | 1.404 | 1.334 | 1.444 | schematic |
+| `term_off_loss` | at most 0.3 | dB | 0.04961 | not recorded | 0.08149 | 0.04671 | 0.04232 | 0.08934 | 0.06362 | 0.06406 | schematic |
+| `vce_peak_testmode` | at most 1.6 | V |  | not run |  |  |  |  |  |  | extracted layout |
+| `test_exit_vce` | at most 1.6 | V |  | not run |  |  |  |  |  |  | extracted layout |
 
 Rows not met:
 
-Every row is met.
+| Row | Sign-off | Reason (signoff/pending) |
+|---|---|---|
+| `bias_startup` | not recorded | not listed in signoff/pending |
+| `term_vds` | not recorded | not listed in signoff/pending |
+| `term_vgd` | not recorded | not listed in signoff/pending |
+| `term_vgs` | not recorded | not listed in signoff/pending |
+| `vce_peak_testmode` | not recorded | not listed in signoff/pending |
+| `test_exit_vce` | not recorded | not listed in signoff/pending |
 
 ## Mismatch
 
