@@ -9,7 +9,7 @@ CONFIG := signoff/godohertyarray.toml
 JOBS ?= 4
 SIM := signoff sim -j $(JOBS) $(CONFIG)
 BLOCK_BENCHES := cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops bias_loop_ac way_isolation detector rfout_term combiner bias_step driver_lag
-CROSSED_BENCHES := pa cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops detector rfout_term testmode test_exit
+CROSSED_BENCHES := pa cell_tail buffer_loop tout_settle seq_cosim code_step bias_loops detector rfout_term testmode test_exit trstn_clear
 
 .PHONY: all venv tables logic codes typ corners mismatch blocks crossed testmode steps model evm schematic datasheet record check signoff layout clean
 
