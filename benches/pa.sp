@@ -4,7 +4,7 @@ godohertyarray pa bench: zero, three back-off codes and full code, back to zero,
 .include $ROOT/benches/codes/pa.sp
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
 
-* code_skew is seq_flow's routed code skew (19.6 ps, slow corner), in one order up to state 5 and
+* code_skew is seq_flow's routed code skew (17.5 ps, slow corner, applied as 20 ps), in one order up to state 5 and
 * in the other from the middle of the zero state 5, for the full and zero states 6 and 7
 .param alo=0.45 code_skew=20p skew_flip={state5_mid}
 

@@ -21,7 +21,7 @@ riref vdd iref 200k
 * a corner on an lo edge stops the run with a time step too small. times are in lo periods
 .param period={1/29.5g}
 
-* code_skew is seq_flow's routed row and reset skew (25.4 ps, slow corner), in one order through the first full row
+* code_skew is seq_flow's routed row and reset skew (26.0 ps and 23.9 ps, slow corner), in one order through the first full row
 * and the exit, and in the other from 176.625 periods (5.99 ns), during the second entry, for the
 * second full row and the reset
 .param skew_flip={176.625*period}

@@ -4,7 +4,7 @@ godohertyarray testmode bench: the sequencer's test rows on the whole amplifier,
 .include $ROOT/benches/codes/testmode.sp
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=100p
 
-* code_skew is seq_flow's routed row skew (25.4 ps, slow corner), in one order up to the middle of step 6
+* code_skew is seq_flow's routed row skew (26.0 ps, slow corner), in one order up to the middle of step 6
 * (way 2 at code 8) and in the other after it, at a stimulus grid point midway between lo edges
 .param alo=0.45 code_skew=26p skew_flip=8.05508n cpad=30f
 

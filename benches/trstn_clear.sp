@@ -7,15 +7,15 @@ godohertyarray trstn_clear bench: TRSTN clears a full test row with TCLK stopped
 
 * stimulus corners sit midway between lo edges, on a grid of quarter lo periods offset by an eighth
 .param alo=0.45 cpad=30f mode=1
-.param quarter={0.25/f0} clear_at={200.5*quarter} ramp={5*quarter}
+.param quarter={0.25/f0} clear_at={141.5*quarter} ramp={5*quarter}
 
-* routed arrival of each enable's fall after the earliest, in quarter lo periods (8.5 ps), from the
-* fast corner of seq_flow's clear_max paths on the routed sequencer
-.param r1_0=35 r1_1=25 r1_2=25 r1_3=43 r1_4=35 r1_5=43 r1_6=43 r1_7=18 r1_8=18 r1_9=0
-.param r2_0=11 r2_1=25 r2_2=11 r2_3=35 r2_4=43 r2_5=18 r2_6=18 r2_7=18 r2_8=19 r2_9=35
-.param r3_0=11 r3_1=18 r3_2=43 r3_3=43 r3_4=18 r3_5=18 r3_6=18 r3_7=18 r3_8=19 r3_9=43
-.param r4_0=25 r4_1=11 r4_2=18 r4_3=0 r4_4=18 r4_5=18 r4_6=18 r4_7=35 r4_8=43 r4_9=11
-.param r_last=43
+* routed arrival of each enable's fall after the earliest, from the fast corner of seq_flow's
+* clear_max paths (10.5 ps at most), rounded to quarter lo periods (8.5 ps)
+.param r1_0=1 r1_1=1 r1_2=1 r1_3=1 r1_4=1 r1_5=1 r1_6=1 r1_7=1 r1_8=1 r1_9=0
+.param r2_0=1 r2_1=1 r2_2=1 r2_3=1 r2_4=1 r2_5=1 r2_6=1 r2_7=1 r2_8=1 r2_9=1
+.param r3_0=0 r3_1=1 r3_2=1 r3_3=1 r3_4=1 r3_5=1 r3_6=1 r3_7=1 r3_8=1 r3_9=1
+.param r4_0=1 r4_1=1 r4_2=1 r4_3=0 r4_4=0 r4_5=0 r4_6=0 r4_7=0 r4_8=0 r4_9=0
+.param r_last=1
 
 * cases, each from its own operating point with the full row on
 *   mode 1  routed arrivals
@@ -139,41 +139,42 @@ vstate state 0 0
 save v(xdut.w1_9) v(xdut.w2_9) v(xdut.w3_9) v(xdut.w4_9)
 * trapezoidal at reltol 1e-3, as in pa
 option method=trap reltol=1e-3
-let clear_at = 200.5/(4*29.5e9)
+let clear_at = 141.5/(4*29.5e9)
 
-* each case runs 1 ns past its last fall
+* the full row settles within 3 mV by 1.1 ns, and the peak after a clear comes within 0.45 ns of
+* the last fall, so each case is held 1.2 ns and runs 0.7 ns past its last fall
 alterparam mode = 1
 reset
-tran 1p 3.1n 0 1p
+tran 1p 2n 0 1p
 .include $ROOT/benches/lib/vce.inc
-let held = vecmax(vce_any*(time gt clear_at - 0.5e-9)*(time lt clear_at))
+let held = vecmax(vce_any*(time gt clear_at - 0.3e-9)*(time lt clear_at))
 let cleared = vecmax(vce_any*(time gt clear_at))
 echo "vce_held_routed_v = $&held"
 echo "vce_clear_routed_v = $&cleared"
 
 alterparam mode = 2
 reset
-tran 1p 3.1n 0 1p
+tran 1p 2n 0 1p
 .include $ROOT/benches/lib/vce.inc
-let held = vecmax(vce_any*(time gt clear_at - 0.5e-9)*(time lt clear_at))
+let held = vecmax(vce_any*(time gt clear_at - 0.3e-9)*(time lt clear_at))
 let cleared = vecmax(vce_any*(time gt clear_at))
 echo "vce_held_reversed_v = $&held"
 echo "vce_clear_reversed_v = $&cleared"
 
 alterparam mode = 3
 reset
-tran 1p 3.1n 0 1p
+tran 1p 2.1n 0 1p
 .include $ROOT/benches/lib/vce.inc
-let held = vecmax(vce_any*(time gt clear_at - 0.5e-9)*(time lt clear_at))
+let held = vecmax(vce_any*(time gt clear_at - 0.3e-9)*(time lt clear_at))
 let cleared = vecmax(vce_any*(time gt clear_at))
 echo "vce_held_lead150_v = $&held"
 echo "vce_clear_lead150_v = $&cleared"
 
 alterparam mode = 4
 reset
-tran 1p 3.6n 0 1p
+tran 1p 2.8n 0 1p
 .include $ROOT/benches/lib/vce.inc
-let held = vecmax(vce_any*(time gt clear_at - 0.5e-9)*(time lt clear_at))
+let held = vecmax(vce_any*(time gt clear_at - 0.3e-9)*(time lt clear_at))
 let cleared = vecmax(vce_any*(time gt clear_at))
 echo "vce_held_lead900_v = $&held"
 echo "vce_clear_lead900_v = $&cleared"

@@ -251,7 +251,8 @@ Review of the drawn array, the model and the sequencer's flow
 -------------------------------------------------------------
 
 Findings 28 to 41 came from a review of the drawn array, the model and the sequencer's flow, and
-42 to 45 from a review of the plan revised after them. The figures of the findings are in the
+42 to 45 from a review of the plan revised after them. 46 and 47 came from later runs of test mode
+with RFOUT open. The figures of the findings are in the
 plan's review; the fixes below are those built here.
 
 .. list-table::
@@ -389,3 +390,15 @@ plan's review; the fixes below are those built here.
      - medium
      - Not reached; see finding 41 and the README's run-time table.
      - the README's run-time table
+   * - 46
+     - With RFOUT open at a 30 fF pad, test mode read 1.630 V at ff_hot_high and 1.604 V at
+       ff_cold.
+     - medium
+     - The termination switches a MIM onto the combiner's first shunt arm with its stack.
+     - testmode and test_exit with 30 fF at RFOUT; ff_hot_high in crossed
+   * - 47
+     - With TCLK stopped, TRSTN cleared the enables through an unbalanced tree (875 ps); ways 3
+       and 4 stopping 0.15 ns early read 1.694 V at ff_cold.
+     - medium
+     - The enables' registers take the clear from a buffer tree of their own (15.2 ps).
+     - seq_flow (seq_clear_skew); trstn_clear at ff_cold and ff_hot_high

@@ -433,3 +433,28 @@ so the arm is unchanged at small signal. Three sizes were run in test_exit (ff_c
 ff_hot_high, 30 fF): 17 fF more on than off read 1.545 V and 1.591 V (1.624 V with 60 fF at
 ff_hot_high), 23 fF read 1.520 V and 1.582 V, and the 32 fF kept (7.6, 9.2 and 9.6 um upper MIMs)
 reads 1.553 V and 1.537 V, and 1.547 V and 1.535 V with 60 fF.
+
+Stopped-clock clear over 1.6 V
+------------------------------
+With TCLK stopped, TRSTN clears the enables' registers through the delay chain, and the clear net
+that the chain drives also resets the sequencer's other registers. Routing buffered that net with
+small buffers as fanout asked, which left 875 ps between the enables at the slow corner and 365 ps
+at the fast, in no order that anything set. In trstn_clear (a full row held from its operating
+point, RFOUT open at 30 fF, way 1 extracted), ways 3 and 4 stopping 0.15 ns ahead of ways 1 and 2
+read 1.694 V at ff_cold and 0.9 ns ahead 1.700 V (1.653 V at ff_hot_high): ways 1 and 2 run on
+alone into the terminated load, and when they fall the combiner rings into way 2's cells about
+0.3 ns to 0.45 ns later.
+
+The enables' registers now take the clear from a tree of their own, an or2 behind the chain, an
+sg13g2_buf_16 and five sg13g2_buf_8 of eight registers each, whose nets repair leaves alone. Four
+trees were routed: eight sg13g2_buf_4 leaves under an sg13g2_buf_16 gave 28.1 ps of clear skew but
+moved the row skew to 28.2 ps and the code skew to 24.3 ps, beyond the 26 ps and 20 ps that the
+benches apply; four sg13g2_buf_8 leaves gave 27.1 ps (row 29.0 ps); eight sg13g2_buf_4 under an
+sg13g2_buf_8 gave 17.5 ps (row 35.0 ps). The five-leaf tree kept gives 15.2 ps (row 26.0 ps, code
+17.5 ps, reset 23.9 ps), so the code drivers' offsets set the order of the ways as on any falling
+step.
+
+With the tree, trstn_clear (signoff sim, held 1.2 ns) reads 1.546 V at ff_cold with the routed
+arrivals and 1.549 V with them reversed, 1.496 V both ways at ff_hot_high; the peak is way 3's,
+0.4 ns after the clear. The cases with a lead, which the clear no longer makes, stay over 1.6 V
+(1.693 V and 1.699 V at ff_cold, 1.652 V for 0.9 ns at ff_hot_high) and are listed as misses.

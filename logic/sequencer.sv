@@ -77,6 +77,22 @@ module sequencer (
 `endif
     assign clear_n = TRSTN | trstn_late;
 
+    // the enables' own clear, a tree of fixed buffers that routing leaves alone, so that with
+    // TCLK stopped the enables fall within the skew that the code drivers' offsets cover
+    logic [4:0] enable_clear;
+`ifdef SYNTHESIS
+    logic enable_clear_in;
+    logic enable_clear_trunk;
+
+    sg13g2_or2_2 enable_clear_gate (.A(TRSTN), .B(trstn_late), .X(enable_clear_in));
+    sg13g2_buf_16 enable_clear_root (.A(enable_clear_in), .X(enable_clear_trunk));
+    for (genvar leaf = 0; leaf < 5; leaf++) begin : enable_clear_leaf
+        sg13g2_buf_8 buffer (.A(enable_clear_trunk), .X(enable_clear[leaf]));
+    end
+`else
+    assign enable_clear = {5{clear_n}};
+`endif
+
     // code flag
     // set without a clock, so CODE is held off at power-up and with TCLK stopped
     assign flag_set = TEST | !TRSTN;
@@ -213,7 +229,7 @@ module sequencer (
     for (genvar index = 0; index < 40; index++) begin : enable_bits
         enable_stage stage (
             .clock  (TCLK),
-            .clear_n(clear_n),
+            .clear_n(enable_clear[index / 8]),
             .row    (row_next[index]),
             .code   (code_word[index]),
             .pass   (!test_flag),

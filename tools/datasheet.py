@@ -417,6 +417,9 @@ def operating_conditions(corners):
          "1.0 dBm available differential (computed from the benches' waveform). Saturated output "
          "power at ss_hot is met only with this drive, and a sine of 0 dBm available misses it"],
         ["IREF", "", 100, "", "uA", "into the pin, on before VDD rises"],
+        ["RFOUT capacitance in test mode", "", 30, 60, "fF",
+         "an open pad, with no RF probe. The sign-off benches load RFOUT with 30 fF; test_exit with 60 fF read "
+         "1.547 V at ff_cold and 1.535 V at ff_hot_high (signoff sim, way 1 extracted, not a sign-off run)"],
         ["TCLK", "", 200, "", "MHz", ""],
         ["TRSTN", "", "high", "", "", "in mission mode"],
         ["TCLK after TEST falls", 6, "", "", "cycles", "for the exit to complete"],
@@ -619,8 +622,9 @@ def datasheet(root, images):
         "",
         "A TCLK stopped in test mode leaves the rows as they were, terminated; stopped after TEST falls it leaves every "
         "enable low and RFOUT terminated until it runs the exit. With TCLK stopped, TRSTN clears the rows through a "
-        "delay chain 12 ns to 33 ns after it falls (routed, fast and slow corners), with up to 0.9 ns between the "
-        "enables, so TRSTN is held low at least 34 ns at power-up and stays high as long between two assertions.",
+        "delay chain 12 ns to 32 ns after it falls (routed, fast and slow corners). The enables have a clear tree of "
+        "their own and fall within 16 ps of each other, so the code drivers' offsets set the order of the ways as on "
+        "a code step. TRSTN is held low at least 34 ns at power-up and stays high as long between two assertions.",
         "",
         "## Rows at the locked corners",
         "",

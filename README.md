@@ -120,7 +120,7 @@ MIM in each driver's lag stage (circuit/code_driver.sp). The driver_lag bench pr
 | way 1 on | 145 ps | 170 ps | 182 ps | 122 ps | at least 70 ps |
 | way 1 off | 43 ps | 41 ps | 52 ps | 38 ps | 35 ps to 75 ps |
 
-Every offset is larger than the routed skew of the sequencer's enables (at most 25.4 ps, seq_flow),
+Every offset is larger than the routed skew of the sequencer's enables (at most 26.0 ps, seq_flow),
 and every driver has the same input stage, so the routing alone sets that skew. The benches apply
 the routed skew in both orders in one run: ways 1 and 2 ahead of ways 3 and 4 first, then behind
 (pa from the middle of its state 5, testmode from the middle of step 6, test_exit from its second
@@ -167,7 +167,12 @@ TRSTN low sets it asynchronously, and it clears only at the TCLK edge that ends 
 enable is a registered row bit and one gate, row | (CODE & !flag), so while the flag is set the
 enables come only from the test rows and change only at TCLK edges. TRSTN clears the rows at the
 next TCLK edge; with TCLK stopped a chain of 48 delay cells behind TRSTN clears them after 12 ns to
-33 ns. The conditions of use are in the datasheet's Operating conditions.
+32 ns. The enables' registers take that clear from a tree of their own, an sg13g2_buf_16 driving
+five sg13g2_buf_8 of eight registers each, whose nets repair leaves alone (logic/flow/preserve.tcl),
+so they fall within the skew of the other events and the code drivers' offsets set the order of
+the ways. Routing's own buffering of the shared clear net had left 875 ps between the enables,
+enough for ways 1 and 2 to run on alone. The conditions of use are in the datasheet's Operating
+conditions.
 
 `seq_bench` (tools/seq_bench.sh) runs an Icarus testbench that compares the RTL with an independent
 reference model at every input change and every edge, over 14 cases: power-up with TEST high and
@@ -183,9 +188,10 @@ MISSION) each make it fail.
 `seq_flow` (tools/seq_flow.sh, design files in logic/flow/) runs the kit's stock OpenROAD flow to
 a routed GDS with TCLK at 200 MHz, CORNERS = slow fast and a 5 % derate, times each corner alone in
 OpenSTA, and reports the routed skew of the enables per event on like edges, with each way's
-arrival range: 19.6 ps for a CODE step, 25.4 ps for a row step and 25.0 ps at a TRSTN assertion
-(slow corner; 8.2, 8.8 and 8.3 ps at the fast corner), against the 35 ps of the smallest driver
-offset.
+arrival range: 17.5 ps for a CODE step, 26.0 ps for a row step, 23.9 ps at a TRSTN assertion and
+15.2 ps for the clear with TCLK stopped (slow corner; 7.3, 11.0, 10.6 and 10.5 ps at the fast
+corner), against the 35 ps of the smallest driver offset. These are the figures of seq_flow run by
+signoff sim on this design, not of a CI run.
 
 ## Bench run times
 
