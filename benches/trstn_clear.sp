@@ -143,6 +143,8 @@ let clear_at = 141.5/(4*29.5e9)
 
 * the full row settles within 3 mV by 1.1 ns, and the peak after a clear comes within 0.45 ns of
 * the last fall, so each case is held 1.2 ns and runs 0.7 ns past its last fall
+* vce.inc's whole-run peak, vce_peak_v, holds the start from the operating point with the lo
+* switched on at once, so no row reads it
 alterparam mode = 1
 reset
 tran 1p 2n 0 1p

@@ -28,67 +28,77 @@ whole-amplifier bench simulates its extraction.
 
 Way 1's collector buses carry their difference mode alone (see Layout), which took way 1's steady
 full-code Vce at ff_cold from 1.66 V to 1.52 V and stopped a 57.6 GHz oscillation of the array
-after the LO stops, so vce_peak, vce_peak_testmode and test_exit_vce are met at every corner with
-the routed skew in both orders. The termination's devices sit in isolated p-wells, way 1's unary
-neutralising MIMs are trimmed for the drawn wiring's own coupling, way 2's detector couplers are
-larger, and the model has a node at way 1's code 5 and a phase-agreement row.
+after the LO stops. The termination's devices sit in isolated p-wells, and in test mode it switches
+a MIM onto the combiner's first shunt arm, so RFOUT open at its pad still sees the load that the
+combiner is tuned for. The enables take the clear with TCLK stopped from a buffer tree of their
+own (see Test sequencer). Way 1's unary neutralising MIMs are trimmed for the drawn wiring's own
+coupling, way 2's detector couplers are larger, and the model has a node at way 1's code 5 and a
+phase-agreement row.
 
-The figures below come from the clean-clone CI run of d4b0c3e (`bash .ci/run` in a fresh clone
+The figures below come from the clean-clone CI run of 98c0326 (`bash .ci/run` in a fresh clone
 beside ../shared with an empty HOME, 8 cores): godohertyarray ended SIGNOFF OPEN with
-code_step_turnoff its only failure, on the pending list, and crossed and array_main ended SIGNOFF
-PASS. Every whole-amplifier bench simulates way 1 from its extraction; sign-off's reports call
-every row of the kind models configuration schematic all the same. The model and evm rows come
-from the error model, the rest from transistors. lo_neutralisation's bound was -18 dB in that run
-and was tightened to -22 dB after it, which its figures meet as well. Rows that are not met stand
-in signoff/pending with their reasons, and their attempts are in doc/attempts.rst.
+code_step_turnoff, trstn_clear_vce_lead150 and trstn_clear_vce_lead900 its only failures, all on
+the pending list, crossed ended SIGNOFF OPEN with trstn_clear_vce_lead900 its only failure, on the
+list, and array_main ended SIGNOFF PASS. Every whole-amplifier bench simulates way 1 from its
+extraction; sign-off's reports call every row of the kind models configuration schematic all the
+same. The model and evm rows come from the error model, the rest from transistors. Rows that are
+not met stand in signoff/pending with their reasons, and their attempts are in doc/attempts.rst
+and doc/failures.rst. Test mode's benches load RFOUT with a 30 fF pad.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|
-| Saturated output power (pout_sat) | at least 11 dBm | 13.43 | 11.15 | 12.14 | 14.47 | yes |
-| Collector efficiency, 11.5 dB back-off (eff_backoff) | at least 10 % | 19.7 | 13.5 | 16.5 | 21.5 | yes |
-| Peak Vce of any cell, code steps and both skew orders (vce_peak) | at most 1.6 V | 1.38 | 1.18 | 1.28 | 1.56 | yes |
-| Peak Vce over the test-mode states (vce_peak_testmode) | at most 1.6 V | 1.39 | 1.25 | 1.26 | 1.59 | yes |
-| Peak Vce after TEST falls and after TRSTN falls (test_exit_vce) | at most 1.6 V | 1.36 | 1.23 | 1.25 | 1.59 | yes |
-| LO feedthrough, zero code (lo_feedthrough) | at most -35 dBc | -49.1 | -47.7 | -47.5 | -48.6 | yes |
-| LO feedthrough, five mismatch samples at tt (lo_feedthrough_mismatch) | at most -35 dBc | -46.1 to -50.9 | | | | yes |
-| Power from both supplies, full code (power_full) | at most 180 mW (tt) | 159.5 | | | | yes |
-| Smallest detector reading, full less zero code (detector_delta) | at least 50 mV | 111.9 | 61.7 | 91.8 | 149.9 | yes |
-| EVM, three mismatch samples at ss_hot (evm, model) | at most -25 dB | | -33.6, -32.5, -29.7 | | | yes |
-| Model against transistors, power (model_agreement) | at most 0.5 dB | 0.20 | 0.29 | 0.30 | 0.12 | yes |
-| Model against transistors, phase (model_phase_agreement) | at most 2 deg | 0.92 | 0.19 | 0.77 | 1.62 | yes |
-| Smallest rise between the pa codes (doherty_order) | at least 1 dB | 1.67 | 1.70 | 1.67 | 1.68 | yes |
+| Saturated output power (pout_sat) | at least 11 dBm | 13.45 | 11.17 | 12.16 | 14.81 | yes |
+| Collector efficiency, 11.5 dB back-off (eff_backoff) | at least 10 % | 19.9 | 13.5 | 16.5 | 24.6 | yes |
+| Peak Vce of any cell, code steps and both skew orders (vce_peak) | at most 1.6 V | 1.39 | 1.18 | 1.29 | 1.57 | yes |
+| Peak Vce over the test-mode states (vce_peak_testmode) | at most 1.6 V | 1.36 | 1.23 | 1.24 | 1.57 | yes |
+| Peak Vce after TEST falls and after TRSTN falls (test_exit_vce) | at most 1.6 V | 1.35 | 1.23 | 1.23 | 1.55 | yes |
+| Peak Vce, TRSTN clear with TCLK stopped, routed and reversed (trstn_clear_vce, _reversed) | at most 1.6 V | | | | 1.546, 1.549 | yes |
+| The same with ways 3 and 4 ahead by 0.15 ns and 0.9 ns (trstn_clear_vce_lead150, _lead900) | at most 1.6 V | | | | 1.693, 1.699 | no, listed |
+| LO feedthrough, zero code (lo_feedthrough) | at most -35 dBc | -48.9 | -47.7 | -47.5 | -48.3 | yes |
+| LO feedthrough, five mismatch samples at tt (lo_feedthrough_mismatch) | at most -35 dBc | -45.8 to -50.7 | | | | yes |
+| Power from both supplies, full code (power_full) | at most 180 mW (tt) | 159.4 | | | | yes |
+| Smallest detector reading, full less zero code (detector_delta) | at least 50 mV | 108.7 | 60.6 | 90.2 | 144.0 | yes |
+| EVM, three mismatch samples at ss_hot (evm, model) | at most -25 dB | | -33.7, -32.3, -29.9 | | | yes |
+| Model against transistors, power (model_agreement) | at most 0.5 dB | 0.19 | 0.29 | 0.29 | 0.05 | yes |
+| Model against transistors, phase (model_phase_agreement) | at most 2 deg | 0.90 | 0.20 | 0.76 | 1.40 | yes |
+| Smallest rise between the pa codes (doherty_order) | at least 1 dB | 1.60 | 1.69 | 1.66 | 1.41 | yes |
 | Smallest rise over the code sweep (doherty_sweep) | at least 0.2 dB (tt) | 0.57 | | | | yes |
-| RFOUT swing after an LO burst stops, full code (array_stability) | at most 1 mV | 0.030 | 0.006 | 0.009 | 0.331 | yes |
+| RFOUT swing after an LO burst stops, full code (array_stability) | at most 1 mV | 0.020 | 0.002 | 0.007 | 0.234 | yes |
 | Current peak after the step to zero (code_step_turnoff) | at most 105 % | 104.8 | 103.4 | 107.4 | 107.5 | no, listed |
 | Tail-current overshoot on a code step (code_step_overshoot) | at most 5 % | 0.21 | 0.30 | 0.04 | 1.49 | yes |
 | Way 1's current error while ways 2 to 4 step (way_isolation) | at most 5 % | 0.93 | 0.48 | 0.72 | 1.46 | yes |
-| Zero-code LO at RFOUT (lo_leakage) | at most -24 dBm | -35.8 | -36.5 | -35.4 | -34.7 | yes |
+| Zero-code LO at RFOUT (lo_leakage) | at most -24 dBm | -35.5 | -36.4 | -35.4 | -33.6 | yes |
 | Worst way's zero-code primary against its base swing (lo_neutralisation) | at most -22 dB | -36.5 | -37.9 | -36.4 | -35.3 | yes |
 | LO phase error of ways 2 to 4 (lo_quadrature) | at most 25 deg | 9.3 | 11.7 | 12.2 | 7.3 | yes |
-| Termination, drain or source to well, off and on (term_vdb) | at most 1.6 V | 1.08 | 1.00 | 1.00 | 1.19 | yes |
-| Termination junctions' largest forward bias (term_forward) | at most 0.3 V | 0.213 | 0.234 | 0.216 | 0.226 | yes |
-| Termination's loss when off (term_off_loss) | at most 0.3 dB | 0.064 | 0.075 | 0.076 | 0.052 | yes |
+| Termination, drain or source to well, off and on (term_vdb) | at most 1.6 V | 1.15 | 1.04 | 1.04 | 1.32 | yes |
+| Termination junctions' largest forward bias (term_forward) | at most 0.3 V | 0.164 | 0.199 | 0.170 | 0.181 | yes |
+| Termination's loss when off (term_off_loss) | at most 0.3 dB | 0.075 | 0.081 | 0.082 | 0.072 | yes |
 | Way 4's VCC step at code 8, normal mode (way_vcc_step) | at least 1 mA | 1.75 | 1.83 | 1.70 | 1.69 | yes |
-| Smallest VCC step at code 8, test mode (way_current_step) | at least 1 mA | 1.10 | 1.17 | 1.02 | 1.25 | yes |
+| Smallest VCC step at code 8, test mode (way_current_step) | at least 1 mA | 1.10 | 1.17 | 1.02 | 1.29 | yes |
 
 The other rows of signoff/godohertyarray.toml were met as well: the termination's other ratings
-(term_vds, term_vgd, term_vgs, term_vgb at most 1.47 V, the isolation junctions at most 1.60 V and
-2.27 V of reverse bias), the bias loops' ringing (at most 18.2 %), phase margins (at least 62.5
-deg) and start-up (at most 126 ns), tail_current_lo (at most 2.3 %), the driver offsets, the
-sequencer's rows (no failures, 25.4 ps of routed skew at worst, 0.157 ns of hold slack), the test
-buffer's phase margin (at least 74.8 deg) and settling, and the detector's settling (at most
-0.85 ns). All six planted faults were caught.
+(term_vds, term_vgd, term_vgs, term_vgb at most 1.41 V, the isolation junctions at most 1.50 V and
+2.28 V of reverse bias), the bias loops' ringing (at most 18.2 %), phase margins (at least 62.5
+deg) and start-up (at most 126 ns), tail_current_lo (at most 2.2 %), the driver offsets, the
+sequencer's rows (no failures, 26.0 ps of routed skew at worst, 15.2 ps for the clear with TCLK
+stopped, 0.099 ns of hold slack), the test buffer's phase margin (at least 74.8 deg) and settling,
+and the detector's settling (at most 0.84 ns). All six planted faults were caught.
 
-At ff_cold way 1's steady full-code Vce is 1.52 V and the largest state reads 1.557 V (the step to
-zero with ways 1 and 2 ahead by the skew). vce_peak_testmode and test_exit_vce read 1.586 V and
-1.591 V there, 9 mV to 14 mV inside the limit, in way 1's full row with RFOUT open and the
-termination on.
+At ff_cold the largest pa state reads 1.574 V.
+vce_peak_testmode reads 1.574 V there and test_exit_vce 1.553 V, in way 1's full row with RFOUT
+open at its pad and the termination on. When TRSTN clears a full row with TCLK stopped, the peak
+is 1.546 V, way 3's about 0.4 ns after the clear in a rerun of the deck that kept its
+waveforms, against 1.435 V in the held row. With ways 3 and
+4 stopped 0.15 ns or more ahead of ways 1 and 2, which the clear as built no longer does, way 2's
+cells reach 1.69 V, so those two rows stay listed.
 
-The crossings of signoff/crossed.toml, from the same run: pa at tt_capwcs_hbtbcs read 13.82 dBm,
-21.8 %, 1.374 V and -38.25 dBc; the block rows held at their two worst crossings
+The crossings of signoff/crossed.toml, from the same run: pa at tt_capwcs_hbtbcs read 13.86 dBm,
+22.0 %, 1.383 V and -38.07 dBc; at ff_hot_high (ff, 85 C, both supplies high) vce_peak_testmode
+read 1.515 V, test_exit_vce 1.537 V and trstn_clear 1.496 V in both orders (1.579 V with a
+0.15 ns lead, 1.652 V with 0.9 ns, listed); the block rows held at their worst crossings
 (tail_current_lo at most 3.0 %, code_step_overshoot at most 1.35 %, VTAIL ringing at most 14.3 %,
 start-up at most 135 ns, seq_cosim 16 of 16), and the buffer, TOUT, detector and termination rows
-at all seven. array_main's own code-step row read at most 3.35 % overshoot (ff_cold) on Magic's extraction.
+at all eight. array_main's own code-step row read at most 3.35 % overshoot (ff_cold) on Magic's extraction.
 
 ## Error model and EVM
 
@@ -190,41 +200,43 @@ a routed GDS with TCLK at 200 MHz, CORNERS = slow fast and a 5 % derate, times e
 OpenSTA, and reports the routed skew of the enables per event on like edges, with each way's
 arrival range: 17.5 ps for a CODE step, 26.0 ps for a row step, 23.9 ps at a TRSTN assertion and
 15.2 ps for the clear with TCLK stopped (slow corner; 7.3, 11.0, 10.6 and 10.5 ps at the fast
-corner), against the 35 ps of the smallest driver offset. These are the figures of seq_flow run by
-signoff sim on this design, not of a CI run.
+corner, clean-clone CI run of 98c0326), against the 35 ps of the smallest driver offset.
 
 ## Bench run times
 
-The clean-clone CI run of d4b0c3e took 58.4 minutes on 8 cores and 351 CPU-minutes (349.4 user and
-1.9 system, from `time bash .ci/run`), against 444 CPU-minutes and 85 minutes for 55cf082. A
-second clean-clone run, of fe8cc1d (the same circuits and benches, with later docs and records),
-took 45.8 minutes and 261.5 CPU-minutes with nothing else on the machine, and ended with the same
-verdicts. The 200 CPU-minutes of the plan were not reached. The table gives each bench's runs and the sum of
-their wall times in that run, with 8 to 12 runs sharing the 8 cores, so the minutes run a little
-above CPU time and add up to more than the measured total.
+The clean-clone CI run of 98c0326 took 102.2 minutes on 8 cores and 580.8 CPU-minutes (578.5 user
+and 2.3 system, from `time bash .ci/run`), against 58.4 minutes and 351 CPU-minutes for d4b0c3e.
+The 200 CPU-minutes of the plan are not reached, and on 2 cores the run would exceed CI's 120
+minutes. The table gives the runs of each bench and the sum of their wall times in that run, read
+from the run folders' file times, with more runs than cores at once for most of it, so the minutes
+run above CPU time. Every whole-amplifier bench ran 1.4 to 2 times longer than in the run of
+d4b0c3e. The termination's first-arm trim (two MIMs and a switch) and the crossing ff_hot_high
+came in between; how much of the rise each caused, and how much is the load of the machine, was
+not measured. The model walks, the EVM runs and the faults are not broken out.
 
 | Configuration and bench | Runs | Minutes, summed | Longest run | Simulated |
 |---|---|---|---|---|
-| godohertyarray pa (4 corners, 5 mismatch samples at tt) | 9 | 64.9 | 9.1 | 9.6 ns |
-| godohertyarray testmode | 4 | 54.3 | 15.6 | 16.6 ns |
-| godohertyarray model (4 corners) and the build's tt walk | 5 | 41.6 | 9.5 | 11.0 ns |
-| godohertyarray evm (3 samples at ss_hot) | 3 | 21.9 | 7.6 | 11.0 ns |
-| array_main code_step, Magic's extraction | 4 | 26.0 | 6.8 | 3.4 ns |
-| godohertyarray test_exit | 4 | 19.5 | 5.8 | 8.3 ns |
-| godohertyarray way_isolation | 4 | 19.0 | 5.3 | 6.5 ns |
-| godohertyarray idle | 4 | 16.2 | 4.3 | 4 ns |
-| godohertyarray vcc_step | 4 | 11.7 | 3.6 | 5.7 ns |
-| godohertyarray sweep (tt) | 1 | 10.9 | 10.9 | 18.5 ns |
-| godohertyarray lo_zero | 4 | 7.1 | 2.2 | 1.5 ns |
-| godohertyarray block benches (code_step, cell_tail, seq_cosim, bias loops, driver_lag, detector, termination, buffer, seq_flow) | 46 | 19.8 | 2.3 | |
-| godohertyarray faults (dead_way4 on vcc_step, two LO faults on lo_zero, three on seq_bench) | 15 | 30.7 | 4.9 | |
-| crossed pa (tt_capwcs_hbtbcs) | 1 | 8.1 | 8.1 | 9.6 ns |
-| crossed block benches | 43 | 24.7 | 3.1 | |
-| array_main DRC, LVS, extraction, fault | | 1.0 | | |
+| godohertyarray pa (4 corners, 5 mismatch samples at tt) | 9 | 95.0 | 13.4 | 9.6 ns |
+| godohertyarray testmode | 4 | 78.3 | 22.2 | 16.6 ns |
+| godohertyarray test_exit | 4 | 41.0 | 11.6 | 9.8 ns |
+| godohertyarray way_isolation | 4 | 32.2 | 8.8 | 6.5 ns |
+| godohertyarray idle | 4 | 22.9 | 6.3 | 4 ns |
+| godohertyarray vcc_step | 4 | 22.4 | 6.8 | 5.7 ns |
+| godohertyarray trstn_clear (ff_cold) | 1 | 21.5 | 21.5 | 8.9 ns |
+| godohertyarray sweep (tt) | 1 | 16.4 | 16.4 | 18.5 ns |
+| godohertyarray lo_zero | 4 | 11.3 | 3.8 | 1.5 ns |
+| godohertyarray block benches (code_step, cell_tail, seq_cosim, bias loops, driver_lag, detector, termination, buffer) | 44 | 31.2 | 2.4 | |
+| array_main code_step, Magic's extraction | 4 | 34.3 | 8.8 | 3.4 ns |
+| crossed trstn_clear (ff_hot_high) | 1 | 23.8 | 23.8 | 8.9 ns |
+| crossed testmode (ff_hot_high) | 1 | 16.9 | 16.9 | 16.6 ns |
+| crossed test_exit (ff_hot_high) | 1 | 11.4 | 11.4 | 9.8 ns |
+| crossed pa (tt_capwcs_hbtbcs) | 1 | 11.2 | 11.2 | 9.6 ns |
+| crossed block benches | 48 | 36.1 | 4.6 | |
 
-The rest of the 351 is the build (venv, layout, extraction, tables) and the tests. testmode
-exceeds the plan's 10 minutes a run at every corner (11.9 at tt to 15.6 at ss_cold), and the sweep
-reaches 10.9. What the remaining minutes buy: the five mismatch samples on pa (about 36 minutes)
+The rest is the build (venv, layout, extraction, tables), the model walks, the EVM runs, the faults
+and the tests. testmode exceeds the plan's 10 minutes a run at every corner (up to 22.2), as do
+trstn_clear (21.5 and 23.8, four cases each held from its own operating point), test_exit, pa and
+the sweep. What the remaining minutes bought in the run of d4b0c3e: the five mismatch samples on pa (about 36 minutes)
 would take about 9 on the zero-code bench, but the locked row names pa; testmode's start steps for
 ways 2 to 4 still hold 15 TCLK quarters for VTAIL's settling from the step down (about 7 minutes
 if they were cut to 10); the eight model walks (about 64 minutes) follow from the rows that the
@@ -311,7 +323,7 @@ corners, mismatch, blocks, crossed and testmode copy the rows' values into resul
 | make corners | pa bench at the four locked corners |
 | make mismatch | pa bench at tt with five fixed mismatch samples |
 | make blocks | every block bench at the four locked corners |
-| make crossed | the block benches and pa at the seven crossings of signoff/crossed.toml |
+| make crossed | the block benches, pa and the test-mode benches (testmode, test_exit, trstn_clear) at the eight crossings of signoff/crossed.toml |
 | make testmode | seq_cosim and testmode at tt |
 | make steps | every code step up and down, way 1's carries and a code stream at tt and ff_cold, recorded in results/steps.txt and results/steps/ |
 | make model | the error model's walk and fit at the four locked corners (model_agreement) |

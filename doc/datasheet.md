@@ -51,7 +51,7 @@ A TCLK stopped in test mode leaves the rows as they were, terminated; stopped af
 
 ## Rows at the locked corners
 
-Extracted: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
+Extracted: /tmp/ci/main/build/signoff/godohertyarray, commit 98c0326394, clean tree.
 
 Schematic: build/schematic/godohertyarray, commit eaf3fddf5c, modified (20 paths changed or untracked) tree.
 
@@ -87,7 +87,7 @@ The sign-off run simulates way 1's drawn array from its extraction, so the whole
 | `seq_code_skew` | Routed skew of ENABLE1..4 on like edges for a CODE step in mission mode, slow and fast corners | at most 35 | ps | schematic | met |
 | `seq_row_skew` | Routed skew of ENABLE1..4 on like edges for a row step in test mode, TCLK to ENABLE, slow and fast corners | at most 35 | ps | schematic | met |
 | `seq_reset_skew` | Routed skew of ENABLE1..4 falling at the TCLK edge that follows TRSTN, slow and fast corners | at most 35 | ps | schematic | met |
-| `seq_clear_skew` | Routed skew of ENABLE1..4 falling when TRSTN clears them with TCLK stopped, through the delay chain and the enables' clear tree, slow and fast corners | at most 35 | ps | schematic | not recorded |
+| `seq_clear_skew` | Routed skew of ENABLE1..4 falling when TRSTN clears them with TCLK stopped, through the delay chain and the enables' clear tree, slow and fast corners | at most 35 | ps | schematic | met |
 | `model_phase_agreement` | Largest output-phase (AM-PM) difference between model and transistors at codes held out of the fit | at most 2 | deg | model | met |
 | `tail_current_lo` | Spread of one unary cell's tail current for LO amplitudes of 100 mV to 190 mV a side from 10 ohm, with way 1's VTAIL replica on the same base bus | at most 5 | % | schematic | met |
 | `code_step_overshoot` | Way 1's largest one-period collector current after a step from zero to full code, above its settled value | at most 5 | % | schematic | met |
@@ -97,7 +97,7 @@ The sign-off run simulates way 1's drawn array from its extraction, so the whole
 | `bias_loop_margin_vbase` | Phase margin of the VBASE shunt loop, opened at its sense input, .ac | at least 45 | deg | schematic | met |
 | `bias_loop_stability_vtail` | VTAIL's swing below rest after a 0.1 pC kick, against its first peak, with the arrays' gates as load | at most 20 | % | schematic | met |
 | `bias_loop_stability_vbase` | VBASE's swing below rest after a 0.5 pC kick, against its first peak, with full-code base current | at most 20 | % | schematic | met |
-| `bias_startup` | Time after VDD reaches its level (20 ns ramp from zero), with IREF on before VDD rises, until VTAIL and VBASE stay within 2 % of their settled values | at most 300 | ns | schematic | not recorded |
+| `bias_startup` | Time after VDD reaches its level (20 ns ramp from zero), with IREF on before VDD rises, until VTAIL and VBASE stay within 2 % of their settled values | at most 300 | ns | schematic | met |
 | `vbase_shift_low` | VBASE at full code less VBASE at zero code, with the arrays' base current drawn | at least -5 | mV | extracted layout | met |
 | `vbase_shift_high` | VBASE at full code less VBASE at zero code, with the arrays' base current drawn | at most 5 | mV | extracted layout | met |
 | `tout_settling` | TOUT error at the end of a 16-cycle step at 200 MHz, 100 mV detector step into 20 pF | at most 1 | mV | schematic | met |
@@ -107,20 +107,20 @@ The sign-off run simulates way 1's drawn array from its extraction, so the whole
 | `seq_cosim_entry` | Termination on at least one TCLK period before the first test row, and no enable following CODE before it, co-simulated | at least 1 |  | schematic | met |
 | `seq_cosim_exit` | After TEST falls, every enable low with the termination on for three TCLK periods or more, and CODE passing only after the termination turns off | at least 1 |  | schematic | met |
 | `detector_settling` | Detector settling within 2 % of its step, one-period mean, on a 0.8 V differential primary switched on and off | at most 1 | ns | schematic | met |
-| `term_vds` | Largest drain-source voltage of a termination stack device or of its first-arm trim switch, off with the ways at 1.27 times their full-code currents (14.97 dBm into 50 ohm at ff_cold) and the dc blocks self-biased, and on with rfout open at a 30 fF pad (sg13_lv_nmos VDS_MAX) | at most 1.6 | V | schematic | not recorded |
-| `term_vgd` | Largest gate-drain voltage of a termination stack device or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VGD_MAX) | at most 1.6 | V | schematic | not recorded |
-| `term_vgs` | Largest gate-source voltage of a termination stack device or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VGS_MAX) | at most 1.6 | V | schematic | not recorded |
-| `term_vgb` | Largest gate-to-bulk voltage of a termination stack device or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VGB_MAX) | at most 1.6 | V | schematic | not recorded |
-| `term_vdb` | Largest drain-to-bulk or source-to-bulk voltage of a termination stack device in its isolated p-well or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VDB_MAX, VSB_MAX) | at most 1.6 | V | schematic | not recorded |
-| `term_forward` | Largest forward bias of any termination junction (drain or source to well or substrate, well to deep n-well, deep n-well to substrate), off and on as term_vds | at most 0.3 | V | schematic | not recorded |
+| `term_vds` | Largest drain-source voltage of a termination stack device or of its first-arm trim switch, off with the ways at 1.27 times their full-code currents (14.97 dBm into 50 ohm at ff_cold) and the dc blocks self-biased, and on with rfout open at a 30 fF pad (sg13_lv_nmos VDS_MAX) | at most 1.6 | V | schematic | met |
+| `term_vgd` | Largest gate-drain voltage of a termination stack device or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VGD_MAX) | at most 1.6 | V | schematic | met |
+| `term_vgs` | Largest gate-source voltage of a termination stack device or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VGS_MAX) | at most 1.6 | V | schematic | met |
+| `term_vgb` | Largest gate-to-bulk voltage of a termination stack device or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VGB_MAX) | at most 1.6 | V | schematic | met |
+| `term_vdb` | Largest drain-to-bulk or source-to-bulk voltage of a termination stack device in its isolated p-well or of its first-arm trim switch, off and on as term_vds (sg13_lv_nmos VDB_MAX, VSB_MAX) | at most 1.6 | V | schematic | met |
+| `term_forward` | Largest forward bias of any termination junction (drain or source to well or substrate, well to deep n-well, deep n-well to substrate), off and on as term_vds | at most 0.3 | V | schematic | met |
 | `term_iso_well` | Largest reverse voltage from an isolated p-well to its deep n-well, off and on as term_vds (isolbox p-well junction breakdown in the kit's diode library, which gives no lower rating) | at most 9.7 | V | schematic | met |
 | `term_iso_sub` | Largest reverse voltage from a deep n-well to the substrate, off and on as term_vds (isolbox substrate edge breakdown in the kit's diode library, which gives no lower rating) | at most 13.54 | V | schematic | met |
 | `term_off_loss` | Full-code output power into 50 ohm with no termination less that with the termination off | at most 0.3 | dB | schematic | met |
 | `test_exit_vce` | Peak collector-emitter voltage of any cell, rfout open, when TEST falls with CODE at full and when TRSTN falls during a full test row | at most 1.6 | V | extracted layout | met |
-| `trstn_clear_vce` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, the enables falling at the clear's routed arrival times (fast corner) | at most 1.6 | V | schematic | not recorded |
-| `trstn_clear_vce_reversed` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, the enables falling at the clear's routed arrival times (fast corner) in reverse order, last first | at most 1.6 | V | schematic | not recorded |
-| `trstn_clear_vce_lead150` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, each way's enables together, ways 3 and 4 ahead of ways 1 and 2 by 0.15 ns | at most 1.6 | V | schematic | not recorded |
-| `trstn_clear_vce_lead900` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, each way's enables together, ways 3 and 4 ahead of ways 1 and 2 by 0.9 ns | at most 1.6 | V | schematic | not recorded |
+| `trstn_clear_vce` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, the enables falling at the clear's routed arrival times (fast corner) | at most 1.6 | V | schematic | met |
+| `trstn_clear_vce_reversed` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, the enables falling at the clear's routed arrival times (fast corner) in reverse order, last first | at most 1.6 | V | schematic | met |
+| `trstn_clear_vce_lead150` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, each way's enables together, ways 3 and 4 ahead of ways 1 and 2 by 0.15 ns | at most 1.6 | V | schematic | not met |
+| `trstn_clear_vce_lead900` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, each way's enables together, ways 3 and 4 ahead of ways 1 and 2 by 0.9 ns | at most 1.6 | V | schematic | not met |
 | `driver_offset_way2_on` | Way 2's turn-on lag behind way 3 through the code drivers, at least the routed enable skew | at least 35 | ps | schematic | met |
 | `driver_offset_way1_on` | Way 1's turn-on lag behind way 3 through the code drivers, about three LO periods | at least 70 | ps | schematic | met |
 | `driver_offset_way1_off_low` | Way 1's turn-off lag behind way 3 through the code drivers, at least the routed enable skew | at least 35 | ps | schematic | met |
@@ -131,19 +131,9 @@ Rows not met:
 | Row | Sign-off | Reason (signoff/pending) |
 |---|---|---|
 | `eff_sat_stretch` | not met | stretch target, which gates nothing |
-| `seq_clear_skew` | not recorded | not listed in signoff/pending |
-| `code_step_turnoff` | not met | 107.5 % at ff_cold and 107.4 % at ss_cold against 105 % (104.8 % at tt, 103.4 % at ss_hot; code_step, way 1 extracted, clean-clone CI run of d4b0c3e): a dummy switch of 0.9 of the tail switch on every emitter node takes back most of the channel charge, and the rest comes from its complement's rising edge not following the switch gate's fall over the whole ramp; attempts 6 to 8 on this design in doc/attempts.rst |
-| `bias_startup` | not recorded | not listed in signoff/pending |
-| `term_vds` | not recorded | not listed in signoff/pending |
-| `term_vgd` | not recorded | not listed in signoff/pending |
-| `term_vgs` | not recorded | not listed in signoff/pending |
-| `term_vgb` | not recorded | not listed in signoff/pending |
-| `term_vdb` | not recorded | not listed in signoff/pending |
-| `term_forward` | not recorded | not listed in signoff/pending |
-| `trstn_clear_vce` | not recorded | not listed in signoff/pending |
-| `trstn_clear_vce_reversed` | not recorded | not listed in signoff/pending |
-| `trstn_clear_vce_lead150` | not recorded | 1.694 V at ff_cold against 1.6 V (trstn_clear, way 1 extracted, signoff sim, not a sign-off run): with TCLK stopped, TRSTN reaches the 40 enables through the delay chain and a buffer tree that routing left unbalanced (875 ps of clear skew at the slow corner, 365 ps at the fast), so ways 1 and 2 can run on alone into the terminated load after ways 3 and 4 stop |
-| `trstn_clear_vce_lead900` | not recorded | 1.700 V at ff_cold against 1.6 V (trstn_clear, way 1 extracted, signoff sim, not a sign-off run), for the cause given under trstn_clear_vce_lead150 |
+| `code_step_turnoff` | not met | 107.5 % at ff_cold and 107.4 % at ss_cold against 105 % (104.8 % at tt, 103.4 % at ss_hot; code_step, way 1 extracted, clean-clone CI runs of d4b0c3e and 98c0326): a dummy switch of 0.9 of the tail switch on every emitter node takes back most of the channel charge, and the rest comes from its complement's rising edge not following the switch gate's fall over the whole ramp; attempts 6 to 8 on this design in doc/attempts.rst |
+| `trstn_clear_vce_lead150` | not met | 1.693 V at ff_cold against 1.6 V (trstn_clear, way 1 extracted, clean-clone CI run of 98c0326), a case that the clear as built no longer makes: the enables take the stopped-clock clear from a tree of their own and fall within 15.2 ps of each other (seq_flow), where trstn_clear_vce reads 1.546 V. With ways 3 and 4 stopped 0.15 ns early, ways 1 and 2 run on alone into the terminated load and the combiner rings into way 2's cells when they fall. No circuit change was tried for it |
+| `trstn_clear_vce_lead900` | not met | 1.699 V at ff_cold against 1.6 V (trstn_clear, way 1 extracted, clean-clone CI run of 98c0326), a case that the clear as built no longer makes, as given under trstn_clear_vce_lead150 |
 
 ### tt
 
@@ -151,35 +141,35 @@ Process tt, VCC 1.0 V, VDD 1.2 V, 27 C.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 13.43 | 11.81 | extracted layout |
-| eff_backoff | at least 10 | % | 19.75 | 8.249 | extracted layout |
-| vce_peak | at most 1.6 | V | 1.381 | 1.675 | extracted layout |
-| vce_peak_testmode | at most 1.6 | V | 1.394 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -49.15 | -46.59 | extracted layout |
-| power_full | at most 180 | mW | 159.5 | 163.0 | extracted layout |
-| detector_delta | at least 50 | mV | 111.9 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | 0.2026 | 0.2569 | model |
-| doherty_order | at least 1 | dB | 1.671 | 1.596 | extracted layout |
-| doherty_sweep | at least 0.2 | dB | 0.5667 | not run | extracted layout |
+| pout_sat | at least 11 | dBm | 13.45 | 11.81 | extracted layout |
+| eff_backoff | at least 10 | % | 19.90 | 8.249 | extracted layout |
+| vce_peak | at most 1.6 | V | 1.388 | 1.675 | extracted layout |
+| vce_peak_testmode | at most 1.6 | V | 1.365 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -48.91 | -46.59 | extracted layout |
+| power_full | at most 180 | mW | 159.4 | 163.0 | extracted layout |
+| detector_delta | at least 50 | mV | 108.7 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.1904 | 0.2569 | model |
+| doherty_order | at least 1 | dB | 1.604 | 1.596 | extracted layout |
+| doherty_sweep | at least 0.2 | dB | 0.5654 | not run | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 92.11 | 92.11 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 77.57 | 77.57 | schematic |
-| array_stability | at most 1 | mV | 0.03012 | 0.01520 | extracted layout |
+| array_stability | at most 1 | mV | 0.01960 | 0.01520 | extracted layout |
 | seq_failures | at most 0 |  | 0 | 0 | schematic |
 | seq_reset_unknowns | at most 0 |  | 0 | 0 | schematic |
-| seq_setup_slack | at least 0 | ns | 0.5213 | 0.5213 | schematic |
-| seq_hold_slack | at least 0 | ns | 0.1574 | 0.1574 | schematic |
+| seq_setup_slack | at least 0 | ns | 0.5233 | 0.5233 | schematic |
+| seq_hold_slack | at least 0 | ns | 0.09880 | 0.09880 | schematic |
 | seq_route_violations | at most 0 |  | 0 | 0 | schematic |
-| eff_sat_stretch | at least 25 (stretch) | % | 18.55 | 12.46 | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -49.15 | -46.59 | extracted layout |
-| lo_leakage | at most -24 | dBm | -35.77 | not run | extracted layout |
-| lo_neutralisation | at most -22 | dB | -36.54 | not run | extracted layout |
-| lo_quadrature | at most 25 | deg | 9.274 | not run | extracted layout |
-| seq_enable_skew | at most 50 | ps | 25.40 | 25.40 | schematic |
-| seq_code_skew | at most 35 | ps | 19.60 | 19.60 | schematic |
-| seq_row_skew | at most 35 | ps | 25.40 | 25.40 | schematic |
-| seq_reset_skew | at most 35 | ps | 25 | 25 | schematic |
-| seq_clear_skew | at most 35 | ps | 875.3 | 875.3 | schematic |
-| model_phase_agreement | at most 2 | deg | 0.9250 | not recorded | model |
+| eff_sat_stretch | at least 25 (stretch) | % | 18.66 | 12.46 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -48.91 | -46.59 | extracted layout |
+| lo_leakage | at most -24 | dBm | -35.49 | not run | extracted layout |
+| lo_neutralisation | at most -22 | dB | -36.53 | not run | extracted layout |
+| lo_quadrature | at most 25 | deg | 9.328 | not run | extracted layout |
+| seq_enable_skew | at most 50 | ps | 26 | 26 | schematic |
+| seq_code_skew | at most 35 | ps | 17.50 | 17.50 | schematic |
+| seq_row_skew | at most 35 | ps | 26 | 26 | schematic |
+| seq_reset_skew | at most 35 | ps | 23.90 | 23.90 | schematic |
+| seq_clear_skew | at most 35 | ps | 15.20 | 15.20 | schematic |
+| model_phase_agreement | at most 2 | deg | 0.9042 | not recorded | model |
 | tail_current_lo | at most 5 | % | 2.232 | 2.232 | schematic |
 | code_step_overshoot | at most 5 | % | 0.2055 | 0.2055 | schematic |
 | code_step_turnoff | at most 105 | % | 104.8 | 104.8 | schematic |
@@ -189,25 +179,25 @@ Process tt, VCC 1.0 V, VDD 1.2 V, 27 C.
 | bias_loop_stability_vtail | at most 20 | % | 9.741 | 9.741 | schematic |
 | bias_loop_stability_vbase | at most 20 | % | 15.30 | 15.30 | schematic |
 | bias_startup | at most 300 | ns | 110.2 | 110.2 | schematic |
-| vbase_shift_low | at least -5 | mV | -0.8112 | -1.604 | extracted layout |
-| vbase_shift_high | at most 5 | mV | -0.8112 | -1.604 | extracted layout |
+| vbase_shift_low | at least -5 | mV | -0.8143 | -1.604 | extracted layout |
+| vbase_shift_high | at most 5 | mV | -0.8143 | -1.604 | extracted layout |
 | tout_settling | at most 1 | mV | 0.008800 | 0.008800 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
-| way_current_step | at least 1 | mA | 1.095 | not run | extracted layout |
+| way_current_step | at least 1 | mA | 1.100 | not run | extracted layout |
 | way_vcc_step | at least 1 | mA | 1.749 | not run | extracted layout |
 | seq_cosim_entry | at least 1 |  | 1 | 1 | schematic |
 | seq_cosim_exit | at least 1 |  | 1 | 1 | schematic |
 | detector_settling | at most 1 | ns | 0.7299 | 0.7299 | schematic |
-| term_vds | at most 1.6 | V | 0.7889 | 0.7889 | schematic |
-| term_vgd | at most 1.6 | V | 1.394 | 1.394 | schematic |
-| term_vgs | at most 1.6 | V | 1.389 | 1.389 | schematic |
-| term_vgb | at most 1.6 | V | 1.215 | 1.215 | schematic |
-| term_vdb | at most 1.6 | V | 1.080 | 1.080 | schematic |
-| term_forward | at most 0.3 | V | 0.2133 | 0.2133 | schematic |
-| term_iso_well | at most 9.7 | V | 1.516 | 1.516 | schematic |
-| term_iso_sub | at most 13.54 | V | 2.069 | 2.069 | schematic |
-| term_off_loss | at most 0.3 | dB | 0.06388 | 0.06388 | schematic |
-| test_exit_vce | at most 1.6 | V | 1.363 | not run | extracted layout |
+| term_vds | at most 1.6 | V | 1.155 | 1.155 | schematic |
+| term_vgd | at most 1.6 | V | 1.347 | 1.347 | schematic |
+| term_vgs | at most 1.6 | V | 1.342 | 1.342 | schematic |
+| term_vgb | at most 1.6 | V | 1.259 | 1.259 | schematic |
+| term_vdb | at most 1.6 | V | 1.155 | 1.155 | schematic |
+| term_forward | at most 0.3 | V | 0.1641 | 0.1641 | schematic |
+| term_iso_well | at most 9.7 | V | 1.436 | 1.436 | schematic |
+| term_iso_sub | at most 13.54 | V | 2.081 | 2.081 | schematic |
+| term_off_loss | at most 0.3 | dB | 0.07511 | 0.07511 | schematic |
+| test_exit_vce | at most 1.6 | V | 1.345 | not run | extracted layout |
 | driver_offset_way2_on | at least 35 | ps | 39.05 | 39.05 | schematic |
 | driver_offset_way1_on | at least 70 | ps | 145.5 | 145.5 | schematic |
 | driver_offset_way1_off_low | at least 35 | ps | 43.29 | 43.29 | schematic |
@@ -219,23 +209,23 @@ Process ss, VCC 0.95 V, VDD 1.14 V, 85 C, res wcs, cap wcs, hbt wcs.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 11.15 | 9.979 | extracted layout |
-| eff_backoff | at least 10 | % | 13.52 | 7.454 | extracted layout |
-| vce_peak | at most 1.6 | V | 1.181 | 1.431 | extracted layout |
-| vce_peak_testmode | at most 1.6 | V | 1.246 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -47.70 | -46.03 | extracted layout |
-| detector_delta | at least 50 | mV | 61.71 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | 0.2922 | 0.4789 | model |
-| doherty_order | at least 1 | dB | 1.697 | 1.978 | extracted layout |
+| pout_sat | at least 11 | dBm | 11.17 | 9.979 | extracted layout |
+| eff_backoff | at least 10 | % | 13.54 | 7.454 | extracted layout |
+| vce_peak | at most 1.6 | V | 1.183 | 1.431 | extracted layout |
+| vce_peak_testmode | at most 1.6 | V | 1.226 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -47.67 | -46.03 | extracted layout |
+| detector_delta | at least 50 | mV | 60.58 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.2873 | 0.4789 | model |
+| doherty_order | at least 1 | dB | 1.689 | 1.978 | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 92.25 | 92.25 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 79.81 | 79.81 | schematic |
-| array_stability | at most 1 | mV | 0.005638 | 0.003368 | extracted layout |
-| eff_sat_stretch | at least 25 (stretch) | % | 11.84 | 9.278 | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -47.70 | -46.03 | extracted layout |
-| lo_leakage | at most -24 | dBm | -36.48 | not run | extracted layout |
+| array_stability | at most 1 | mV | 0.002237 | 0.003368 | extracted layout |
+| eff_sat_stretch | at least 25 (stretch) | % | 11.90 | 9.278 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -47.67 | -46.03 | extracted layout |
+| lo_leakage | at most -24 | dBm | -36.43 | not run | extracted layout |
 | lo_neutralisation | at most -22 | dB | -37.94 | not run | extracted layout |
-| lo_quadrature | at most 25 | deg | 11.74 | not run | extracted layout |
-| model_phase_agreement | at most 2 | deg | 0.1945 | not recorded | model |
+| lo_quadrature | at most 25 | deg | 11.75 | not run | extracted layout |
+| model_phase_agreement | at most 2 | deg | 0.1974 | not recorded | model |
 | tail_current_lo | at most 5 | % | 1.533 | 1.533 | schematic |
 | code_step_overshoot | at most 5 | % | 0.2982 | 0.2982 | schematic |
 | code_step_turnoff | at most 105 | % | 103.4 | 103.4 | schematic |
@@ -249,21 +239,21 @@ Process ss, VCC 0.95 V, VDD 1.14 V, 85 C, res wcs, cap wcs, hbt wcs.
 | vbase_shift_high | at most 5 | mV | -2.286 | -4.861 | extracted layout |
 | tout_settling | at most 1 | mV | 0.03680 | 0.03680 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
-| way_current_step | at least 1 | mA | 1.170 | not run | extracted layout |
+| way_current_step | at least 1 | mA | 1.168 | not run | extracted layout |
 | way_vcc_step | at least 1 | mA | 1.825 | not run | extracted layout |
 | seq_cosim_entry | at least 1 |  | 1 | 1 | schematic |
 | seq_cosim_exit | at least 1 |  | 1 | 1 | schematic |
 | detector_settling | at most 1 | ns | 0.8432 | 0.8432 | schematic |
-| term_vds | at most 1.6 | V | 0.6918 | 0.6918 | schematic |
-| term_vgd | at most 1.6 | V | 1.341 | 1.341 | schematic |
-| term_vgs | at most 1.6 | V | 1.332 | 1.332 | schematic |
-| term_vgb | at most 1.6 | V | 1.156 | 1.156 | schematic |
-| term_vdb | at most 1.6 | V | 0.9976 | 0.9976 | schematic |
-| term_forward | at most 0.3 | V | 0.2345 | 0.2345 | schematic |
-| term_iso_well | at most 9.7 | V | 1.463 | 1.463 | schematic |
-| term_iso_sub | at most 13.54 | V | 1.923 | 1.923 | schematic |
-| term_off_loss | at most 0.3 | dB | 0.07460 | 0.07460 | schematic |
-| test_exit_vce | at most 1.6 | V | 1.229 | not run | extracted layout |
+| term_vds | at most 1.6 | V | 1.042 | 1.042 | schematic |
+| term_vgd | at most 1.6 | V | 1.314 | 1.314 | schematic |
+| term_vgs | at most 1.6 | V | 1.306 | 1.306 | schematic |
+| term_vgb | at most 1.6 | V | 1.196 | 1.196 | schematic |
+| term_vdb | at most 1.6 | V | 1.042 | 1.042 | schematic |
+| term_forward | at most 0.3 | V | 0.1990 | 0.1990 | schematic |
+| term_iso_well | at most 9.7 | V | 1.417 | 1.417 | schematic |
+| term_iso_sub | at most 13.54 | V | 1.936 | 1.936 | schematic |
+| term_off_loss | at most 0.3 | dB | 0.08058 | 0.08058 | schematic |
+| test_exit_vce | at most 1.6 | V | 1.233 | not run | extracted layout |
 | driver_offset_way2_on | at least 35 | ps | 37.48 | 37.48 | schematic |
 | driver_offset_way1_on | at least 70 | ps | 169.5 | 169.5 | schematic |
 | driver_offset_way1_off_low | at least 35 | ps | 47.45 | 47.45 | schematic |
@@ -275,23 +265,23 @@ Process ss, VCC 0.95 V, VDD 1.14 V, -20 C, res wcs, cap wcs, hbt wcs.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 12.13 | 10.15 | extracted layout |
-| eff_backoff | at least 10 | % | 16.46 | 7.530 | extracted layout |
-| vce_peak | at most 1.6 | V | 1.284 | 1.501 | extracted layout |
-| vce_peak_testmode | at most 1.6 | V | 1.259 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -47.54 | -45.33 | extracted layout |
-| detector_delta | at least 50 | mV | 91.81 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | 0.3008 | 0.3433 | model |
-| doherty_order | at least 1 | dB | 1.668 | 1.551 | extracted layout |
+| pout_sat | at least 11 | dBm | 12.16 | 10.15 | extracted layout |
+| eff_backoff | at least 10 | % | 16.49 | 7.530 | extracted layout |
+| vce_peak | at most 1.6 | V | 1.293 | 1.501 | extracted layout |
+| vce_peak_testmode | at most 1.6 | V | 1.237 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -47.52 | -45.33 | extracted layout |
+| detector_delta | at least 50 | mV | 90.21 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.2941 | 0.3433 | model |
+| doherty_order | at least 1 | dB | 1.659 | 1.551 | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 93.06 | 93.06 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 78.83 | 78.83 | schematic |
-| array_stability | at most 1 | mV | 0.008922 | 0.007674 | extracted layout |
-| eff_sat_stretch | at least 25 (stretch) | % | 14.95 | 9.446 | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -47.54 | -45.33 | extracted layout |
-| lo_leakage | at most -24 | dBm | -35.41 | not run | extracted layout |
+| array_stability | at most 1 | mV | 0.006743 | 0.007674 | extracted layout |
+| eff_sat_stretch | at least 25 (stretch) | % | 15.02 | 9.446 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -47.52 | -45.33 | extracted layout |
+| lo_leakage | at most -24 | dBm | -35.37 | not run | extracted layout |
 | lo_neutralisation | at most -22 | dB | -36.44 | not run | extracted layout |
-| lo_quadrature | at most 25 | deg | 12.15 | not run | extracted layout |
-| model_phase_agreement | at most 2 | deg | 0.7655 | not recorded | model |
+| lo_quadrature | at most 25 | deg | 12.16 | not run | extracted layout |
+| model_phase_agreement | at most 2 | deg | 0.7606 | not recorded | model |
 | tail_current_lo | at most 5 | % | 0.5629 | 0.5629 | schematic |
 | code_step_overshoot | at most 5 | % | 0.04290 | 0.04290 | schematic |
 | code_step_turnoff | at most 105 | % | 107.4 | 107.4 | schematic |
@@ -301,8 +291,8 @@ Process ss, VCC 0.95 V, VDD 1.14 V, -20 C, res wcs, cap wcs, hbt wcs.
 | bias_loop_stability_vtail | at most 20 | % | 7.659 | 7.659 | schematic |
 | bias_loop_stability_vbase | at most 20 | % | 11.27 | 11.27 | schematic |
 | bias_startup | at most 300 | ns | 99.64 | 99.64 | schematic |
-| vbase_shift_low | at least -5 | mV | -0.9605 | -2.646 | extracted layout |
-| vbase_shift_high | at most 5 | mV | -0.9605 | -2.646 | extracted layout |
+| vbase_shift_low | at least -5 | mV | -0.9618 | -2.646 | extracted layout |
+| vbase_shift_high | at most 5 | mV | -0.9618 | -2.646 | extracted layout |
 | tout_settling | at most 1 | mV | 0.001000 | 0.001000 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
 | way_current_step | at least 1 | mA | 1.023 | not run | extracted layout |
@@ -310,16 +300,16 @@ Process ss, VCC 0.95 V, VDD 1.14 V, -20 C, res wcs, cap wcs, hbt wcs.
 | seq_cosim_entry | at least 1 |  | 1 | 1 | schematic |
 | seq_cosim_exit | at least 1 |  | 1 | 1 | schematic |
 | detector_settling | at most 1 | ns | 0.8337 | 0.8337 | schematic |
-| term_vds | at most 1.6 | V | 0.6870 | 0.6870 | schematic |
-| term_vgd | at most 1.6 | V | 1.323 | 1.323 | schematic |
-| term_vgs | at most 1.6 | V | 1.316 | 1.316 | schematic |
-| term_vgb | at most 1.6 | V | 1.156 | 1.156 | schematic |
-| term_vdb | at most 1.6 | V | 0.9990 | 0.9990 | schematic |
-| term_forward | at most 0.3 | V | 0.2155 | 0.2155 | schematic |
-| term_iso_well | at most 9.7 | V | 1.438 | 1.438 | schematic |
-| term_iso_sub | at most 13.54 | V | 1.920 | 1.920 | schematic |
-| term_off_loss | at most 0.3 | dB | 0.07634 | 0.07634 | schematic |
-| test_exit_vce | at most 1.6 | V | 1.246 | not run | extracted layout |
+| term_vds | at most 1.6 | V | 1.044 | 1.044 | schematic |
+| term_vgd | at most 1.6 | V | 1.288 | 1.288 | schematic |
+| term_vgs | at most 1.6 | V | 1.282 | 1.282 | schematic |
+| term_vgb | at most 1.6 | V | 1.195 | 1.195 | schematic |
+| term_vdb | at most 1.6 | V | 1.044 | 1.044 | schematic |
+| term_forward | at most 0.3 | V | 0.1701 | 0.1701 | schematic |
+| term_iso_well | at most 9.7 | V | 1.379 | 1.379 | schematic |
+| term_iso_sub | at most 13.54 | V | 1.933 | 1.933 | schematic |
+| term_off_loss | at most 0.3 | dB | 0.08227 | 0.08227 | schematic |
+| test_exit_vce | at most 1.6 | V | 1.235 | not run | extracted layout |
 | driver_offset_way2_on | at least 35 | ps | 41.64 | 41.64 | schematic |
 | driver_offset_way1_on | at least 70 | ps | 181.5 | 181.5 | schematic |
 | driver_offset_way1_off_low | at least 35 | ps | 52.31 | 52.31 | schematic |
@@ -331,23 +321,23 @@ Process ff, VCC 1.05 V, VDD 1.26 V, -20 C, res bcs, cap bcs, hbt bcs.
 
 | Row | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|
-| pout_sat | at least 11 | dBm | 14.47 | 13.78 | extracted layout |
-| eff_backoff | at least 10 | % | 21.52 | not recorded | extracted layout |
-| vce_peak | at most 1.6 | V | 1.557 | 1.858 | extracted layout |
-| vce_peak_testmode | at most 1.6 | V | 1.586 | not run | extracted layout |
-| lo_feedthrough | at most -35 | dBc | -48.65 | -47.15 | extracted layout |
-| detector_delta | at least 50 | mV | 149.9 | not run | extracted layout |
-| model_agreement | at most 0.5 | dB | 0.1210 | 0.3816 | model |
-| doherty_order | at least 1 | dB | 1.684 | 1.786 | extracted layout |
+| pout_sat | at least 11 | dBm | 14.81 | 13.78 | extracted layout |
+| eff_backoff | at least 10 | % | 24.57 | not recorded | extracted layout |
+| vce_peak | at most 1.6 | V | 1.574 | 1.858 | extracted layout |
+| vce_peak_testmode | at most 1.6 | V | 1.574 | not run | extracted layout |
+| lo_feedthrough | at most -35 | dBc | -48.31 | -47.15 | extracted layout |
+| detector_delta | at least 50 | mV | 144.0 | not run | extracted layout |
+| model_agreement | at most 0.5 | dB | 0.04553 | 0.3816 | model |
+| doherty_order | at least 1 | dB | 1.409 | 1.786 | extracted layout |
 | buffer_phase_margin (cload=1p) | at least 45 | deg | 91.78 | 91.78 | schematic |
 | buffer_phase_margin (cload=20p) | at least 45 | deg | 74.81 | 74.81 | schematic |
-| array_stability | at most 1 | mV | 0.3313 | 0.05251 | extracted layout |
-| eff_sat_stretch | at least 25 (stretch) | % | 22.07 | 17.43 | extracted layout |
-| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -48.65 | -47.15 | extracted layout |
-| lo_leakage | at most -24 | dBm | -34.70 | not run | extracted layout |
-| lo_neutralisation | at most -22 | dB | -35.29 | not run | extracted layout |
-| lo_quadrature | at most 25 | deg | 7.253 | not run | extracted layout |
-| model_phase_agreement | at most 2 | deg | 1.623 | not recorded | model |
+| array_stability | at most 1 | mV | 0.2339 | 0.05251 | extracted layout |
+| eff_sat_stretch | at least 25 (stretch) | % | 23.84 | 17.43 | extracted layout |
+| lo_feedthrough_stretch | at most -40 (stretch) | dBc | -48.31 | -47.15 | extracted layout |
+| lo_leakage | at most -24 | dBm | -33.61 | not run | extracted layout |
+| lo_neutralisation | at most -22 | dB | -35.27 | not run | extracted layout |
+| lo_quadrature | at most 25 | deg | 7.304 | not run | extracted layout |
+| model_phase_agreement | at most 2 | deg | 1.397 | not recorded | model |
 | tail_current_lo | at most 5 | % | 1.859 | 1.859 | schematic |
 | code_step_overshoot | at most 5 | % | 1.491 | 1.491 | schematic |
 | code_step_turnoff | at most 105 | % | 107.5 | 107.5 | schematic |
@@ -357,29 +347,29 @@ Process ff, VCC 1.05 V, VDD 1.26 V, -20 C, res bcs, cap bcs, hbt bcs.
 | bias_loop_stability_vtail | at most 20 | % | 11.04 | 11.04 | schematic |
 | bias_loop_stability_vbase | at most 20 | % | 18.18 | 18.18 | schematic |
 | bias_startup | at most 300 | ns | 94.75 | 94.75 | schematic |
-| vbase_shift_low | at least -5 | mV | 0.01643 | 0.3144 | extracted layout |
-| vbase_shift_high | at most 5 | mV | 0.01643 | 0.3144 | extracted layout |
+| vbase_shift_low | at least -5 | mV | 0.007001 | 0.3144 | extracted layout |
+| vbase_shift_high | at most 5 | mV | 0.007001 | 0.3144 | extracted layout |
 | tout_settling | at most 1 | mV | 0.002600 | 0.002600 | schematic |
 | seq_cosim_steps | at least 16 |  | 16 | 16 | schematic |
-| way_current_step | at least 1 | mA | 1.251 | not run | extracted layout |
+| way_current_step | at least 1 | mA | 1.287 | not run | extracted layout |
 | way_vcc_step | at least 1 | mA | 1.694 | not run | extracted layout |
 | seq_cosim_entry | at least 1 |  | 1 | 1 | schematic |
 | seq_cosim_exit | at least 1 |  | 1 | 1 | schematic |
 | detector_settling | at most 1 | ns | 0.6282 | 0.6282 | schematic |
-| term_vds | at most 1.6 | V | 0.9353 | 0.9353 | schematic |
-| term_vgd | at most 1.6 | V | 1.471 | 1.471 | schematic |
-| term_vgs | at most 1.6 | V | 1.468 | 1.468 | schematic |
-| term_vgb | at most 1.6 | V | 1.278 | 1.278 | schematic |
-| term_vdb | at most 1.6 | V | 1.191 | 1.191 | schematic |
-| term_forward | at most 0.3 | V | 0.2257 | 0.2257 | schematic |
-| term_iso_well | at most 9.7 | V | 1.603 | 1.603 | schematic |
-| term_iso_sub | at most 13.54 | V | 2.275 | 2.275 | schematic |
-| term_off_loss | at most 0.3 | dB | 0.05153 | 0.05153 | schematic |
-| test_exit_vce | at most 1.6 | V | 1.589 | not run | extracted layout |
-| trstn_clear_vce | at most 1.6 | V | not run | not run | schematic |
-| trstn_clear_vce_reversed | at most 1.6 | V | not run | not run | schematic |
-| trstn_clear_vce_lead150 | at most 1.6 | V | not run | not run | schematic |
-| trstn_clear_vce_lead900 | at most 1.6 | V | not run | not run | schematic |
+| term_vds | at most 1.6 | V | 1.315 | 1.315 | schematic |
+| term_vgd | at most 1.6 | V | 1.408 | 1.408 | schematic |
+| term_vgs | at most 1.6 | V | 1.405 | 1.405 | schematic |
+| term_vgb | at most 1.6 | V | 1.325 | 1.325 | schematic |
+| term_vdb | at most 1.6 | V | 1.315 | 1.315 | schematic |
+| term_forward | at most 0.3 | V | 0.1811 | 0.1811 | schematic |
+| term_iso_well | at most 9.7 | V | 1.496 | 1.496 | schematic |
+| term_iso_sub | at most 13.54 | V | 2.284 | 2.284 | schematic |
+| term_off_loss | at most 0.3 | dB | 0.07154 | 0.07154 | schematic |
+| test_exit_vce | at most 1.6 | V | 1.553 | not run | extracted layout |
+| trstn_clear_vce | at most 1.6 | V | 1.546 | 1.546 | schematic |
+| trstn_clear_vce_reversed | at most 1.6 | V | 1.549 | 1.549 | schematic |
+| trstn_clear_vce_lead150 | at most 1.6 | V | 1.693 | 1.693 | schematic |
+| trstn_clear_vce_lead900 | at most 1.6 | V | 1.699 | 1.699 | schematic |
 | driver_offset_way2_on | at least 35 | ps | 37.70 | 37.70 | schematic |
 | driver_offset_way1_on | at least 70 | ps | 122.4 | 122.4 | schematic |
 | driver_offset_way1_off_low | at least 35 | ps | 38.49 | 38.49 | schematic |
@@ -387,67 +377,58 @@ Process ff, VCC 1.05 V, VDD 1.26 V, -20 C, res bcs, cap bcs, hbt bcs.
 
 ## Crossed corners
 
-Rows of signoff/crossed.toml. Run: /tmp/ci_final/main/build/signoff/crossed, commit d4b0c3ec7e, clean tree.
+Rows of signoff/crossed.toml. Run: /tmp/ci/main/build/signoff/crossed, commit 98c0326394, clean tree.
 
 | Row | Limit | Unit | ff_hot_low | ff_hot_high | tt_capwcs_hbtbcs | tt_capbcs_hbtwcs | ss_hot_capbcs | ff_cold_capwcs | tt_vcc_high_vdd_low | tt_vcc_low_vdd_high | Source |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `pout_sat` | at least 11 | dBm |  |  | 13.82 |  |  |  |  |  | extracted layout |
-| `eff_backoff` | at least 10 | % |  |  | 21.79 |  |  |  |  |  | extracted layout |
-| `vce_peak` | at most 1.6 | V |  |  | 1.374 |  |  |  |  |  | extracted layout |
-| `lo_feedthrough` | at most -35 | dBc |  |  | -38.25 |  |  |  |  |  | extracted layout |
+| `pout_sat` | at least 11 | dBm |  |  | 13.86 |  |  |  |  |  | extracted layout |
+| `eff_backoff` | at least 10 | % |  |  | 22.00 |  |  |  |  |  | extracted layout |
+| `vce_peak` | at most 1.6 | V |  |  | 1.383 |  |  |  |  |  | extracted layout |
+| `lo_feedthrough` | at most -35 | dBc |  |  | -38.07 |  |  |  |  |  | extracted layout |
 | `tail_current_lo` | at most 5 | % | 2.969 |  |  |  |  |  |  | 2.527 | schematic |
-| `buffer_phase_margin` (cload=1p) | at least 45 | deg | 91.59 | not recorded | 92.37 | 91.80 | 91.69 | 92.47 | 92.18 | 92.07 | schematic |
-| `buffer_phase_margin` (cload=20p) | at least 45 | deg | 77.72 | not recorded | 78.88 | 76.09 | 77.10 | 78.00 | 78.09 | 77.18 | schematic |
-| `tout_settling` | at most 1 | mV | 0.001900 | not recorded | 0.008800 | 0.005100 | 0.03400 | 0.002500 | 0.01060 | 0.007500 | schematic |
+| `buffer_phase_margin` (cload=1p) | at least 45 | deg | 91.59 | 91.33 | 92.37 | 91.80 | 91.69 | 92.47 | 92.18 | 92.07 | schematic |
+| `buffer_phase_margin` (cload=20p) | at least 45 | deg | 77.72 | 76.62 | 78.88 | 76.09 | 77.10 | 78.00 | 78.09 | 77.18 | schematic |
+| `tout_settling` | at most 1 | mV | 0.001900 | 0.004100 | 0.008800 | 0.005100 | 0.03400 | 0.002500 | 0.01060 | 0.007500 | schematic |
 | `seq_cosim_steps` | at least 16 |  | 16 |  |  |  | 16 |  |  |  | schematic |
 | `code_step_overshoot` | at most 5 | % |  |  | 0.4500 |  |  | 1.348 |  |  | schematic |
 | `bias_loop_stability_vtail` | at most 20 | % | 14.27 |  |  |  | 9.846 |  |  |  | schematic |
 | `bias_startup` | at most 300 | ns | 135.4 |  |  |  | 130.9 |  |  |  | schematic |
-| `detector_settling` | at most 1 | ns | 0.6377 | not recorded | 0.7511 | 0.7087 | 0.7828 | 0.6780 | 0.7309 | 0.7299 | schematic |
-| `term_vds` | at most 1.6 | V | 0.9439 | not recorded | 0.6905 | 0.9400 | 0.9410 | 0.6861 | 0.7904 | 0.7874 | schematic |
-| `term_vgd` | at most 1.6 | V | 1.373 | not recorded | 1.367 | 1.430 | 1.396 | 1.406 | 1.340 | 1.448 | schematic |
-| `term_vgs` | at most 1.6 | V | 1.369 | not recorded | 1.362 | 1.424 | 1.385 | 1.404 | 1.334 | 1.444 | schematic |
-| `term_off_loss` | at most 0.3 | dB | 0.04961 | not recorded | 0.08149 | 0.04671 | 0.04232 | 0.08934 | 0.06362 | 0.06406 | schematic |
-| `vce_peak_testmode` | at most 1.6 | V |  | not run |  |  |  |  |  |  | extracted layout |
-| `test_exit_vce` | at most 1.6 | V |  | not run |  |  |  |  |  |  | extracted layout |
-| `trstn_clear_vce` | at most 1.6 | V |  | not run |  |  |  |  |  |  | schematic |
-| `trstn_clear_vce_reversed` | at most 1.6 | V |  | not run |  |  |  |  |  |  | schematic |
-| `trstn_clear_vce_lead150` | at most 1.6 | V |  | not run |  |  |  |  |  |  | schematic |
-| `trstn_clear_vce_lead900` | at most 1.6 | V |  | not run |  |  |  |  |  |  | schematic |
+| `detector_settling` | at most 1 | ns | 0.6377 | 0.6367 | 0.7511 | 0.7087 | 0.7828 | 0.6780 | 0.7309 | 0.7299 | schematic |
+| `term_vds` | at most 1.6 | V | 1.226 | 1.288 | 1.075 | 1.281 | 1.247 | 1.107 | 1.124 | 1.185 | schematic |
+| `term_vgd` | at most 1.6 | V | 1.322 | 1.431 | 1.332 | 1.370 | 1.349 | 1.372 | 1.296 | 1.399 | schematic |
+| `term_vgs` | at most 1.6 | V | 1.318 | 1.427 | 1.327 | 1.365 | 1.340 | 1.369 | 1.291 | 1.395 | schematic |
+| `term_off_loss` | at most 0.3 | dB | 0.07113 | 0.07188 | 0.08760 | 0.06565 | 0.06031 | 0.09543 | 0.07473 | 0.07544 | schematic |
+| `vce_peak_testmode` | at most 1.6 | V |  | 1.515 |  |  |  |  |  |  | extracted layout |
+| `test_exit_vce` | at most 1.6 | V |  | 1.537 |  |  |  |  |  |  | extracted layout |
+| `trstn_clear_vce` | at most 1.6 | V |  | 1.496 |  |  |  |  |  |  | schematic |
+| `trstn_clear_vce_reversed` | at most 1.6 | V |  | 1.496 |  |  |  |  |  |  | schematic |
+| `trstn_clear_vce_lead150` | at most 1.6 | V |  | 1.579 |  |  |  |  |  |  | schematic |
+| `trstn_clear_vce_lead900` | at most 1.6 | V |  | 1.652 |  |  |  |  |  |  | schematic |
 
 Rows not met:
 
 | Row | Sign-off | Reason (signoff/pending) |
 |---|---|---|
-| `bias_startup` | not recorded | not listed in signoff/pending |
-| `term_vds` | not recorded | not listed in signoff/pending |
-| `term_vgd` | not recorded | not listed in signoff/pending |
-| `term_vgs` | not recorded | not listed in signoff/pending |
-| `vce_peak_testmode` | not recorded | not listed in signoff/pending |
-| `test_exit_vce` | not recorded | not listed in signoff/pending |
-| `trstn_clear_vce` | not recorded | not listed in signoff/pending |
-| `trstn_clear_vce_reversed` | not recorded | not listed in signoff/pending |
-| `trstn_clear_vce_lead150` | not recorded | not listed in signoff/pending |
-| `trstn_clear_vce_lead900` | not recorded | 1.653 V at ff_hot_high against 1.6 V (trstn_clear, way 1 extracted, signoff sim, not a sign-off run), for the cause given under godohertyarray:spec:trstn_clear_vce_lead150 |
+| `trstn_clear_vce_lead900` | not met | 1.652 V at ff_hot_high against 1.6 V (trstn_clear, way 1 extracted, clean-clone CI run of 98c0326), a case that the clear as built no longer makes, as given under godohertyarray:spec:trstn_clear_vce_lead150 |
 
 ## Mismatch
 
-Rows with fixed-seed mismatch samples. Extracted: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
+Rows with fixed-seed mismatch samples. Extracted: /tmp/ci/main/build/signoff/godohertyarray, commit 98c0326394, clean tree.
 
 | Row | Where | Limit | Unit | Extracted | Schematic | Source |
 |---|---|---|---|---|---|---|
-| `lo_feedthrough_mismatch` | tt sample 1 | at most -35 | dBc | -46.07 | not recorded | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 2 | at most -35 | dBc | -49.11 | not recorded | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 3 | at most -35 | dBc | -50.94 | not recorded | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 4 | at most -35 | dBc | -46.60 | not recorded | extracted layout |
-| `lo_feedthrough_mismatch` | tt sample 5 | at most -35 | dBc | -50.59 | not recorded | extracted layout |
-| `evm` | ss_hot sample 1 | at most -25 | dB | -33.56 | not run | model |
-| `evm` | ss_hot sample 2 | at most -25 | dB | -32.48 | not run | model |
-| `evm` | ss_hot sample 3 | at most -25 | dB | -29.70 | not run | model |
+| `lo_feedthrough_mismatch` | tt sample 1 | at most -35 | dBc | -45.84 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 2 | at most -35 | dBc | -48.88 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 3 | at most -35 | dBc | -50.69 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 4 | at most -35 | dBc | -46.38 | not recorded | extracted layout |
+| `lo_feedthrough_mismatch` | tt sample 5 | at most -35 | dBc | -50.38 | not recorded | extracted layout |
+| `evm` | ss_hot sample 1 | at most -25 | dB | -33.68 | not run | model |
+| `evm` | ss_hot sample 2 | at most -25 | dB | -32.30 | not run | model |
+| `evm` | ss_hot sample 3 | at most -25 | dB | -29.86 | not run | model |
 
 ## Drawn array
 
-The row of signoff/array_main.toml, on way 1's extracted array alone. Run: /tmp/ci_final/main/build/signoff/array_main, commit d4b0c3ec7e, clean tree.
+The row of signoff/array_main.toml, on way 1's extracted array alone. Run: /tmp/ci/main/build/signoff/array_main, commit 98c0326394, clean tree.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
@@ -463,47 +444,47 @@ Every row is met.
 
 ![output power and collector efficiency against code](img/sweep_tt.png)
 
-Sweep bench at tt, extracted layout. Run: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
+Sweep bench at tt, extracted layout. Run: /tmp/ci/main/build/signoff/godohertyarray, commit 98c0326394, clean tree.
 
 | Sweep row | m | Way 1 code | Way 2 code | Way 3 code | Way 4 code | Output power (dBm) | Collector efficiency (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.0000 | 0 | 0 | 0 | 0 | -35.72 | 1.134 |
-| 1 | 0.0625 | 4 | 0 | 0 | 0 | -11.61 | 4.106 |
-| 2 | 0.1250 | 8 | 0 | 0 | 0 | -5.315 | 8.694 |
-| 3 | 0.1875 | 12 | 0 | 0 | 0 | -1.737 | 13.24 |
-| 4 | 0.2500 | 16 | 0 | 0 | 0 | 0.6698 | 17.42 |
-| 5 | 0.3125 | 20 | 0 | 0 | 0 | 2.355 | 20.66 |
-| 6 | 0.3750 | 24 | 4 | 0 | 0 | 4.116 | 19.71 |
-| 7 | 0.4375 | 28 | 10 | 0 | 0 | 5.725 | 19.41 |
-| 8 | 0.5000 | 32 | 16 | 0 | 0 | 7.028 | 19.85 |
-| 9 | 0.5625 | 35 | 22 | 8 | 0 | 8.241 | 18.92 |
-| 10 | 0.6250 | 39 | 28 | 16 | 0 | 9.225 | 18.67 |
-| 11 | 0.6875 | 43 | 34 | 24 | 0 | 10.11 | 18.82 |
-| 12 | 0.7500 | 47 | 39 | 32 | 0 | 10.87 | 19.20 |
-| 13 | 0.8125 | 51 | 45 | 39 | 16 | 11.58 | 18.75 |
-| 14 | 0.8750 | 55 | 51 | 47 | 32 | 12.22 | 18.54 |
-| 15 | 0.9375 | 59 | 57 | 55 | 47 | 12.81 | 18.51 |
-| 16 | 1.0000 | 63 | 63 | 63 | 63 | 13.38 | 18.68 |
+| 0 | 0.0000 | 0 | 0 | 0 | 0 | -35.46 | 1.204 |
+| 1 | 0.0625 | 4 | 0 | 0 | 0 | -11.49 | 4.219 |
+| 2 | 0.1250 | 8 | 0 | 0 | 0 | -5.261 | 8.804 |
+| 3 | 0.1875 | 12 | 0 | 0 | 0 | -1.705 | 13.34 |
+| 4 | 0.2500 | 16 | 0 | 0 | 0 | 0.6876 | 17.49 |
+| 5 | 0.3125 | 20 | 0 | 0 | 0 | 2.358 | 20.68 |
+| 6 | 0.3750 | 24 | 4 | 0 | 0 | 4.118 | 19.73 |
+| 7 | 0.4375 | 28 | 10 | 0 | 0 | 5.731 | 19.44 |
+| 8 | 0.5000 | 32 | 16 | 0 | 0 | 7.036 | 19.89 |
+| 9 | 0.5625 | 35 | 22 | 8 | 0 | 8.253 | 18.98 |
+| 10 | 0.6250 | 39 | 28 | 16 | 0 | 9.238 | 18.73 |
+| 11 | 0.6875 | 43 | 34 | 24 | 0 | 10.12 | 18.88 |
+| 12 | 0.7500 | 47 | 39 | 32 | 0 | 10.89 | 19.26 |
+| 13 | 0.8125 | 51 | 45 | 39 | 16 | 11.59 | 18.82 |
+| 14 | 0.8750 | 55 | 51 | 47 | 32 | 12.24 | 18.60 |
+| 15 | 0.9375 | 59 | 57 | 55 | 47 | 12.83 | 18.56 |
+| 16 | 1.0000 | 63 | 63 | 63 | 63 | 13.39 | 18.72 |
 
 ### AM-AM and AM-PM
 
 ![AM-AM and AM-PM against m](img/model_am_am_pm.png)
 
-Tables of the model bench's transistor walk at tt, ss_hot, ss_cold, ff_cold, open circles at the codes held out of the fit. The phase at zero code, which is the LO feedthrough's, is left out of AM-PM. Run: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
+Tables of the model bench's transistor walk at tt, ss_hot, ss_cold, ff_cold, open circles at the codes held out of the fit. The phase at zero code, which is the LO feedthrough's, is left out of AM-PM. Run: /tmp/ci/main/build/signoff/godohertyarray, commit 98c0326394, clean tree.
 
 ### EVM
 
 ![EVM constellation at ss_hot_sample_1](img/evm_ss_hot_sample_1.png)
 
-ss_hot_sample_1, 960 points, EVM -33.56 dB, model. Run: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
+ss_hot_sample_1, 960 points, EVM -33.68 dB, model. Run: /tmp/ci/main/build/signoff/godohertyarray, commit 98c0326394, clean tree.
 
 ![EVM constellation at ss_hot_sample_2](img/evm_ss_hot_sample_2.png)
 
-ss_hot_sample_2, 960 points, EVM -32.48 dB, model. Run: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
+ss_hot_sample_2, 960 points, EVM -32.30 dB, model. Run: /tmp/ci/main/build/signoff/godohertyarray, commit 98c0326394, clean tree.
 
 ![EVM constellation at ss_hot_sample_3](img/evm_ss_hot_sample_3.png)
 
-ss_hot_sample_3, 960 points, EVM -29.70 dB, model. Run: /tmp/ci_final/main/build/signoff/godohertyarray, commit d4b0c3ec7e, clean tree.
+ss_hot_sample_3, 960 points, EVM -29.86 dB, model. Run: /tmp/ci/main/build/signoff/godohertyarray, commit 98c0326394, clean tree.
 
 ### Layout
 
