@@ -84,12 +84,11 @@ sequencer's rows (no failures, 26.0 ps of routed skew at worst, 15.2 ps for the 
 stopped, 0.099 ns of hold slack), the test buffer's phase margin (at least 74.8 deg) and settling,
 and the detector's settling (at most 0.84 ns). All six planted faults were caught.
 
-At ff_cold the largest pa state reads 1.574 V.
-vce_peak_testmode reads 1.574 V there and test_exit_vce 1.553 V, in way 1's full row with RFOUT
-open at its pad and the termination on. When TRSTN clears a full row with TCLK stopped, the peak
-is 1.546 V, way 3's about 0.4 ns after the clear in a rerun of the deck that kept its
-waveforms, against 1.435 V in the held row. With ways 3 and
-4 stopped 0.15 ns or more ahead of ways 1 and 2, which the clear as built no longer does, way 2's
+At ff_cold the largest pa state reads 1.574 V. vce_peak_testmode reads 1.574 V there and
+test_exit_vce 1.553 V, in way 1's full row with RFOUT open at its pad and the termination on. When
+TRSTN clears a full row with TCLK stopped, the peak is 1.546 V, way 3's about 0.4 ns after the clear
+in a rerun of the deck that kept its waveforms, against 1.435 V in the held row. With ways 3 and 4
+stopped 0.15 ns or more ahead of ways 1 and 2, which the clear as built no longer does, way 2's
 cells reach 1.69 V, so those two rows stay listed.
 
 The crossings of signoff/crossed.toml, from the same run: pa at tt_capwcs_hbtbcs read 13.86 dBm,
