@@ -538,3 +538,31 @@ the least zero-code feedthrough of the four ways at tt. At the crossing the MIMs
 move about 23 % apart on every way, which no MIM size can follow. The drawn array passes DRC, LVS, extraction and its
 planted fault (`signoff run signoff/array_main.toml --only drc,lvs,pex` and `--only faults`,
 0.6 and 0.2 CPU-minutes). The code-step row of array_main was not run.
+
+Stopped-clock clear with a lead (trstn_clear_vce_lead150 and trstn_clear_vce_lead900, at most 1.6 V)
+----------------------------------------------------------------------------------------------------
+
+These rows hold the circuit to a clear in which ways 3 and 4 stop 0.15 ns or 0.9 ns ahead of ways 1
+and 2, the spread that the sequencer's clear could make before its enables had a clear tree of their
+own. The attempts went into that tree, not into the circuit, so the clear as built no longer makes
+these leads (the tree's four routings are in the design failures). No change to the circuit was
+tried for the rows. Figures are trstn_clear's peak Vce after the clear, way 1 extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 26 26
+
+   * - Attempt
+     - Change
+     - ff_cold, 0.15 ns / 0.9 ns
+     - ff_hot_high, 0.15 ns / 0.9 ns
+   * - 0
+     - the circuit as committed, each case held 1.7 ns (signoff sim, fe2adce)
+     - 1.694 V / 1.700 V
+     - 1.579 V / 1.653 V
+   * - 0
+     - the same circuit, each case held 1.2 ns (clean-clone CI run of 98c0326)
+     - 1.693 V / 1.699 V
+     - 1.579 V / 1.652 V
+
+The 0.15 ns case at ff_hot_high is met. The rest stay pending.

@@ -419,7 +419,8 @@ def operating_conditions(corners):
         ["IREF", "", 100, "", "uA", "into the pin, on before VDD rises"],
         ["RFOUT capacitance in test mode", "", 30, 60, "fF",
          "an open pad, with no RF probe. The sign-off benches load RFOUT with 30 fF; test_exit with 60 fF read "
-         "1.547 V at ff_cold and 1.535 V at ff_hot_high (signoff sim, way 1 extracted, not a sign-off run)"],
+         "1.547 V at ff_cold and 1.535 V at ff_hot_high (signoff sim on the circuits of 50296c7, way 1 extracted, "
+         "not a sign-off run)"],
         ["TCLK", "", 200, "", "MHz", ""],
         ["TRSTN", "", "high", "", "", "in mission mode"],
         ["TCLK after TEST falls", 6, "", "", "cycles", "for the exit to complete"],

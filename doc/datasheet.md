@@ -34,7 +34,7 @@ The supply and temperature ranges are those of the locked corners.
 | Temperature | -20 | 27 | 85 | C |  |
 | LO amplitude, each pin |  | 0.45 |  | V | 29.5 GHz square wave with 8 ps 10-90 edges, from 50 ohm. Its fundamental is 0.50 V a side, 1.0 dBm available differential (computed from the benches' waveform). Saturated output power at ss_hot is met only with this drive, and a sine of 0 dBm available misses it |
 | IREF |  | 100 |  | uA | into the pin, on before VDD rises |
-| RFOUT capacitance in test mode |  | 30 | 60 | fF | an open pad, with no RF probe. The sign-off benches load RFOUT with 30 fF; test_exit with 60 fF read 1.547 V at ff_cold and 1.535 V at ff_hot_high (signoff sim, way 1 extracted, not a sign-off run) |
+| RFOUT capacitance in test mode |  | 30 | 60 | fF | an open pad, with no RF probe. The sign-off benches load RFOUT with 30 fF; test_exit with 60 fF read 1.547 V at ff_cold and 1.535 V at ff_hot_high (signoff sim on the circuits of 50296c7, way 1 extracted, not a sign-off run) |
 | TCLK |  | 200 |  | MHz |  |
 | TRSTN |  | high |  |  | in mission mode |
 | TCLK after TEST falls | 6 |  |  | cycles | for the exit to complete |
