@@ -402,3 +402,9 @@ plan's review; the fixes below are those built here.
      - medium
      - The enables' registers take the clear from a buffer tree of their own (15.2 ps).
      - seq_flow (seq_clear_skew); trstn_clear at ff_cold and ff_hot_high
+   * - 48
+     - A step from zero to full code after a busy code history, ways 1 and 2 ahead, was reported
+       at 1.633 V at ff_cold.
+     - low
+     - None needed: on this design the step reads 1.566 V in both LO phases.
+     - history and history_late at ff_cold

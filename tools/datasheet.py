@@ -18,7 +18,7 @@ MAIN = "godohertyarray"
 
 # what each bench simulates in the sign-off run: the whole-amplifier benches hold way 1's extracted
 # array, the model and evm benches report the error model, and the block benches contain no drawn block
-EXTRACTED_BENCHES = {"pa", "sweep", "idle", "testmode", "test_exit", "lo_zero", "vcc_step"}
+EXTRACTED_BENCHES = {"pa", "sweep", "idle", "testmode", "test_exit", "trstn_clear", "lo_zero", "vcc_step", "history", "history_late"}
 MODEL_BENCHES = {"model", "evm"}
 
 PINS = [
@@ -297,7 +297,7 @@ def main_tables(rows, corners, signoff, schematic, pending):
                          "not run (results/schematic/godohertyarray is made by `make schematic`)."),
         "",
         "The sign-off run simulates way 1's drawn array from its extraction, so the whole-amplifier rows "
-        "(pa, sweep, idle, testmode, test_exit, lo_zero and vcc_step) in the extracted column are figures of the extracted layout. "
+        "(pa, sweep, idle, testmode, test_exit, trstn_clear, lo_zero, vcc_step, history and history_late) in the extracted column are figures of the extracted layout. "
         "Way 1's transformer primary and base tank are tuned for the drawn array's wiring capacitance, so the "
         "schematic column, which lacks it, reads less power and back-off efficiency than the extracted one. "
         "Block benches contain no drawn block, so both columns hold the same figure, marked schematic. Rows of "

@@ -54,6 +54,7 @@ and doc/failures.rst. Test mode's benches load RFOUT with a 30 fF pad.
 | Peak Vce after TEST falls and after TRSTN falls (test_exit_vce) | at most 1.6 V | 1.35 | 1.23 | 1.23 | 1.55 | yes |
 | Peak Vce, TRSTN clear with TCLK stopped, routed and reversed (trstn_clear_vce, _reversed) | at most 1.6 V | | | | 1.546, 1.549 | yes |
 | The same with ways 3 and 4 ahead by 0.15 ns and 0.9 ns (trstn_clear_vce_lead150, _lead900) | at most 1.6 V | | | | 1.693, 1.699 | no, listed |
+| Peak Vce from 1 ns over a busy code history ending in a step from zero to full, two LO phases (vce_history, _late) | at most 1.6 V | | | | 1.577, 1.576 | yes |
 | LO feedthrough, zero code (lo_feedthrough) | at most -35 dBc | -48.9 | -47.7 | -47.5 | -48.3 | yes |
 | LO feedthrough, five mismatch samples at tt (lo_feedthrough_mismatch) | at most -35 dBc | -45.8 to -50.7 | | | | yes |
 | Power from both supplies, full code (power_full) | at most 180 mW (tt) | 159.4 | | | | yes |
@@ -166,6 +167,18 @@ Recorded on commit 9c0cc0e, whose circuits are those of the CI run of d4b0c3e:
 Every recorded step stays within 1.6 V, and at ff_cold the largest states are the high codes,
 within 0.05 V of way 1's steady full-code Vce (1.52 V in pa): the peak follows the steady swing,
 not the steps. The code stream has no figures on this design (doc/failures.rst).
+
+The history benches (benches/history.sp and history_late.sp) check a jump from zero to full code
+after a busy few nanoseconds. The enables come from the kit's a21o gates, whose inputs move with
+30 ps edges, and ways 1 and 2 switch 17.5 ps (seq_flow's routed code skew at the slow corner)
+ahead of ways 3 and 4. Full code is held for 2.99 ns from the operating point, then (32 16 0 0),
+full, (47 39 32 0), full, zero and full again for 1.49 ns each, and history_late moves every code
+edge a quarter LO period later. They run at ff_cold, where way 1's steady swing binds. In
+`signoff sim` runs at ff_cold (way 1 extracted) the last step reads 1.566 V in both, within 1 mV
+of the steady full-code Vce that follows it, and the largest state is the step from full code to
+(32 16 0 0) at 1.577 V. Way 1's collector current reaches 115 % of its settled value in the first
+LO period after its cells turn on and 34 % in the next, and stays within 4 % of it from the fourth
+period on, while its collectors stay below their steady full-code peak (1.715 V against 1.736 V).
 
 ## Test sequencer
 
