@@ -54,7 +54,7 @@ and doc/failures.rst. Test mode's benches load RFOUT with a 30 fF pad.
 | Peak Vce after TEST falls and after TRSTN falls (test_exit_vce) | at most 1.6 V | 1.35 | 1.23 | 1.23 | 1.55 | yes |
 | Peak Vce, TRSTN clear with TCLK stopped, routed and reversed (trstn_clear_vce, _reversed) | at most 1.6 V | | | | 1.546, 1.549 | yes |
 | The same with ways 3 and 4 ahead by 0.15 ns and 0.9 ns (trstn_clear_vce_lead150, _lead900) | at most 1.6 V | | | | 1.693, 1.699 | no, listed |
-| Peak Vce from 1 ns over a busy code history ending in a step from zero to full, two LO phases (vce_history, _late) | at most 1.6 V | | | | 1.577, 1.576 | yes |
+| Peak Vce from 1 ns over a busy code history ending in a step from zero to full, two LO phases (vce_history, _late) | at most 1.6 V | | | | 1.577, 1.576 (signoff sim, not yet in CI) | yes |
 | LO feedthrough, zero code (lo_feedthrough) | at most -35 dBc | -48.9 | -47.7 | -47.5 | -48.3 | yes |
 | LO feedthrough, five mismatch samples at tt (lo_feedthrough_mismatch) | at most -35 dBc | -45.8 to -50.7 | | | | yes |
 | Power from both supplies, full code (power_full) | at most 180 mW (tt) | 159.4 | | | | yes |
@@ -218,6 +218,13 @@ corner, clean-clone CI run of 98c0326), against the 35 ps of the smallest driver
 
 The clean-clone CI run of 98c0326 took 102.2 minutes on 8 cores and 580.8 CPU-minutes (578.5 user
 and 2.3 system, from `time bash .ci/run`), against 58.4 minutes and 351 CPU-minutes for d4b0c3e.
+The history benches came after it. A history run takes about 28 minutes at ff_cold with few other
+runs beside it, and in the clean-clone CI run of 65e5914 (108.8 minutes, 623.2 CPU-minutes) both
+ran past the 30 minutes that sign-off then allowed them, so vce_history and vce_history_late gave
+no value and godohertyarray ended SIGNOFF FAIL. They were its only failures that are not on the
+pending list. Every other row of godohertyarray and crossed read as in the run of 98c0326, to
+the last printed digit, and array_main ended SIGNOFF PASS again. The benches now have
+60 minutes, and no CI run has been made since.
 The 200 CPU-minutes of the plan are not reached, and on 2 cores the run would exceed CI's 120
 minutes. The table gives the runs of each bench and the sum of their wall times in that run, read
 from the run folders' file times, with more runs than cores at once for most of it, so the minutes
