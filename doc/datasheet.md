@@ -55,7 +55,7 @@ Extracted: /tmp/ci/main/build/signoff/godohertyarray, commit 98c0326394, clean t
 
 Schematic: build/schematic/godohertyarray, commit eaf3fddf5c, modified (20 paths changed or untracked) tree.
 
-The sign-off run simulates way 1's drawn array from its extraction, so the whole-amplifier rows (pa, sweep, idle, testmode, test_exit, lo_zero and vcc_step) in the extracted column are figures of the extracted layout. Way 1's transformer primary and base tank are tuned for the drawn array's wiring capacitance, so the schematic column, which lacks it, reads less power and back-off efficiency than the extracted one. Block benches contain no drawn block, so both columns hold the same figure, marked schematic. Rows of the model and evm benches are figures of the error model, which the model bench builds from the run's own netlists.
+The sign-off run simulates way 1's drawn array from its extraction, so the whole-amplifier rows (pa, sweep, idle, testmode, test_exit, trstn_clear, lo_zero, vcc_step, history and history_late) in the extracted column are figures of the extracted layout. Way 1's transformer primary and base tank are tuned for the drawn array's wiring capacitance, so the schematic column, which lacks it, reads less power and back-off efficiency than the extracted one. Block benches contain no drawn block, so both columns hold the same figure, marked schematic. Rows of the model and evm benches are figures of the error model, which the model bench builds from the run's own netlists.
 
 | Row | Description | Limit | Unit | Source | Sign-off |
 |---|---|---|---|---|---|
@@ -117,10 +117,12 @@ The sign-off run simulates way 1's drawn array from its extraction, so the whole
 | `term_iso_sub` | Largest reverse voltage from a deep n-well to the substrate, off and on as term_vds (isolbox substrate edge breakdown in the kit's diode library, which gives no lower rating) | at most 13.54 | V | schematic | met |
 | `term_off_loss` | Full-code output power into 50 ohm with no termination less that with the termination off | at most 0.3 | dB | schematic | met |
 | `test_exit_vce` | Peak collector-emitter voltage of any cell, rfout open, when TEST falls with CODE at full and when TRSTN falls during a full test row | at most 1.6 | V | extracted layout | met |
-| `trstn_clear_vce` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, the enables falling at the clear's routed arrival times (fast corner) | at most 1.6 | V | schematic | met |
-| `trstn_clear_vce_reversed` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, the enables falling at the clear's routed arrival times (fast corner) in reverse order, last first | at most 1.6 | V | schematic | met |
-| `trstn_clear_vce_lead150` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, each way's enables together, ways 3 and 4 ahead of ways 1 and 2 by 0.15 ns | at most 1.6 | V | schematic | not met |
-| `trstn_clear_vce_lead900` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, each way's enables together, ways 3 and 4 ahead of ways 1 and 2 by 0.9 ns | at most 1.6 | V | schematic | not met |
+| `vce_history` | Peak collector-emitter voltage of any cell from 1 ns, the enables from the kit's gates, over full code, (32 16 0 0), full, (47 39 32 0), full, zero and full again, ways 1 and 2 switching seq_flow's routed code skew (17.5 ps) ahead of ways 3 and 4 | at most 1.6 | V | extracted layout | not recorded |
+| `vce_history_late` | The same as vce_history with every code edge a quarter LO period later | at most 1.6 | V | extracted layout | not recorded |
+| `trstn_clear_vce` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, the enables falling at the clear's routed arrival times (fast corner) | at most 1.6 | V | extracted layout | met |
+| `trstn_clear_vce_reversed` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, the enables falling at the clear's routed arrival times (fast corner) in reverse order, last first | at most 1.6 | V | extracted layout | met |
+| `trstn_clear_vce_lead150` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, each way's enables together, ways 3 and 4 ahead of ways 1 and 2 by 0.15 ns | at most 1.6 | V | extracted layout | not met |
+| `trstn_clear_vce_lead900` | Peak collector-emitter voltage of any cell, rfout open at its pad, when TRSTN clears a full test row with TCLK stopped, each way's enables together, ways 3 and 4 ahead of ways 1 and 2 by 0.9 ns | at most 1.6 | V | extracted layout | not met |
 | `driver_offset_way2_on` | Way 2's turn-on lag behind way 3 through the code drivers, at least the routed enable skew | at least 35 | ps | schematic | met |
 | `driver_offset_way1_on` | Way 1's turn-on lag behind way 3 through the code drivers, about three LO periods | at least 70 | ps | schematic | met |
 | `driver_offset_way1_off_low` | Way 1's turn-off lag behind way 3 through the code drivers, at least the routed enable skew | at least 35 | ps | schematic | met |
@@ -132,6 +134,8 @@ Rows not met:
 |---|---|---|
 | `eff_sat_stretch` | not met | stretch target, which gates nothing |
 | `code_step_turnoff` | not met | 107.5 % at ff_cold and 107.4 % at ss_cold against 105 % (104.8 % at tt, 103.4 % at ss_hot; code_step, way 1 extracted, clean-clone CI runs of d4b0c3e and 98c0326): a dummy switch of 0.9 of the tail switch on every emitter node takes back most of the channel charge, and the rest comes from its complement's rising edge not following the switch gate's fall over the whole ramp; attempts 6 to 8 on this design in doc/attempts.rst |
+| `vce_history` | not recorded | not listed in signoff/pending |
+| `vce_history_late` | not recorded | not listed in signoff/pending |
 | `trstn_clear_vce_lead150` | not met | 1.693 V at ff_cold against 1.6 V (trstn_clear, way 1 extracted, clean-clone CI run of 98c0326), a case that the clear as built no longer makes: the enables take the stopped-clock clear from a tree of their own and fall within 15.2 ps of each other (seq_flow), where trstn_clear_vce reads 1.546 V. With ways 3 and 4 stopped 0.15 ns early, ways 1 and 2 run on alone into the terminated load and the combiner rings into way 2's cells when they fall. No circuit change was tried for it |
 | `trstn_clear_vce_lead900` | not met | 1.699 V at ff_cold against 1.6 V (trstn_clear, way 1 extracted, clean-clone CI run of 98c0326), a case that the clear as built no longer makes, as given under trstn_clear_vce_lead150 |
 
@@ -366,10 +370,12 @@ Process ff, VCC 1.05 V, VDD 1.26 V, -20 C, res bcs, cap bcs, hbt bcs.
 | term_iso_sub | at most 13.54 | V | 2.284 | 2.284 | schematic |
 | term_off_loss | at most 0.3 | dB | 0.07154 | 0.07154 | schematic |
 | test_exit_vce | at most 1.6 | V | 1.553 | not run | extracted layout |
-| trstn_clear_vce | at most 1.6 | V | 1.546 | 1.546 | schematic |
-| trstn_clear_vce_reversed | at most 1.6 | V | 1.549 | 1.549 | schematic |
-| trstn_clear_vce_lead150 | at most 1.6 | V | 1.693 | 1.693 | schematic |
-| trstn_clear_vce_lead900 | at most 1.6 | V | 1.699 | 1.699 | schematic |
+| vce_history | at most 1.6 | V | not run | not run | extracted layout |
+| vce_history_late | at most 1.6 | V | not run | not run | extracted layout |
+| trstn_clear_vce | at most 1.6 | V | 1.546 | not run | extracted layout |
+| trstn_clear_vce_reversed | at most 1.6 | V | 1.549 | not run | extracted layout |
+| trstn_clear_vce_lead150 | at most 1.6 | V | 1.693 | not run | extracted layout |
+| trstn_clear_vce_lead900 | at most 1.6 | V | 1.699 | not run | extracted layout |
 | driver_offset_way2_on | at least 35 | ps | 37.70 | 37.70 | schematic |
 | driver_offset_way1_on | at least 70 | ps | 122.4 | 122.4 | schematic |
 | driver_offset_way1_off_low | at least 35 | ps | 38.49 | 38.49 | schematic |
@@ -400,10 +406,10 @@ Rows of signoff/crossed.toml. Run: /tmp/ci/main/build/signoff/crossed, commit 98
 | `term_off_loss` | at most 0.3 | dB | 0.07113 | 0.07188 | 0.08760 | 0.06565 | 0.06031 | 0.09543 | 0.07473 | 0.07544 | schematic |
 | `vce_peak_testmode` | at most 1.6 | V |  | 1.515 |  |  |  |  |  |  | extracted layout |
 | `test_exit_vce` | at most 1.6 | V |  | 1.537 |  |  |  |  |  |  | extracted layout |
-| `trstn_clear_vce` | at most 1.6 | V |  | 1.496 |  |  |  |  |  |  | schematic |
-| `trstn_clear_vce_reversed` | at most 1.6 | V |  | 1.496 |  |  |  |  |  |  | schematic |
-| `trstn_clear_vce_lead150` | at most 1.6 | V |  | 1.579 |  |  |  |  |  |  | schematic |
-| `trstn_clear_vce_lead900` | at most 1.6 | V |  | 1.652 |  |  |  |  |  |  | schematic |
+| `trstn_clear_vce` | at most 1.6 | V |  | 1.496 |  |  |  |  |  |  | extracted layout |
+| `trstn_clear_vce_reversed` | at most 1.6 | V |  | 1.496 |  |  |  |  |  |  | extracted layout |
+| `trstn_clear_vce_lead150` | at most 1.6 | V |  | 1.579 |  |  |  |  |  |  | extracted layout |
+| `trstn_clear_vce_lead900` | at most 1.6 | V |  | 1.652 |  |  |  |  |  |  | extracted layout |
 
 Rows not met:
 
