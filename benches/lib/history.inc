@@ -93,7 +93,7 @@ ctout tout 0 20p
 
 .control
 .include $ROOT/benches/lib/save.inc
-* trapezoidal at reltol 1e-3 as in pa, at a 0.5 ps bound: the last step reads higher than at 1 ps
+* trapezoidal at reltol 1e-3 as in pa, at a 0.5 ps bound
 option method=trap reltol=1e-3
 tran 0.5p $&run_stop 0 0.5p
 .include $ROOT/benches/lib/vce.inc
