@@ -176,7 +176,8 @@ full, (47 39 32 0), full, zero and full again for 1.49 ns each, and history_late
 edge a quarter LO period later. They run at ff_cold, where way 1's steady swing binds. In
 `signoff sim` runs at ff_cold (way 1 extracted) the last step reads 1.566 V in both, within 1 mV
 of the steady full-code Vce that follows it, and the largest state is the step from full code to
-(32 16 0 0) at 1.577 V. Way 1's collector current reaches 115 % of its settled value in the first
+(32 16 0 0) at 1.577 V. A rerun of history's deck from that run folder, with the per-way
+currents saved, gives the step's waveforms: way 1's collector current reaches 115 % of its settled value in the first
 LO period after its cells turn on and 34 % in the next, and stays within 4 % of it from the fourth
 period on, while its collectors stay below their steady full-code peak (1.715 V against 1.736 V).
 
